@@ -1,0 +1,104 @@
+* Trim search board
+.include netlist/vref.spice
+.include netlist/niatrim.spice
+.include netlist/sar_io.spice
+
+* supply ramp behind the tester's 1 ohm
+vsupply supply 0 pwl(0 0 10u {vdd})
+rsupply supply vdd 1
+
+* CML tail held at vout
+vload load 0 {vout}
+rload iout load 50
+cload iout 0 1p
+
+* rep pad, off-chip 32 kOhm and probe
+rext rep 0 {rext}
+cprobe rep 0 20p
+
+* tester reference
+vref_tester tref 0 {vtrimref}
+rref_tester tref vtrimref 1k
+cref_tester vtrimref 0 20p
+
+* fuse pins: code 63, TC code 3, trim_in 21
+rc5 vdd c5 1k
+rc4 vdd c4 1k
+rc3 vdd c3 1k
+rc2 vdd c2 1k
+rc1 vdd c1 1k
+rc0 vdd c0 1k
+rtc2 0 tc2 1k
+rtc1 vdd tc1 1k
+rtc0 vdd tc0 1k
+rtrim_in5 0 trim_in5 1k
+rtrim_in4 vdd trim_in4 1k
+rtrim_in3 0 trim_in3 1k
+rtrim_in2 vdd trim_in2 1k
+rtrim_in1 0 trim_in1 1k
+rtrim_in0 vdd trim_in0 1k
+
+* obs pin, held at obs_level for the whole run
+vobs obs_src 0 pwl(0 0 10u {vdd*obs_level})
+robs obs_src obs 1k
+
+* tester clock, reset and start through 50 ohm with 2 ns edges
+vclk clk_src 0 pulse(0 {vdd} 20u 2n 2n 498n 1u)
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 30u 0 30.002u {vdd})
+rrst rst_src rst_n 50
+vstart start_src 0 pwl(0 0 150u 0 150.002u {vdd} 152u {vdd} 152.002u 0)
+rstart start_src start 50
+
+* trim logic and analog top
+xlogic vdd 0 clk rst_n start cmp trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim_in0
++ t5 t4 t3 t2 t1 t0 rep_en cmp_clk done trim5 trim4 trim3 trim2 trim1 trim0 sar_io
+xtop vdd 0 iout c5 c4 c3 c2 c1 c0 tc2 tc1 tc0 t5 t4 t3 t2 t1 t0
++ rep_en obs rep vtrimref cmp_clk cmp niatrim
+
+.control
+save v(xtop.vref) v(xtop.drain) i(vload) v(rep) v(done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
+
+* run to the end of the search and past the replica's release
+tran 50n 300u
+
+* trim pins before the search
+meas tran pre5 find v(t5) at=140u
+meas tran pre4 find v(t4) at=140u
+meas tran pre3 find v(t3) at=140u
+meas tran pre2 find v(t2) at=140u
+meas tran pre1 find v(t1) at=140u
+meas tran pre0 find v(t0) at=140u
+meas tran supply_v find v(vdd) at=140u
+let half = supply_v/2
+let preload = 32*(pre5 gt half) + 16*(pre4 gt half) + 8*(pre3 gt half) + 4*(pre2 gt half) + 2*(pre1 gt half) + (pre0 gt half)
+let preload_match = preload eq 21
+echo "preload_code = $&preload"
+echo "preload_match = $&preload_match"
+
+* liveness and headroom before the search
+meas tran vref_v find v(xtop.vref) at=140u
+meas tran mirror_in_v find v(xtop.drain) at=140u
+meas tran mirror_in_min_v min v(xtop.drain) from=150u to=300u
+
+* result after the search
+meas tran done_v find v(done) at=295u
+meas tran end5 find v(t5) at=295u
+meas tran end4 find v(t4) at=295u
+meas tran end3 find v(t3) at=295u
+meas tran end2 find v(t2) at=295u
+meas tran end1 find v(t1) at=295u
+meas tran end0 find v(t0) at=295u
+meas tran iout_end avg i(vload) from=290u to=300u
+let code = 32*(end5 gt half) + 16*(end4 gt half) + 8*(end3 gt half) + 4*(end2 gt half) + 2*(end1 gt half) + (end0 gt half)
+
+* print the full scale only for a live circuit whose search finished
+let fs = -iout_end*1e6
+let live = (vref_v gt 0.05) & (vref_v lt 0.35) & (fs gt 50) & (fs lt 150)
+if live & (done_v gt half)
+  echo "trim_code = $&code"
+  echo "fs_ua = $&fs"
+else
+  echo "trim_search: no result, live $&live done $&done_v full scale $&fs"
+end
+.endc

@@ -1,0 +1,39 @@
+* Niatrim analog top
+
+.subckt niatrim vdd vss iout c5 c4 c3 c2 c1 c0 tc2 tc1 tc0 t5 t4 t3 t2 t1 t0
++ rep_en obs rep vtrimref cmp_clk cmp
+
+* reference
+xvref vdd vss vref vbp tc2 tc1 tc0 vref
+
+* V-to-I loop
+xota vdd vss vref fb gate vbp ota
+xvtoi vdd vss gate fb drain rep obs_gated t5 t4 t3 t2 t1 t0 vtoi
+
+* obs interlock
+* The obs switch is closed only while rep_en is low, so a search started with obs still
+* high never sees fb on rep.
+xobsgate rep_en obs vss vss vdd vdd obs_gated sky130_fd_sc_hd__and2b_1
+
+* mirror and DAC
+xmirror vdd vss drain odac rep rep_en pmirror
+xdac vdd vss odac iout c5 c4 c3 c2 c1 c0 dac
+
+* comparator
+xcmp vdd vss cmp_clk rep vtrimref cmp cmp_b strongarm
+
+* rep hold capacitor, six MIM plates of 1.8 pF
+* Keeps the strobe's kickback on rep under 1 mV behind the 32 kOhm pad load.
+xcrep1 rep vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcrep2 rep vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcrep3 rep vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcrep4 rep vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcrep5 rep vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcrep6 rep vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* wire estimates
+cw_rep rep vss 150f
+cw_iout iout vss 100f
+cw_vtrimref vtrimref vss 50f
+cw_drain drain vss 20f
+.ends niatrim

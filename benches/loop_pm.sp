@@ -73,6 +73,7 @@ let vref_v = v(vref)
 let iout_ua = -i(vload)*1e6
 echo "vref_v = $&vref_v"
 echo "iout_ua = $&iout_ua"
+let live = (vref_v gt 0.05) and (vref_v lt 0.35) and (iout_ua gt 70) and (iout_ua lt 140)
 
 * voltage injection
 ac dec 40 1 1g
@@ -96,8 +97,7 @@ meas ac phase_at_ugf find loop_phase at=ugf_hz
 meas ac dc_gain_db find loop_db at=1
 
 * print pm_deg only for a live circuit
-let live = (vref_v gt 0.05) & (vref_v lt 0.35) & (iout_ua gt 70) & (iout_ua lt 140)
-if live
+if op1.live
   let pm_deg = 180 + phase_at_ugf
   echo "pm_deg = $&pm_deg"
 else

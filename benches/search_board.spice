@@ -94,8 +94,8 @@ let code = 32*(end5 gt half) + 16*(end4 gt half) + 8*(end3 gt half) + 4*(end2 gt
 
 * print the full scale only for a live circuit whose search finished
 let fs = -iout_end*1e6
-let live = (vref_v gt 0.05) & (vref_v lt 0.35) & (fs gt 50) & (fs lt 150)
-if live & (done_v gt half)
+let live = (vref_v gt 0.05) and (vref_v lt 0.35) and (fs gt 50) and (fs lt 150)
+if live and (done_v gt half)
   echo "trim_code = $&code"
   echo "fs_ua = $&fs"
 else

@@ -2,8 +2,8 @@
 .include netlist/vref.spice
 .include netlist/niatrim.spice
 
-* supply ramp behind the tester's 1 ohm
-vsupply supply 0 pwl(0 0 10u {vdd})
+* supply ramp behind the tester's 1 ohm, full supply for the DC solution
+vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
 rsupply supply vdd 1
 
 * CML tail held at vout
@@ -58,8 +58,8 @@ echo "iout_dc_ua = $&iout_dc_ua"
 
 * ramp from zero and judge against the expectation
 tran 20n 300u
-let vref_error = abs(v(xtop.vref) - vref_final)/vref_final
-let iout_error = abs(-i(vload) - iout_final)/iout_final
+let vref_error = abs(v(xtop.vref) - op1.vref_final)/op1.vref_final
+let iout_error = abs(-i(vload) - op1.iout_final)/op1.iout_final
 meas tran vref_end find vref_error at=300u
 meas tran iout_end find iout_error at=300u
 meas tran vref_last when vref_error=0.01 cross=last
@@ -67,9 +67,9 @@ meas tran iout_last when iout_error=0.01 cross=last
 
 * print settle_us only for a live circuit that arrived
 * Untrimmed, the full scale lies within 0.7 to 1.4 of 100 uA, so that is the live window.
-let live = (vref_final gt 0.05) & (vref_final lt 0.35) & (iout_final gt 70e-6) & (iout_final lt 140e-6)
-let arrived = (vref_end lt 0.01) & (iout_end lt 0.01)
-if live & arrived
+let live = (op1.vref_final gt 0.05) and (op1.vref_final lt 0.35) and (op1.iout_final gt 70e-6) and (op1.iout_final lt 140e-6)
+let arrived = (vref_end lt 0.01) and (iout_end lt 0.01)
+if live and arrived
   let settle_us = vref_last*1e6
   if iout_last gt vref_last
     let settle_us = iout_last*1e6

@@ -57,7 +57,7 @@ meas tran iout avg i(vload) from=190u to=200u
 * print idd_ua only for a live circuit
 let iout_ua = -iout*1e6
 echo "iout_ua = $&iout_ua"
-let live = (vref_v gt 0.05) & (vref_v lt 0.35) & (iout_ua gt 70) & (iout_ua lt 140)
+let live = (vref_v gt 0.05) and (vref_v lt 0.35) and (iout_ua gt 70) and (iout_ua lt 140)
 if live
   let idd_ua = -idd*1e6
   echo "idd_ua = $&idd_ua"

@@ -5,7 +5,7 @@ import sys
 
 FIXED_UNITS = 86
 BITS = 6
-RES = "sky130_fd_pr__res_high_po w=0.69 l=1.32"
+RES = "sky130_fd_pr__res_high_po w=0.69 l=1.01"
 
 
 def mos(name, kind, drain, gate, source, bulk, width, length):
@@ -37,7 +37,7 @@ def main():
         "* mirror input above it keeps 0.15 V of drain headroom at ss and 0 C.",
         mos("xfollow", "nfet_01v8", "drain", "gate", "fb", "vss", 4, 1),
         "",
-        "* fixed part, 86 units of about 1.15 kOhm",
+        "* fixed part, 86 units of 1.0 kOhm",
         "* Unit resistors are identical, heads included, so a segment of 2^k units keeps its ratio",
         "* over process and temperature.",
     ]

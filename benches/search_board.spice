@@ -57,7 +57,7 @@ xtop vdd 0 iout c5 c4 c3 c2 c1 c0 tc2 tc1 tc0 t5 t4 t3 t2 t1 t0
 + rep_en obs rep vtrimref cmp_clk cmp niatrim
 
 .control
-save v(xtop.vref) v(xtop.drain) i(vload) v(rep) v(done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
+save v(vdd) v(xtop.vref) v(xtop.drain) i(vload) v(rep) v(done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 
 * run to the end of the search and past the replica's release
 tran 50n 300u

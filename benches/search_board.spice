@@ -38,8 +38,10 @@ rtrim_in2 vdd trim_in2 1k
 rtrim_in1 0 trim_in1 1k
 rtrim_in0 vdd trim_in0 1k
 
-* obs pin, held at obs_level for the whole run
-vobs obs_src 0 pwl(0 0 10u {vdd*obs_level})
+* obs pin, held at obs_level through the search
+* It is released at 280 us, after done, because obs mode puts fb on the loaded rep pad and
+* the full scale is read in normal mode.
+vobs obs_src 0 pwl(0 0 10u {vdd*obs_level} 280u {vdd*obs_level} 280.002u 0)
 robs obs_src obs 1k
 
 * tester clock, reset and start through 50 ohm with 2 ns edges

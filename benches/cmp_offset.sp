@@ -1,0 +1,64 @@
+cmp_offset: StrongARM offset and kickback on the replica node
+
+* supply
+vsupply vdd 0 {vdd}
+
+* replica side, ramped 0.2 mV per strobe through the off-chip resistor
+* The ramp holds 10 mV low for the kickback strobe, then runs 20 mV, which covers five
+* sigma of offset either way. The 1 us lag of rep reads as about 0.2 mV of positive offset.
+.param ramp_rate=200
+vramp ramp 0 pwl(0 {vtrimref-0.010} 6u {vtrimref-0.010} 106u {vtrimref+0.010})
+rext ramp rep {rext}
+
+* hold capacitor beside the comparator and tester probe
+* Four 38 um squares keep at least 10 pF at the low capacitor corner (1.78 fF/um2).
+xcrep1 rep 0 sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xcrep2 rep 0 sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xcrep3 rep 0 sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xcrep4 rep 0 sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+cprobe_rep rep 0 20p
+
+* tester reference
+vtester refsrc 0 {vtrimref}
+rtester refsrc inn 1k
+cprobe_inn inn 0 20p
+
+* strobe at 1 MHz through a kit buffer
+vstrobe strobe 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
+xbuf strobe 0 0 vdd vdd cmp_clk sky130_fd_sc_hd__buf_2
+
+* comparator and its load
+xdut vdd 0 cmp_clk rep inn outp outn strongarm
+xloadn outn 0 0 vdd vdd outn_buf sky130_fd_sc_hd__buf_2
+
+* sample outp in precharge, 250 ns after each strobe, as the trim logic does
+* Deciding from outp itself would count a runt at a strobe as a flip.
+vsample sample 0 pulse(0 {vdd} 1.25u 1n 1n 199n 1u)
+xsbuf sample 0 0 vdd vdd sample_clk sky130_fd_sc_hd__buf_2
+xflop sample_clk outp 0 0 vdd vdd decision sky130_fd_sc_hd__dfxtp_1
+
+.tran 2n 106u
+.save v(ramp) v(rep) v(cmp_clk) v(outp) v(decision) v(xdut.xp)
+
+* find the first strobe that reads the replica above vtrimref
+* The sample comes 0.75 us after the strobe, so the ramp is taken back by that time.
+.meas tran v_flip find v(ramp) when v(decision)='vdd/2' rise=1 td=3u
+.meas tran offset_mv param='(v_flip-ramp_rate*0.75e-6-vtrimref)*1000'
+
+* check liveness from the sampled swing over the ramp
+.meas tran decision_low max v(decision) from=3u to=4u
+.meas tran decision_high min v(decision) from=105u to=106u
+.meas tran swing_v param='decision_high-decision_low'
+
+* measure kickback on rep at the 4.5 us strobe, while the ramp is held
+.meas tran rep_before find v(rep) at=4.49u
+.meas tran rep_max max v(rep) from=4.49u to=5.49u
+.meas tran rep_min min v(rep) from=4.49u to=5.49u
+.meas tran kickback_mv param='max(rep_max-rep_before, rep_before-rep_min)*1000'
+
+* measure decision time at the same strobe, 10 mV below the reference
+.meas tran t_strobe when v(cmp_clk)='vdd/2' rise=5
+.meas tran t_decide when v(xdut.xp)='vdd/2' fall=5
+.meas tran decision_ns param='(t_decide-t_strobe)*1e9'
+
+.end

@@ -1,0 +1,100 @@
+// Successive-approximation magnitude trim
+
+module sar_trim (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       start,
+    input  logic       cmp,
+    input  logic [5:0] trim_in,
+    output logic [5:0] t,
+    output logic       rep_en,
+    output logic       cmp_clk,
+    output logic       done,
+    output logic [5:0] trim
+);
+
+    typedef enum logic [1:0] {IDLE, WAKE, SETTLE, STROBE} state_t;
+
+    state_t     state;
+    logic [3:0] count;
+    logic [2:0] bit_index;
+    logic [5:0] code;
+    logic       searched;
+    logic       start_seen;
+
+    // Select the fuse code until a search has started since reset.
+    // The select is combinational from an asynchronously cleared flag, so t follows
+    // trim_in even when no clock edge ever arrives.
+    assign t    = searched ? code : trim_in;
+    assign trim = code;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state      <= IDLE;
+            count      <= '0;
+            bit_index  <= '0;
+            code       <= '0;
+            searched   <= 1'b0;
+            start_seen <= 1'b0;
+            rep_en     <= 1'b0;
+            cmp_clk    <= 1'b0;
+            done       <= 1'b0;
+        end else begin
+            start_seen <= start;
+
+            case (state)
+                // Wait for a start edge
+                IDLE: begin
+                    if (start && !start_seen) begin
+                        code     <= '0;
+                        searched <= 1'b1;
+                        rep_en   <= 1'b1;
+                        done     <= 1'b0;
+                        count    <= '0;
+                        state    <= WAKE;
+                    end
+                end
+
+                // Let the replica settle, then try t5
+                WAKE: begin
+                    count <= count + 1'b1;
+                    if (count == 4'd15) begin
+                        code[5]   <= 1'b1;
+                        bit_index <= 3'd5;
+                        state     <= SETTLE;
+                    end
+                end
+
+                // Settle the trial code, then strobe
+                SETTLE: begin
+                    count <= count + 1'b1;
+                    if (count == 4'd15) begin
+                        cmp_clk <= 1'b1;
+                        state   <= STROBE;
+                    end
+                end
+
+                // Keep the bit while the replica is above vtrimref.
+                // cmp is taken at the edge that ends the strobe, because the comparator's
+                // latch holds its decision through precharge and a separate sample clock
+                // would push the search past 270 us.
+                STROBE: begin
+                    cmp_clk         <= 1'b0;
+                    code[bit_index] <= cmp;
+                    if (bit_index == 3'd0) begin
+                        rep_en <= 1'b0;
+                        done   <= 1'b1;
+                        state  <= IDLE;
+                    end else begin
+                        code[bit_index - 1'b1] <= 1'b1;
+                        bit_index              <= bit_index - 1'b1;
+                        state                  <= SETTLE;
+                    end
+                end
+
+                default: state <= IDLE;
+            endcase
+        end
+    end
+
+endmodule

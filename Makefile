@@ -8,8 +8,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: cosim
 	@echo "make: trim search at tt_1v80_27C"
-	signoff sim signoff/niatrim.toml trim_search --corner tt_1v80_27C | tee $(BUILD)/trim_search_tt.log
-	@grep -E "^ *(fs_ua|trim_code)" $(BUILD)/trim_search_tt.log || { echo "make: no trimmed full scale printed"; exit 1; }
+	@mkdir -p $(BUILD)
+	signoff sim signoff/niatrim.toml trim_search --corner tt_1v80_27C --samples 0 -j 2 > $(BUILD)/trim_search_tt.log
+	@grep -m1 -oE "trim_code=[0-9]+, fs_ua=[0-9.]+" $(BUILD)/trim_search_tt.log \
+		|| { cat $(BUILD)/trim_search_tt.log; echo "make: no trimmed full scale printed"; exit 1; }
 
 include mk/cosim.mk
 
@@ -31,10 +33,10 @@ signoff-run: cosim
 test: unit logic-check signoff-run
 
 # trim range and loop margin at the corners and crossings, outside CI
-crossings: cosim
-	@mkdir -p doc/runs
-	signoff sim runs/crossings.toml trim_range | tee $(BUILD)/crossings_trim_range.log
-	signoff sim runs/crossings.toml loop_pm | tee $(BUILD)/crossings_loop_pm.log
+crossings:
+	@mkdir -p $(BUILD)
+	signoff sim runs/crossings.toml trim_range -j 2 | tee $(BUILD)/crossings_trim_range.log
+	signoff sim runs/crossings.toml loop_pm -j 2 | tee $(BUILD)/crossings_loop_pm.log
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,104 @@
+# Design failures
+
+Each note gives what failed, its cause and the fix. Figures come from scratch ngspice runs on
+the schematic unless a `signoff sim` run is named.
+
+## Reference
+
+**Branch current undefined with M2 gated from vg.** With M1, M2 and M3 all in weak inversion
+the loop is scale-invariant, and the current was set only where M3 left weak inversion. It
+ranged from 4 pA to 1.2 uA over M2 sizes at tt. M2 is now a triode resistor of twelve
+nfet_01v8 (W=0.42, L=16) in series with their gates on vdd, so the branch current is Vref/R
+(38 to 106 nA over the corners).
+
+**Negative pclm at ss.** nfet_01v8 at W=0.42, L=20 stops ngspice at ss with "Pclm is not
+positive". M2 uses L=16, which is clean at tt, ss and ff.
+
+**Zero-TC ratio moved with device width.** One wide M1 and M3 put the zero-TC ratio near 4.9,
+while repeated W=1 units put it near 3, because of the narrow-width shift of Vth. The core is
+built and explored with repeated W=2, L=4 units only.
+
+**Sizing script missed K.** Holding the current constant and averaging eta predicted K = 2.45
+(and the closed form 1.85). The M2 current falls about 0.45%/C and the two flavours have eta
+of 1.60 and 1.42, so both move the zero-TC point. The script now fits eta(T), solves Vref with
+I = Vref/R(T), and prints K = 4.80 at tt against a simulated optimum near 4.2.
+
+**Vref below its 0.16 V aim.** The zero-TC point of the two flavours at L=4 lies at 0.134 to
+0.142 V. It stays inside the 0.12 to 0.20 V window at the chosen codes, so Ru was lowered
+from 1.15 to 1.0 kOhm to centre the trim law (full scale 98 uA at code 31, tt).
+
+**A ramp left the core dead while .op found it live.** Without the start-up, a 10 us ramp
+left vref under 0.1 mV at 300 us, yet `.op` from a dead nodeset still landed live. Liveness is
+shown by pinning vbp, vg and vref at the dead state: with the start-up the vbp pin must
+supply 41 uA (ss, 1.62 V, 0 C) to 71 uA (ff, 1.98 V, 70 C), so the dead state is not a DC
+solution.
+
+**PMOS on vbp in the start-up.** Only a PMOS from vbp with its gate on vg is on in the dead
+state and off in every running state over 1.62 to 1.98 V. It is kept (W=0.42, L=4) against the
+rule that off devices on vbp are NMOS, because its Vsg stays under 0.6 V when running and it
+leaks 23 pA at ff, 1.98 V, 70 C, 0.03% of the branch.
+
+**The start-up capacitor fault is not caught.** With the hold capacitor removed
+(tests/faults/no_startup_cap.patch) the detector alone starts the core from a 10 us ramp in
+19 to 28 us at every corner and both temperature ends (`signoff sim ... startup` on a patched
+copy). The startup row cannot see the fault, so it stands on the pending list. The capacitor
+is kept for faster ramps than the bench's.
+
+## Mirror and DAC
+
+**Replica ratio spread.** pmirror units of 10/2 gave I(rep)/IFS a sigma of 0.94% over ten
+seeds at tt, against a 1% budget for the whole replica term. Units of 40/4 give 0.42% with
+V(in) still at 0.49 V at ss, 1.62 V, 0 C and 1.7 uA.
+
+**DAC unit near saturation at ff with low resistors.** Checked with typical resistors, the
+cascode bias resistor (0.69/37) left the unit 95 mV above Vdsat once the corner's own low
+resistors were used. It is 0.69/42 now, with at least 119 mV for the unit and 233 mV for the
+cascode.
+
+**odac cascode margin at 1.7 uA.** At ss, 1.62 V, 0 C the odac cascode kept only 44 mV. The
+bias diode was widened from 1/4 to 2/4, which leaves at least 0.12 V over 0.9 to 1.7 uA.
+
+## Comparator
+
+**Runt on outp read as a decision.** Near balance both StrongARM nodes crossed a mid-rail
+inverter for a moment and outp pulsed high before the latch settled. The first inverter on
+each side is skewed to trip near 0.7 V, and the offset bench samples outp with a kit flip-flop
+250 ns into precharge, as the logic does.
+
+**Offset margin with a 6 um2 pair.** Ten samples gave a sigma of 1.74 mV. The pair is 5/1.5 um
+(7.5 um2) and the sigma 1.47 mV, at the cost of kickback rising from 0.45 to 0.57 mV.
+
+**Kickback on 1 pF flipped a decision.** In a stand-in co-simulation with 1 pF on the
+comparator input the search ended at 42 instead of 40. With the rep capacitance in place it
+ends at 40, which is the case that the 10.9 pF on rep covers.
+
+## Logic and co-simulation
+
+**vlnggen names its library after a .v source.** With only .sv sources the library came out
+as `.so`. The make rule links the wrapper into the build folder as a .v file.
+
+**d_cosim keeps its outputs across analyses.** A second analysis in one ngspice process read a
+wrong code before start, because the shim keeps its previous outputs in the loaded library.
+Every bench runs one search in each ngspice process.
+
+**Icarus $isunknown on task arguments.** `$isunknown` of a concatenation of task arguments
+returned true with every bit known. The checks use `(^{...}) === 1'bx`, and a copy that never
+asserts reset still fails on unknown outputs.
+
+## Benches
+
+**Operating point at zero supply.** The startup deck's `.op` took the supply ramp's value at
+t = 0 and solved a dead circuit. The supply source has a DC value of vdd beside its ramp.
+
+**Loop gain read 0 dB.** Tian's formula was first combined with the current injected on the
+wrong side of the probe. The deck now forms the voltage and current return ratios explicitly
+and combines them, which agrees with the voltage return ratio (85.9 dB at 1 Hz) where the
+gate node is capacitive.
+
+**Control expressions.** In ngspice control lines `>` is an output redirect and vectors stay
+in the plot that made them. The decks use `gt` and `lt`, and name the plot (`op1.live`).
+
+**Obs held high corrupts full scale after the search.** With obs still high after done, fb
+joins the loaded rep pad and the full scale read 322 uA, while the search itself ended on the
+right code (28 at tt). The search bench releases obs at 280 us, after done, before it reads
+the full scale.

@@ -1,0 +1,126 @@
+# Niatrim
+
+Niatrim is a trimmed bias-current DAC for SKY130. It sinks a 6-bit programmable current of
+100 uA full scale (code 63) into a CML tail held near 0.6 V, from a 1.62 to 1.98 V supply over
+0 to 70 C. A two-threshold subthreshold MOS reference sets about 0.137 V, an OTA forces it
+across a trimmed res_high_po string, and a cascoded PMOS mirror feeds a binary
+current-steering DAC of 63 cascoded units. At test, a successive-approximation search in
+SystemVerilog sets the resistor trim by weighing a quarter-scale replica of the full scale,
+dropped across an off-chip 32 kOhm resistor, against a 0.8 V tester reference in a StrongARM
+comparator. In the field the trim codes come from static pins (fuses).
+
+```
+ tc[2:0]                      t[5:0]                          code[5:0]
+    |                            |                                |
+ +--v------+ vref +-----+ gate +-v-------+ drain +---------+ odac +-v----------+
+ | vref    |----->| ota |----->| vtoi    |------>| pmirror |----->| dac        |--> iout (0.6 V)
+ | core +  |      |     |<-----| follower| fb    | cascoded|      | 63 units   |
+ | startup |      +--^--+      | + trim R|--obs--+ PMOS    |      +------------+
+ +---------+ vbp     |         +---------+   |   |         |--orep--+--> rep pad --32k--> vss
+     +---------------+ (OTA tail bias)       +-------------------->-+   (10.9 pF on chip)
+                                                   rep_en           |
+                                vtrimref (0.8 V) ------------> strongarm --> cmp
+         sar_trim: clk, rst_n, start, cmp, trim_in -> t[5:0], rep_en, cmp_clk, done, trim[5:0]
+```
+
+## Results
+
+Every figure below comes from `signoff run signoff/niatrim.toml` in CI (`.ci/run` on a fresh
+clone), on the schematic with junction areas and estimated wire loads. Nothing is drawn or
+extracted yet. The worst value over the corners, temperatures and samples of each row is given,
+with where it occurred.
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| ref_tc, box TC after TC trim | at most 200 ppm/C | 23.1 ppm/C | tt_1v80_27C | schematic |
+| ref_tc_stretch | at most 100 ppm/C | 23.1 ppm/C | tt_1v80_27C | schematic |
+| ref_psrr at 1 kHz | at least 20 dB | 38.5 dB | ss_1v62_0C | schematic |
+| loop_pm | at least 55 deg | 75.5 deg | ff_1v98_70C | schematic |
+| startup, 10 us ramp to within 1% | at most 100 us | 27.5 us | ss_1v62_0C, 0 C | schematic |
+| dac_inl, 10 samples a corner | at most 0.7 LSB | 0.056 LSB | ff_1v98_70C, sample 2 | schematic |
+| fs_trimmed_typ | 96 to 104 uA | 100.42 uA (code 28) | tt_1v80_27C | schematic |
+| fs_trimmed | 96 to 104 uA | 100.29 to 101.01 uA | ss_1v62_0C (code 11) | schematic |
+| fs_trimmed_mismatch, 5 samples | 96 to 104 uA | 99.99 to 101.46 uA | tt_1v80_27C, sample 5 | schematic |
+| fs_drift (stretch) | at most 1.5% | 2.33%, not met | tt_1v80_27C | schematic |
+| supply_current | at most 300 uA | 18.5 uA | tt_1v80_27C | schematic |
+| model_agreement | at most 2% | not built | | |
+| logic_bench, logic_reset, logic_route, logic_setup_slack, logic_hold_slack | 0 failures, 0 unknowns, 0 violations, slack at least 0 | not built | | |
+
+The project adds rows of its own in signoff/niatrim.toml.
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| fs_line_low, trimmed at 1.80 V, read at 1.62 V | 96 to 104 uA | 98.59 uA | ss_1v62_0C | schematic |
+| fs_line_high, trimmed at 1.80 V, read at 1.98 V | 96 to 104 uA | 101.79 uA | tt_1v80_27C | schematic |
+| fs_trimmed_obs_high, search with obs held high | 96 to 104 uA | 100.43 uA | tt_1v80_27C | schematic |
+| trim_in_load, t follows trim_in before a search | 1 | 1 | tt_1v80_27C | schematic |
+| cmp_offset, mean plus and minus 3 sigma of 10 samples | at most 6 mV | -5.42 to 3.42 mV | tt_1v80_27C | schematic |
+| cmp_kickback on rep | at most 1 mV | 0.66 mV | ff_1v98_70C | schematic |
+| search_headroom, lowest mirror input during a search | at least 0.35 V | 0.479 V | ss_1v62_0C, 0 C | schematic |
+
+The verdict of that run is SIGNOFF OPEN: the model, the logic bench, the reset test and the
+flow are not built, and the planted start-up fault is not caught (signoff/pending).
+The datasheet (doc/datasheet.md) gives the trim range, the reference sizing and the curves.
+
+## Getting started
+
+You need the machine's EDA tools on PATH (ngspice 45, Verilator, Icarus Verilog), the sky130A
+PDK under `$PDK_ROOT`, Python 3.11 and `signoff`, the project's sign-off command. Two commands
+cover normal use:
+
+| Command | What it does |
+|---|---|
+| `make` | builds the trim logic for ngspice, runs the trim search on the whole circuit at tt_1v80_27C and prints the trimmed full scale (`fs_ua`) and code |
+| `make test` | runs the measurement tests, the quick logic checks and `signoff run` on every configuration in signoff/ |
+
+`make crossings` runs the trim range and the loop margin at the corners and at the crossings
+of process, supply and passives (runs/crossings.toml). It takes about 10 minutes and is not
+part of CI. `make netlists` types out the DAC and V-to-I netlists again from their scripts.
+
+## Sign-off
+
+The project needs `signoff`. `signoff run signoff/niatrim.toml` simulates every bench at the
+corners and mismatch samples of the locked limits and judges every row. Its last line is the
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is
+on the pending list, signoff/pending, which CI prints. The design is not signed off while a
+row stands there.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| iout | analog sink | 0 to 100 uA, held near 0.6 V by the load |
+| c5..c0 | digital in | DAC code, static |
+| tc2..tc0 | digital in | reference TC code (fuses) |
+| trim_in[5:0] | digital in | magnitude code (fuses), used until a search has started since reset |
+| obs | digital in | test mode, joins fb to rep while rep_en is low |
+| rep | analog out | replica current, a quarter of full scale, into 32 kOhm while rep_en is high |
+| vtrimref | analog in | 0.8 V tester reference during the search |
+| clk, rst_n, start | digital in | 1 MHz trim clock, reset, search request |
+| done, trim[5:0] | digital out | search finished and its code, for the fuses |
+
+At test, the tester first reads V(rep) in obs mode at 0 and 70 C with the 32 kOhm resistor
+disconnected and a high-impedance meter on rep, and fuses the TC code that moves least. It
+then connects 32 kOhm and the 0.8 V reference, releases rst_n, and pulses start 150 us after
+power-up. The search ends about 270 us after power-up with done high, and trim[5:0] is fused.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| netlist/ | one SPICE subcircuit a block, and the parents vref and niatrim |
+| rtl/ | sar_trim.sv and its d_cosim wrapper |
+| benches/ | ngspice decks and command benches of every row |
+| meas/, tests/ | measurement code and its tests, logic checks, planted faults |
+| tools/ | sizing script and netlist generators |
+| signoff/ | sign-off configuration, locked limits and the pending list |
+| doc/ | datasheet, design review, design failures |
+
+## CI
+
+`.ci/run` installs the Debian packages that it uses, checks the tools, and runs `make test`.
+On an 8-core machine the last CI run took 489 s of wall time and 47 CPU-minutes (2796 s of
+user and 34 s of system time), of which `signoff run` was 423 s for the rows and 59 s for the
+planted fault. One whole-circuit trim search takes about 60 s of CPU time. On a 2-core machine
+CI is expected to take about 25 minutes.

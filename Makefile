@@ -32,11 +32,15 @@ signoff-run: cosim
 
 test: unit logic-check signoff-run
 
-# trim range and loop margin at the corners and crossings, outside CI
+# shortest block benches at the corners and crossings, outside CI
 crossings:
 	@mkdir -p $(BUILD)
-	signoff sim runs/crossings.toml trim_range -j 2 | tee $(BUILD)/crossings_trim_range.log
-	signoff sim runs/crossings.toml loop_pm -j 2 | tee $(BUILD)/crossings_loop_pm.log
+	@for bench in trim_range loop_pm ref_tc ref_psrr startup dac_inl cmp_offset; do \
+		echo "make: $$bench at the corners and crossings"; \
+		signoff sim runs/crossings.toml $$bench -j 2 --samples 0 --out $(BUILD)/crossings/$$bench \
+			> $(BUILD)/crossings_$$bench.log || exit 1; \
+		grep -E "^row" $(BUILD)/crossings_$$bench.log; \
+	done
 
 clean:
 	rm -rf $(BUILD)

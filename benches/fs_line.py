@@ -11,7 +11,6 @@ SUPPLIES = [1.62, 1.8, 1.98]
 def main():
     env = spice.signoff_env()
 
-    print(f"picking the TC code in obs mode at {TRIM_SUPPLY} V", flush=True)
     tc_code = spice.pick_tc_code(env, TRIM_SUPPLY)
 
     print(f"searching the magnitude code at {TRIM_SUPPLY} V, 27 C", flush=True)
@@ -22,16 +21,11 @@ def main():
         control += [f"alter vsupply dc = {supply}",
                     spice.set_code("t", "code", 6, supply),
                     spice.set_code("tc", str(tc_code), 3, supply),
-                    spice.set_code("c", "63", 6, supply),
-                    "op",
-                    spice.echo(f"vref_{index}", "v(xtop.vref)"),
-                    spice.echo(f"iout_{index}", "-i(vload)")]
+                    spice.set_code("c", "63", 6, supply)] + spice.readings(index)
     values = spice.run(env, "fs_line", spice.top(spice.field_pins(tc_code)), "\n".join(control),
                        supply=TRIM_SUPPLY)
+    spice.live_all(values, range(len(SUPPLIES)))
 
-    print("checking liveness", flush=True)
-    for index in range(len(SUPPLIES)):
-        spice.live(values, f"_{index}")
     currents = [values[f"iout_{index}"] * 1e6 for index in range(len(SUPPLIES))]
     print(f"tc_code = {tc_code}")
     print(f"fs_code = {int(values['code'])}")

@@ -159,6 +159,29 @@ def echo(name, expression):
     return f"let result = {expression}\necho \"RESULT {name} $&result\""
 
 
+TEMPS = [0, 10, 20, 27, 40, 50, 60, 70]
+
+
+def readings(label):
+    """Control lines for one operating point, reading vref and the full scale."""
+    return ["op", echo(f"vref_{label}", "v(xtop.vref)"), echo(f"iout_{label}", "-i(vload)")]
+
+
+def temperature_sweep(temps):
+    """Control lines for operating points over temperature."""
+    lines = []
+    for temp in temps:
+        lines += [f"option temp = {temp}"] + readings(temp)
+    return lines
+
+
+def live_all(values, labels):
+    """Check liveness at every labelled operating point."""
+    print("checking liveness", flush=True)
+    for label in labels:
+        live(values, f"_{label}")
+
+
 def pick_tc_code(env, level):
     """Pick the TC code from V(rep) at 0 and 70 C in obs mode, as a tester reads it.
 
@@ -166,19 +189,16 @@ def pick_tc_code(env, level):
     """
     from meas.codepick import pick_flattest
 
+    print("picking the TC code in obs mode", flush=True)
     pins = {**field_pins(0), "obs": 1, "rep_load": "meter"}
     control = []
     for code in range(8):
         control.append(set_code("tc", str(code), 3, level))
         for temp in (0, 70):
-            control += [f"option temp = {temp}", "op",
-                        echo(f"rep_{code}_{temp}", "v(rep)"),
-                        echo(f"vref_{code}_{temp}", "v(xtop.vref)"),
-                        echo(f"iout_{code}_{temp}", "-i(vload)")]
+            control += [f"option temp = {temp}"] + readings(f"{code}_{temp}")
+            control.append(echo(f"rep_{code}_{temp}", "v(rep)"))
     values = run(env, "tc_pick", top(pins), "\n".join(control), supply=level)
-    for code in range(8):
-        for temp in (0, 70):
-            live(values, f"_{code}_{temp}")
+    live_all(values, [f"{code}_{temp}" for code in range(8) for temp in (0, 70)])
     cold = {code: values[f"rep_{code}_0"] for code in range(8)}
     hot = {code: values[f"rep_{code}_70"] for code in range(8)}
     return pick_flattest(cold, hot)

@@ -56,27 +56,11 @@ echo "vref_dc_v = $&vref_final"
 let iout_dc_ua = iout_final*1e6
 echo "iout_dc_ua = $&iout_dc_ua"
 
-* ramp from zero and judge against the expectation
+* ramp from zero and write the waveforms for the post script
 tran 20n 300u
-let vref_error = abs(v(xtop.vref) - op1.vref_final)/op1.vref_final
-let iout_error = abs(-i(vload) - op1.iout_final)/op1.iout_final
-meas tran vref_end find vref_error at=300u
-meas tran iout_end find iout_error at=300u
-meas tran vref_last when vref_error=0.01 cross=last
-meas tran iout_last when iout_error=0.01 cross=last
-
-* print settle_us only for a live circuit that arrived
-* Untrimmed, the full scale lies within 0.7 to 1.4 of 100 uA, so that is the live window.
-let live = (op1.vref_final gt 0.05) and (op1.vref_final lt 0.35) and (op1.iout_final gt 70e-6) and (op1.iout_final lt 140e-6)
-let arrived = (vref_end lt 0.01) and (iout_end lt 0.01)
-if live and arrived
-  let settle_us = vref_last*1e6
-  if iout_last gt vref_last
-    let settle_us = iout_last*1e6
-  end
-  echo "settle_us = $&settle_us"
-else
-  echo "startup: no settle time, live $&live arrived $&arrived"
-end
+let iout_ua = -i(vload)*1e6
+set wr_singlescale
+set wr_vecnames
+wrdata startup_wave.txt v(xtop.vref) iout_ua
 .endc
 .end

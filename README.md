@@ -73,9 +73,9 @@ cover normal use:
 | `make` | builds the trim logic for ngspice, runs the trim search on the whole circuit at tt_1v80_27C and prints the trimmed full scale (`fs_ua`) and code |
 | `make test` | runs the measurement tests, the quick logic checks and `signoff run` on every configuration in signoff/ |
 
-`make crossings` runs the trim range and the loop margin at the corners and at the crossings
-of process, supply and passives (runs/crossings.toml). It takes about 10 minutes and is not
-part of CI. `make netlists` types out the DAC and V-to-I netlists again from their scripts.
+`make crossings` runs the shortest bench of each block, the trim range and the loop margin at
+the corners and at the crossings of process, supply and passives (runs/crossings.toml). It
+takes about 10 minutes and is not part of CI. Its last results are in the datasheet. `make netlists` types out the DAC and V-to-I netlists again from their scripts.
 
 ## Sign-off
 
@@ -122,5 +122,7 @@ power-up. The search ends about 270 us after power-up with done high, and trim[5
 `.ci/run` installs the Debian packages that it uses, checks the tools, and runs `make test`.
 On an 8-core machine the last CI run took 489 s of wall time and 47 CPU-minutes (2796 s of
 user and 34 s of system time), of which `signoff run` was 423 s for the rows and 59 s for the
-planted fault. One whole-circuit trim search takes about 60 s of CPU time. On a 2-core machine
-CI is expected to take about 25 minutes.
+planted fault. One whole-circuit trim search at tt_1v80_27C took 61 s of CPU time on an idle
+machine (`signoff sim signoff/niatrim.toml trim_search_obs -j 1`) and 79 s beside other runs
+(its CI deck rerun alone in ngspice). CI has not been run on a 2-core machine. At 47
+CPU-minutes it should take about 25 minutes there.

@@ -1,0 +1,156 @@
+# Niatrim datasheet
+
+Niatrim sinks a 6-bit programmable current of 100 uA full scale into a CML tail near 0.6 V. A
+two-threshold subthreshold reference (nfet_01v8_lvt against nfet_01v8) sets Vref, an OTA
+forces it across a res_high_po string R = Ru(86 + t) with Ru = 1.0 kOhm, and a cascoded PMOS
+mirror copies the string current Iref into the DAC bias (12 Iref into a 9-unit diode) and
+into the replica (21 Iref). Full scale is 84 Iref and the replica a quarter of it. Every
+figure here is from the schematic with junction areas and estimated wire loads. No block is
+drawn yet, and no figure comes from an extracted layout or from a model.
+
+## Electrical characteristics
+
+Figures are the worst over the corners tt_1v80_27C, ss_1v62_0C and ff_1v98_70C, from the CI
+run of `signoff run signoff/niatrim.toml` unless another run is named.
+
+| Parameter | Conditions | Limit | Value | Source |
+|---|---|---|---|---|
+| Full scale after trim | 27 C, each corner | 96 to 104 uA | 100.29 to 101.01 uA | schematic |
+| Full scale after trim, mismatch | tt, 5 samples | 96 to 104 uA | 99.99 to 101.46 uA | schematic |
+| Full scale, trimmed at 1.80 V | 1.62 V and 1.98 V, 27 C | 96 to 104 uA | 98.59 to 101.79 uA | schematic |
+| Full-scale drift after trim | 0 to 70 C | at most 1.5% (stretch) | 2.10 to 2.33% | schematic |
+| Reference voltage | 27 C, chosen TC code | 0.12 to 0.20 V | 0.134 to 0.142 V | schematic |
+| Reference TC, box method | 0 to 70 C, after TC trim | at most 200 ppm/C | 15.8 to 23.1 ppm/C | schematic |
+| Reference supply rejection | 1 kHz | at least 20 dB | 38.5 dB | schematic |
+| V-to-I loop phase margin | with mirror and DAC load | at least 55 deg | 75.5 deg | schematic |
+| Start-up time to 1% | 10 us ramp, 0 and 70 C | at most 100 us | 19.2 to 27.5 us | schematic |
+| DAC INL | 10 samples a corner | at most 0.7 LSB | 0.056 LSB | schematic |
+| Supply current | tt, code 63, replica off | at most 300 uA | 18.5 uA | schematic |
+| Comparator offset | tt, 10 samples, mean and 3 sigma | at most 6 mV | -5.42 to 3.42 mV | schematic |
+| Comparator kickback on rep | 10.9 pF on chip | at most 1 mV | 0.47 to 0.66 mV | schematic |
+| Mirror input during a search | ss, 1.62 V, 0 C | at least 0.35 V | 0.479 V | schematic |
+
+## Reference sizing
+
+tools/size_ref.py extracts Vth(T), the current factor and eta of both flavours at the unit
+size (W = 2 um, L = 4 um) in ngspice, solves Vref together with the M2 current over 0 to 70 C,
+and prints the zero-TC ratio K of M1 to M3. Its tt run printed the figures below (the ss and
+ff runs used `--corner ss --vdd 1.62` and `--corner ff --vdd 1.98`).
+
+| Figure | nfet_01v8 | nfet_01v8_lvt |
+|---|---|---|
+| Vth at 35 C | 0.559 V | 0.481 V |
+| Vth temperature slope | -0.730 mV/C | -0.780 mV/C |
+| eta at 35 C | 1.600 | 1.416 |
+| Current-factor temperature exponent | -0.30 | -1.53 |
+
+| Corner | K from the script | Chosen TC code (ref_tc) | K of that code |
+|---|---|---|---|
+| tt, 1.80 V | 4.80 | 3 | 4.0 |
+| ss, 1.62 V | 5.17 | 4 | 4.5 |
+| ff, 1.98 V | 4.47 | 3 | 4.0 |
+
+M3 is two units and M1 five fixed units plus TC fingers of 1, 2 and 4 units, so code c gives
+K = (5 + c)/2. The simulated optimum at tt lies between codes 3 and 4, where the box TC falls
+to 23 ppm/C at code 3 and rises to 46 ppm/C at code 4 with the opposite sign (run of
+tools/plot_datasheet.py). Interpolated, the optimum is K = 4.17, so the script reads about
+15% high. The closed-form zero-TC condition, which holds the current and eta constant, gives
+K = 1.85, and misses because the M2 current falls about 0.45%/C and eta differs between the
+flavours (a thesis on a subthreshold MOSFET voltage reference, chapter 4, equation 4-9).
+
+![Vref against temperature for the eight TC codes, tt_1v80_27C](img/vref_tc.png)
+
+## Magnitude trim
+
+The search keeps each bit while the replica across 32 kOhm is above 0.8 V, so it ends on the
+largest code whose full scale is still above 100 uA, within one step. The step is 1.16% of
+full scale at code 0 and 0.67% at code 63.
+
+| Corner | Full scale at t = 0 (at least 103 uA) | at t = 63 (at most 97 uA) | Trimmed code |
+|---|---|---|---|
+| tt_1v80_27C | 132.7 uA | 77.0 uA | 28 |
+| ss_1v62_0C | 117.6 uA | 68.2 uA | 11 |
+| ff_1v98_70C | 155.7 uA | 90.4 uA | 50 |
+| ss, 1.98 V, 0 C | 118.1 uA | 68.4 uA | |
+| ff, 1.62 V, 70 C | 151.2 uA | 87.8 uA | |
+| ss, 1.62 V, 0 C, resistors low | 154.3 uA | 89.7 uA | |
+| ff, 1.98 V, 70 C, resistors high | 118.5 uA | 68.7 uA | |
+
+The trim range comes from `make crossings` (trim_range, operating points at each corner's own
+temperature with its chosen TC code), and the trimmed codes from the CI run at 27 C. The
+smallest margins are 14.6 uA at t = 0 (ss_1v62_0C) and 6.6 uA at t = 63 (ff_1v98_70C). The
+same run gives a loop phase margin of 74.9 to 77.7 deg over all seven cases.
+
+![Full scale against trim code at the three corners](img/fs_trim.png)
+
+![One trim search on the whole circuit at tt_1v80_27C](img/trim_search.png)
+
+## Corners and crossings
+
+`make crossings` (runs/crossings.toml) runs the shortest bench of each block at the three
+corners and at four crossings, each at its own temperature, nominal with no mismatch. Its last
+run gave the figures below, and every one is inside its limit.
+
+| Case | ref_tc (ppm/C) | ref_psrr (dB) | startup (us) | loop_pm (deg) | dac_inl (LSB) | kickback (mV) |
+|---|---|---|---|---|---|---|
+| tt, 1.80 V, 27 C | 23.1 | 39.4 | 23.3 | 76.3 | 0.006 | 0.55 |
+| ss, 1.62 V, 0 C | 15.8 | 38.5 | 27.5 | 77.1 | 0.004 | 0.47 |
+| ff, 1.98 V, 70 C | 16.3 | 39.9 | 19.2 | 75.5 | 0.017 | 0.66 |
+| ss, 1.98 V, 0 C | 28.6 | 40.3 | 25.6 | 77.0 | 0.008 | 0.48 |
+| ff, 1.62 V, 70 C | 20.4 | 38.1 | 20.8 | 75.7 | 0.001 | 0.65 |
+| ss, 1.62 V, 0 C, resistors low | 15.8 | 38.5 | 22.8 | 74.9 | 0.004 | 0.51 |
+| ff, 1.98 V, 70 C, resistors high | 16.3 | 39.9 | 23.3 | 77.7 | 0.009 | 0.61 |
+
+## Full-scale error budget
+
+The terms below are measured where a run gives them. Line sensitivity is a term of its own,
+because the code is fused at one supply and must serve the whole range.
+
+| Term | Budget | Measured | Run |
+|---|---|---|---|
+| Quantisation | one step, 0.67 to 1.16% | 0 to +1.46% above 100 uA | CI, fs_trimmed and fs_trimmed_mismatch |
+| Comparator offset, 3 sigma | 0.75% | 0.68% (5.42 mV of 800 mV) | CI, cmp_offset |
+| Kickback | 0.13% | 0.08% (0.66 mV) | CI, cmp_kickback |
+| Replica against DAC | 1% | 0.42% sigma at tt, 10 seeds | scratch operating points of pmirror and dac |
+| Line sensitivity, 1.62 to 1.98 V | not in the first budget | -1.6% to +1.4% | CI, fs_line |
+
+With the line term the linear sum of the budget is 5.4%, over the 4% limit, while the
+random terms in quadrature with the line term added linearly give about 3.5%. The rows
+that hold full scale at 1.62 and 1.98 V with the code trimmed at 1.80 V are met at every
+corner, with the largest error of 1.8% at tt, 1.98 V.
+
+## DAC
+
+The DAC has 63 identical cascoded NMOS units (6.5/10 um) and a 9-unit bias diode, with
+differential switches that steer each unit to iout or to vdd. INL is the endpoint INL of the
+64 codes with iout held at 0.6 V.
+
+![DAC transfer and INL at tt_1v80_27C](img/dac_transfer.png)
+
+## Trim logic
+
+sar_trim drives t from trim_in until a search starts after reset, through a combinational
+select, so a stopped clock in the field still passes the fused code. On start it clears its
+code, raises rep_en, waits 16 clocks, and then spends 17 clocks on each bit (16 to settle and
+one strobe). At 1 MHz with start at 150 us, done rises at 268.5 us. A reset drops rep_en and
+cmp_clk at once.
+
+In ngspice the logic runs through d_cosim and Verilator behind a wrapper with one input and
+one output vector, and kit buffers (sky130_fd_sc_hd__buf_2) drive t, rep_en and cmp_clk.
+
+| Wrapper bit | Signal | Wrapper bit | Signal |
+|---|---|---|---|
+| din[9] | clk | dout[14:9] | t[5:0] |
+| din[8] | rst_n | dout[8] | rep_en |
+| din[7] | start | dout[7] | cmp_clk |
+| din[6] | cmp | dout[6] | done |
+| din[5:0] | trim_in[5:0] | dout[5:0] | trim[5:0] |
+
+## Test modes
+
+In obs mode (obs high, rep_en low) fb joins rep through an NMOS switch, so V(rep) shows Vref
+buffered by the V-to-I loop. You must disconnect the 32 kOhm resistor and read rep with a
+high-impedance meter in this mode, because 32 kOhm on rep would draw several microamps through
+the follower and the switch. The obs switch is driven by obs and not rep_en in the top, so a
+search started with obs still high runs normally (100.43 uA at tt in CI). Release obs before
+reading the full scale, because obs mode puts fb on the loaded pad.

@@ -53,12 +53,10 @@ xobsgate rep_en obs 0 0 vdd vdd obs_gated sky130_fd_sc_hd__and2b_1
 xmirror vdd 0 drain odac rep rep_en pmirror
 xdac vdd 0 odac iout c5 c4 c3 c2 c1 c0 dac
 xcmp vdd 0 cmp_clk rep vtrimref cmp cmp_b strongarm
-xcrep1 rep 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcrep2 rep 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcrep3 rep 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcrep4 rep 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcrep5 rep 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcrep6 rep 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcrep1 rep 0 sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xcrep2 rep 0 sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xcrep3 rep 0 sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xcrep4 rep 0 sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 cw_rep rep 0 150f
 cw_iout iout 0 100f
 cw_vtrimref vtrimref 0 50f

@@ -40,7 +40,8 @@ First review
    * - R4
      - Comparator kickback on the 32 kOhm rep node ends the search about 6% high.
      - serious
-     - 10.9 pF of MIM capacitance on rep beside the comparator.
+     - 11.6 pF of MIM capacitance on rep beside the comparator (10.3 pF at the low
+       capacitor corner).
      - cmp_offset (``cmp_offset`` and ``cmp_kickback`` rows), trim_search
    * - R5
      - The capacitor start-up leaves a zero-current DC solution.
@@ -104,7 +105,7 @@ Minor findings
      - loop_pm run at the passive crossings.
      - ``make crossings``
    * - rep capacitance over 100 pF slows settling past 0.2%.
-     - Tester load stated as 32 kOhm and 20 pF, 10.9 pF on chip.
+     - Tester load stated as 32 kOhm and 20 pF, 11.6 pF on chip.
      - trim_search
    * - A reset in mid-search must drop rep_en and cmp_clk at once and clear stale bits.
      - Asynchronous clear of rep_en, cmp_clk and the search register.

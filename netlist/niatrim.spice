@@ -22,14 +22,13 @@ xdac vdd vss odac iout c5 c4 c3 c2 c1 c0 dac
 * comparator
 xcmp vdd vss cmp_clk rep vtrimref cmp cmp_b strongarm
 
-* rep hold capacitor, six MIM plates of 1.8 pF
-* Keeps the strobe's kickback on rep under 1 mV behind the 32 kOhm pad load.
-xcrep1 rep vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcrep2 rep vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcrep3 rep vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcrep4 rep vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcrep5 rep vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcrep6 rep vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* rep hold capacitor, four MIM plates of 2.9 pF
+* The plates keep 10.3 pF at the low capacitor corner, so the strobe's kickback on rep stays
+* under 1 mV behind the 32 kOhm pad load.
+xcrep1 rep vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xcrep2 rep vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xcrep3 rep vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xcrep4 rep vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 
 * wire estimates
 cw_rep rep vss 150f

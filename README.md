@@ -17,7 +17,7 @@ comparator. In the field the trim codes come from static pins (fuses).
  | core +  |      |     |<-----| follower| fb    | cascoded|      | 63 units   |
  | startup |      +--^--+      | + trim R|--obs--+ PMOS    |      +------------+
  +---------+ vbp     |         +---------+   |   |         |--orep--+--> rep pad --32k--> vss
-     +---------------+ (OTA tail bias)       +-------------------->-+   (10.9 pF on chip)
+     +---------------+ (OTA tail bias)       +-------------------->-+   (11.6 pF on chip)
                                                    rep_en           |
                                 vtrimref (0.8 V) ------------> strongarm --> cmp
          sar_trim: clk, rst_n, start, cmp, trim_in -> t[5:0], rep_en, cmp_clk, done, trim[5:0]

@@ -27,7 +27,7 @@ run of `signoff run signoff/niatrim.toml` unless another run is named.
 | DAC INL | 10 samples a corner | at most 0.7 LSB | 0.056 LSB | schematic |
 | Supply current | tt, code 63, replica off | at most 300 uA | 18.5 uA | schematic |
 | Comparator offset | tt, 10 samples, mean and 3 sigma | at most 6 mV | -5.42 to 3.42 mV | schematic |
-| Comparator kickback on rep | 10.9 pF on chip | at most 1 mV | 0.47 to 0.66 mV | schematic |
+| Comparator kickback on rep | 11.6 pF on chip | at most 1 mV | 0.47 to 0.66 mV | schematic |
 | Mirror input during a search | ss, 1.62 V, 0 C | at least 0.35 V | 0.479 V | schematic |
 
 ## Reference sizing

@@ -70,7 +70,11 @@ each side is skewed to trip near 0.7 V, and the offset bench samples outp with a
 
 **Kickback on 1 pF flipped a decision.** In a stand-in co-simulation with 1 pF on the
 comparator input the search ended at 42 instead of 40. With the rep capacitance in place it
-ends at 40, which is the case that the 10.9 pF on rep covers.
+ends at 40, which is the case that the 11.6 pF on rep covers.
+
+**rep capacitance under 10 pF at the low capacitor corner.** Six 30 um MIM plates gave 10.9 pF
+nominal but 9.7 pF with the kit's low capacitance and width. Four 38 um plates give 11.6 pF
+nominal and 10.3 pF at the low corner, the same plates as in the comparator offset bench.
 
 ## Logic and co-simulation
 

@@ -48,7 +48,8 @@ First review
      - serious
      - The injector is held on until the sensed branch current turns it off, so the dead
        state is not a DC solution.
-     - liveness figures in every bench, and the start-up fault patch
+     - liveness figures in every bench. The start-up capacitor fault patch is not caught
+       by the startup row yet and stands on the pending list
    * - R6
      - Settling judged against the run's own final value passes a dead reference.
      - serious

@@ -120,9 +120,9 @@ power-up. The search ends about 270 us after power-up with done high, and trim[5
 ## CI
 
 `.ci/run` installs the Debian packages that it uses, checks the tools, and runs `make test`.
-On an 8-core machine the last CI run took 489 s of wall time and 47 CPU-minutes (2796 s of
-user and 34 s of system time), of which `signoff run` was 423 s for the rows and 59 s for the
+On an 8-core machine the last CI run took 418 s of wall time and 49 CPU-minutes (2922 s of
+user and 35 s of system time), of which `signoff run` spent 365 s on the rows and 47 s on the
 planted fault. One whole-circuit trim search at tt_1v80_27C took 61 s of CPU time on an idle
 machine (`signoff sim signoff/niatrim.toml trim_search_obs -j 1`) and 79 s beside other runs
-(its CI deck rerun alone in ngspice). CI has not been run on a 2-core machine. At 47
+(its CI deck rerun alone in ngspice). CI has not been run on a 2-core machine. At 49
 CPU-minutes it should take about 25 minutes there.

@@ -2,24 +2,8 @@
 .include netlist/vref.spice
 .include netlist/niatrim.spice
 .include netlist/sar_io.spice
-
-* supply ramp behind the tester's 1 ohm
-vsupply supply 0 pwl(0 0 10u {vdd})
-rsupply supply vdd 1
-
-* CML tail held at vout
-vload load 0 {vout}
-rload iout load 50
-cload iout 0 1p
-
-* rep pad, off-chip 32 kOhm and probe
-rext rep 0 {rext}
-cprobe rep 0 20p
-
-* tester reference
-vref_tester tref 0 {vtrimref}
-rref_tester tref vtrimref 1k
-cref_tester vtrimref 0 20p
+.include benches/board.spice
+.include benches/rep_pad.spice
 
 * fuse pins: code 63, TC code 3, trim_in 21
 rc5 vdd c5 1k
@@ -59,7 +43,7 @@ xtop vdd 0 iout c5 c4 c3 c2 c1 c0 tc2 tc1 tc0 t5 t4 t3 t2 t1 t0
 + rep_en obs rep vtrimref cmp_clk cmp niatrim
 
 .control
-save v(vdd) v(xtop.vref) v(xtop.drain) i(vload) v(rep) v(done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
+save v(vdd) v(xtop.xcore.vref) v(xtop.xcore.drain) i(vload) v(rep) v(done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 
 * run to the end of the search and past the replica's release
 tran 50n 300u
@@ -79,9 +63,9 @@ echo "preload_code = $&preload"
 echo "preload_match = $&preload_match"
 
 * liveness and headroom before the search
-meas tran vref_v find v(xtop.vref) at=140u
-meas tran mirror_in_v find v(xtop.drain) at=140u
-meas tran mirror_in_min_v min v(xtop.drain) from=150u to=300u
+meas tran vref_v find v(xtop.xcore.vref) at=140u
+meas tran mirror_in_v find v(xtop.xcore.drain) at=140u
+meas tran mirror_in_min_v min v(xtop.xcore.drain) from=150u to=300u
 
 * result after the search
 meas tran done_v find v(done) at=295u

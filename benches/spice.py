@@ -25,30 +25,13 @@ def top(pins):
     pins maps each static pin to 0 or 1. The rep pad carries the 32 kOhm resistor unless
     pins['rep_load'] is 'meter', which models the tester reading rep at high impedance.
     """
-    lines = [
-        ".include netlist/vref.spice",
-        ".include netlist/niatrim.spice",
-        "",
-        "* supply behind the tester's 1 ohm",
-        "vsupply supply 0 {supply}",
-        "rsupply supply vdd 1",
-        "",
-        "* CML tail held at vout",
-        "vload load 0 {vout}",
-        "rload iout load 50",
-        "cload iout 0 1p",
-        "",
-        "* tester reference, 1 kOhm and 20 pF",
-        "vref_tester tref 0 {vtrimref}",
-        "rref_tester tref vtrimref 1k",
-        "cref_tester vtrimref 0 20p",
-        "",
-    ]
+    lines = [".include netlist/vref.spice", ".include netlist/niatrim.spice",
+             ".include benches/board.spice"]
     if pins.get("rep_load") == "meter":
-        lines += ["* rep read at high impedance, 32 kOhm disconnected",
+        lines += ["", "* rep read at high impedance, 32 kOhm disconnected",
                   "rmeter rep 0 10meg", "cprobe rep 0 20p"]
     else:
-        lines += ["* off-chip 32 kOhm and tester probe", "rext rep 0 {rext}", "cprobe rep 0 20p"]
+        lines.append(".include benches/rep_pad.spice")
     lines += ["", "* static pins through 1 kOhm"]
     for pin in ["c5", "c4", "c3", "c2", "c1", "c0", "tc2", "tc1", "tc0",
                 "t5", "t4", "t3", "t2", "t1", "t0", "rep_en", "obs", "cmp_clk"]:
@@ -70,6 +53,7 @@ def bits(prefix, code, count):
 def run(env, name, body, control, supply=None):
     """Write and run one deck in the run folder; return the RESULT values it printed."""
     folder = pathlib.Path(env["dir"])
+    level = supply if supply is not None else env["vdd"]
     init = folder / ".spiceinit"
     if not init.exists():
         init.write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
@@ -79,9 +63,10 @@ def run(env, name, body, control, supply=None):
         f"* Niatrim {name}",
         f".include {env['header']}",
         f".include {env['netlist']}",
-        f".param supply={supply if supply is not None else env['vdd']}",
+        f".param supply={level}",
         body,
         ".control",
+        f"alter vsupply dc = {level}",
         control,
         ".endc",
         ".end",
@@ -164,7 +149,7 @@ TEMPS = [0, 10, 20, 27, 40, 50, 60, 70]
 
 def readings(label):
     """Control lines for one operating point, reading vref and the full scale."""
-    return ["op", echo(f"vref_{label}", "v(xtop.vref)"), echo(f"iout_{label}", "-i(vload)")]
+    return ["op", echo(f"vref_{label}", "v(xtop.xcore.vref)"), echo(f"iout_{label}", "-i(vload)")]
 
 
 def temperature_sweep(temps):

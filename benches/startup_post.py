@@ -26,7 +26,7 @@ def waveform(path):
         sys.exit(f"startup: {path.name} is missing")
     times, vrefs, currents = [], [], []
     lines = path.read_text().splitlines()
-    if not lines or "v(xtop.vref)" not in lines[0]:
+    if not lines or "v(xtop.xcore.vref)" not in lines[0]:
         sys.exit(f"startup: {path.name} has no header line")
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()

@@ -29,7 +29,7 @@ logic-check:
 	@failed=0; \
 	for test in $(LOGIC_TESTS); do \
 		echo "logic-check: running $$test"; \
-		iverilog -g2012 -Wall -Wno-timescale -o $(LOGIC_DIR)/$$test.vvp \
+		iverilog -g2012 -Wall -Wno-timescale -I tests/logic -o $(LOGIC_DIR)/$$test.vvp \
 			tests/logic/$$test.sv rtl/sar_trim.sv || { failed=1; continue; }; \
 		vvp -n $(LOGIC_DIR)/$$test.vvp || failed=1; \
 	done; \

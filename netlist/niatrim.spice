@@ -1,13 +1,15 @@
 * Niatrim analog top
 
-.subckt niatrim vdd vss iout c5 c4 c3 c2 c1 c0 tc2 tc1 tc0 t5 t4 t3 t2 t1 t0
-+ rep_en obs rep vtrimref cmp_clk cmp
+* The top closes its V-to-I loop by tying gate_ota to gate in niatrim below. A loop-gain
+* bench instantiates niatrim_open and puts its probe between the two.
+.subckt niatrim_open vdd vss iout c5 c4 c3 c2 c1 c0 tc2 tc1 tc0 t5 t4 t3 t2 t1 t0
++ rep_en obs rep vtrimref cmp_clk cmp gate_ota gate
 
 * reference
 xvref vdd vss vref vbp tc2 tc1 tc0 vref
 
 * V-to-I loop
-xota vdd vss vref fb gate vbp ota
+xota vdd vss vref fb gate_ota vbp ota
 xvtoi vdd vss gate fb drain rep obs_gated t5 t4 t3 t2 t1 t0 vtoi
 
 * obs interlock
@@ -35,4 +37,10 @@ cw_rep rep vss 150f
 cw_iout iout vss 100f
 cw_vtrimref vtrimref vss 50f
 cw_drain drain vss 20f
+.ends niatrim_open
+
+.subckt niatrim vdd vss iout c5 c4 c3 c2 c1 c0 tc2 tc1 tc0 t5 t4 t3 t2 t1 t0
++ rep_en obs rep vtrimref cmp_clk cmp
+xcore vdd vss iout c5 c4 c3 c2 c1 c0 tc2 tc1 tc0 t5 t4 t3 t2 t1 t0
++ rep_en obs rep vtrimref cmp_clk cmp gate gate niatrim_open
 .ends niatrim

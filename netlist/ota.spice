@@ -34,7 +34,9 @@ xsrc6 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps
 xsrc7 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsrc8 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Miller compensation with nulling resistor
+* Miller compensation with series resistor
+* Rz is about a fifth of 1/gm2, so the right-half-plane zero only moves out, to about eight
+* times the unity-gain frequency. The phase margin comes from pole splitting by Cc alone.
 xcc cz out sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xrz d2 cz vss sky130_fd_pr__res_high_po w=0.69 l=40
 

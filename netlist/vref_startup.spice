@@ -10,7 +10,7 @@ xdet kick vg vbp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 
 
 * Hold capacitor
 * The MIM capacitor lifts kick with the supply ramp, so the injector is on before the
-* detector has Vsg to spare at ss and 0 C.
+* detector has Vsg to spare. From a 10 us ramp the detector alone also starts the core.
 xhold vdd kick sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * Branch-current sense, one M3 unit on vg

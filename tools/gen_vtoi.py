@@ -33,8 +33,8 @@ def main():
         ".subckt vtoi vdd vss gate fb drain rep obs t5 t4 t3 t2 t1 t0",
         "",
         "* follower",
-        "* Near the subthreshold edge at 1.2 uA, so fb sits 0.4 to 0.5 V below gate and the",
-        "* mirror input above it keeps 0.15 V of drain headroom at ss and 0 C.",
+        "* Near threshold at 1.2 uA, with Vgs of 0.59 to 0.65 V over the corners. At ss, 1.62 V",
+        "* and 0 C the mirror input still leaves it 0.39 V of Vds.",
         mos("xfollow", "nfet_01v8", "drain", "gate", "fb", "vss", 4, 1),
         "",
         "* fixed part, 86 units of 1.0 kOhm",
@@ -47,14 +47,14 @@ def main():
         bottom = f"seg{bit - 1}" if bit > 0 else "vss"
         lines += ["", f"* segment {bit}, {2 ** bit} units"]
         lines += string(f"rseg{bit}", top, bottom, 2 ** bit)
-        lines.append("* Shorted while t%d is low. W/L of 67 keeps it near 3%% of a unit at ss, 1.62 V." % bit)
-        lines.append(mos(f"xshort{bit}", "nfet_01v8", top, f"tb{bit}", bottom, "vss", 10, 0.15))
+        lines.append("* Shorted while t%d is low. W/L of 133 gives 46 Ohm, 4.1%% of a unit, at ss, 1.62 V, 0 C." % bit)
+        lines.append(mos(f"xshort{bit}", "nfet_01v8", top, f"tb{bit}", bottom, "vss", 20, 0.15))
         lines.append(mos(f"xinvp{bit}", "pfet_01v8", f"tb{bit}", f"t{bit}", "vdd", "vdd", 0.84, 0.15))
         lines.append(mos(f"xinvn{bit}", "nfet_01v8", f"tb{bit}", f"t{bit}", "vss", "vss", 0.42, 0.15))
     lines += [
         "",
         "* obs switch",
-        "* Long channel, so leakage from rep at 0.8 V into fb stays in the picoamps at 70 C.",
+        "* Long channel, so leakage from rep at 0.8 V into fb stays near 1 pA at ff and 70 C.",
         mos("xobs", "nfet_01v8", "rep", "obs", "fb", "vss", 1, 1),
         "",
         "* wire estimates",

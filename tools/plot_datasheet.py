@@ -33,7 +33,7 @@ TYPICAL = "tt_1v80_27C"
 CORNERS = ["tt_1v80_27C", "ss_1v62_0C", "ff_1v98_70C"]
 TEMPS = sorted(set(range(0, 71, 5)) | {27})
 DAC_SAMPLES = 2
-WAVES = ["v(xtop.vref)", "v(rep)", "v(vtrimref)", "v(rep_en)", "v(done)", "i(vload)", "v(vdd)",
+WAVES = ["v(xtop.xcore.vref)", "v(rep)", "v(vtrimref)", "v(rep_en)", "v(done)", "i(vload)", "v(vdd)",
          "v(t5)", "v(t4)", "v(t3)", "v(t2)", "v(t1)", "v(t0)"]
 START = time.monotonic()
 
@@ -101,7 +101,7 @@ def reference_runs(work):
             control.append(spice.set_code("tc", str(code), 3, level))
             for temp in TEMPS:
                 control += [f"option temp = {temp}", "op",
-                            spice.echo(f"vref_{code}_{temp}", "v(xtop.vref)"),
+                            spice.echo(f"vref_{code}_{temp}", "v(xtop.xcore.vref)"),
                             spice.echo(f"iout_{code}_{temp}", "-i(vload)")]
         values = spice.run(env, f"vref_tc_{half}", spice.top(spice.field_pins(0)), "\n".join(control))
         for code in codes:
@@ -118,7 +118,7 @@ def reference_runs(work):
         control = ["option temp = 27"]
         for code in range(64):
             control += [spice.set_code("t", str(code), 6, level), "op",
-                        spice.echo(f"vref_{code}", "v(xtop.vref)"),
+                        spice.echo(f"vref_{code}", "v(xtop.xcore.vref)"),
                         spice.echo(f"iout_{code}", "-i(vload)")]
         values = spice.run(env, f"fs_trim_{corner}", spice.top(spice.field_pins(tc_codes[corner], 0)),
                            "\n".join(control))

@@ -3,41 +3,7 @@
 
 module tb_reset;
 
-    logic       clk = 1'b0;
-    logic       rst_n;
-    logic       start = 1'b0;
-    logic       cmp = 1'b0;
-    logic [5:0] trim_in = 6'd31;
-    logic [5:0] t, trim;
-    logic       rep_en, cmp_clk, done;
-    int         target = 40;
-    int         passed = 0;
-    int         failed = 0;
-
-    sar_trim dut (.*);
-
-    // Run the trim clock at 1 MHz
-    always #500 clk = ~clk;
-
-    // Model the comparator and its latch
-    always @(posedge cmp_clk)
-        #5 cmp = (int'(t) <= target);
-
-    task automatic expect_true(input string name, input bit condition);
-        if (condition) begin
-            $display("pass %s", name);
-            passed++;
-        end else begin
-            $display("FAIL %s: t=%0d trim=%0d rep_en=%b cmp_clk=%b done=%b at %0t ns",
-                     name, t, trim, rep_en, cmp_clk, done, $time);
-            failed++;
-        end
-    endtask
-
-    task automatic pulse_start;
-        @(negedge clk) start = 1'b1;
-        @(negedge clk) start = 1'b0;
-    endtask
+    `include "search_harness.svh"
 
     initial begin
         #1 rst_n = 1'b0;
@@ -86,10 +52,7 @@ module tb_reset;
         #1;
         expect_true("search after reset ends at 9", t === 6'd9 && trim === 6'd9 && rep_en === 1'b0);
 
-        $display("%0d passed, %0d failed", passed, failed);
-        if (failed != 0)
-            $fatal(1, "tb_reset failed");
-        $finish;
+        report("tb_reset");
     end
 
     // Stop a hung search

@@ -68,17 +68,17 @@ full scale at code 0 and 0.67% at code 63.
 
 | Corner | Full scale at t = 0 (at least 103 uA) | at t = 63 (at most 97 uA) | Trimmed code |
 |---|---|---|---|
-| tt_1v80_27C | 132.7 uA | 77.0 uA | 28 |
-| ss_1v62_0C | 117.6 uA | 68.2 uA | 11 |
-| ff_1v98_70C | 155.7 uA | 90.4 uA | 50 |
-| ss, 1.98 V, 0 C | 118.1 uA | 68.4 uA | |
-| ff, 1.62 V, 70 C | 151.2 uA | 87.8 uA | |
-| ss, 1.62 V, 0 C, resistors low | 154.3 uA | 89.7 uA | |
-| ff, 1.98 V, 70 C, resistors high | 118.5 uA | 68.7 uA | |
+| tt_1v80_27C | 133.0 uA | 77.0 uA | 28 |
+| ss_1v62_0C | 117.9 uA | 68.2 uA | 11 |
+| ff_1v98_70C | 156.1 uA | 90.4 uA | 50 |
+| ss, 1.98 V, 0 C | 118.3 uA | 68.4 uA | |
+| ff, 1.62 V, 70 C | 151.7 uA | 87.8 uA | |
+| ss, 1.62 V, 0 C, resistors low | 154.8 uA | 89.7 uA | |
+| ff, 1.98 V, 70 C, resistors high | 118.8 uA | 68.7 uA | |
 
 The trim range comes from `make crossings` (trim_range, operating points at each corner's own
 temperature with its chosen TC code), and the trimmed codes from the CI run at 27 C. The
-smallest margins are 14.6 uA at t = 0 (ss_1v62_0C) and 6.6 uA at t = 63 (ff_1v98_70C). The
+smallest margins are 14.9 uA at t = 0 (ss_1v62_0C) and 6.6 uA at t = 63 (ff_1v98_70C). The
 same run gives a loop phase margin of 74.9 to 77.7 deg over all seven cases.
 
 ![Full scale against trim code at the three corners](img/fs_trim.png)

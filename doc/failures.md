@@ -44,6 +44,15 @@ leaks 23 pA at ff, 1.98 V, 70 C, 0.03% of the branch.
 copy). The startup row cannot see the fault, so it stands on the pending list. The capacitor
 is kept for faster ramps than the bench's.
 
+## V-to-I converter
+
+**Trim switches twice their allowed resistance.** The segment switches were sized at W/L of 67
+for about 3% of a unit, but an operating point at ss, 1.62 V, 0 C gave 88 Ohm, 8% of the
+1.1 kOhm unit there, against 5% at most. Each shorted switch adds to the string, so the error
+shows as DNL at the major code steps. The switches are W/L of 133 now (46 Ohm, 4.1%), and
+an off switch of W = 10 leaked 1.2 pA at ff and 70 C, so the wider one should leak about
+twice that.
+
 ## Mirror and DAC
 
 **Replica ratio spread.** pmirror units of 10/2 gave I(rep)/IFS a sigma of 0.94% over ten

@@ -38,10 +38,10 @@ with where it occurred.
 | loop_pm | at least 55 deg | 75.5 deg | ff_1v98_70C | schematic |
 | startup, 10 us ramp to within 1% | at most 100 us | 27.5 us | ss_1v62_0C, 0 C | schematic |
 | dac_inl, 10 samples a corner | at most 0.7 LSB | 0.056 LSB | ff_1v98_70C, sample 2 | schematic |
-| fs_trimmed_typ | 96 to 104 uA | 100.42 uA (code 28) | tt_1v80_27C | schematic |
-| fs_trimmed | 96 to 104 uA | 100.29 to 101.01 uA | ss_1v62_0C (code 11) | schematic |
-| fs_trimmed_mismatch, 5 samples | 96 to 104 uA | 99.99 to 101.46 uA | tt_1v80_27C, sample 5 | schematic |
-| fs_drift (stretch) | at most 1.5% | 2.33%, not met | tt_1v80_27C | schematic |
+| fs_trimmed_typ | 96 to 104 uA | 100.52 uA (code 28) | tt_1v80_27C | schematic |
+| fs_trimmed | 96 to 104 uA | 100.07 to 100.52 uA | tt_1v80_27C (code 28) | schematic |
+| fs_trimmed_mismatch, 5 samples | 96 to 104 uA | 100.10 to 101.53 uA | tt_1v80_27C, sample 5 | schematic |
+| fs_drift (stretch) | at most 1.5% | 2.31%, not met | tt_1v80_27C | schematic |
 | supply_current | at most 300 uA | 18.5 uA | tt_1v80_27C | schematic |
 | model_agreement | at most 2% | not built | | |
 | logic_bench, logic_reset, logic_route, logic_setup_slack, logic_hold_slack | 0 failures, 0 unknowns, 0 violations, slack at least 0 | not built | | |
@@ -50,9 +50,9 @@ The project adds rows of its own in signoff/niatrim.toml.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| fs_line_low, trimmed at 1.80 V, read at 1.62 V | 96 to 104 uA | 98.59 uA | ss_1v62_0C | schematic |
-| fs_line_high, trimmed at 1.80 V, read at 1.98 V | 96 to 104 uA | 101.79 uA | tt_1v80_27C | schematic |
-| fs_trimmed_obs_high, search with obs held high | 96 to 104 uA | 100.43 uA | tt_1v80_27C | schematic |
+| fs_line_low, trimmed at 1.80 V, read at 1.62 V | 96 to 104 uA | 98.78 uA | ss_1v62_0C | schematic |
+| fs_line_high, trimmed at 1.80 V, read at 1.98 V | 96 to 104 uA | 101.88 uA | tt_1v80_27C | schematic |
+| fs_trimmed_obs_high, search with obs held high | 96 to 104 uA | 100.52 uA | tt_1v80_27C | schematic |
 | trim_in_load, t follows trim_in before a search | 1 | 1 | tt_1v80_27C | schematic |
 | cmp_offset, mean plus and minus 3 sigma of 10 samples | at most 6 mV | -5.42 to 3.42 mV | tt_1v80_27C | schematic |
 | cmp_kickback on rep | at most 1 mV | 0.66 mV | ff_1v98_70C | schematic |
@@ -120,9 +120,8 @@ power-up. The search ends about 270 us after power-up with done high, and trim[5
 ## CI
 
 `.ci/run` installs the Debian packages that it uses, checks the tools, and runs `make test`.
-On an 8-core machine the last CI run took 418 s of wall time and 49 CPU-minutes (2922 s of
-user and 35 s of system time), of which `signoff run` spent 365 s on the rows and 47 s on the
-planted fault. One whole-circuit trim search at tt_1v80_27C took 61 s of CPU time on an idle
-machine (`signoff sim signoff/niatrim.toml trim_search_obs -j 1`) and 79 s beside other runs
-(its CI deck rerun alone in ngspice). CI has not been run on a 2-core machine. At 49
-CPU-minutes it should take about 25 minutes there.
+On an 8-core machine the last CI run took 391 s of wall time and 45 CPU-minutes (2671 s of
+user and 36 s of system time), of which `signoff run` spent 340 s on the rows and 45 s on the
+planted fault. One whole-circuit trim search at tt_1v80_27C took 52 s of CPU time, measured
+by rerunning its CI deck alone in ngspice with one thread. CI has not been run on a 2-core
+machine. At 45 CPU-minutes it should take about 25 minutes there.

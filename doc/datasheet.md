@@ -15,10 +15,10 @@ run of `signoff run signoff/niatrim.toml` unless another run is named.
 
 | Parameter | Conditions | Limit | Value | Source |
 |---|---|---|---|---|
-| Full scale after trim | 27 C, each corner | 96 to 104 uA | 100.29 to 101.01 uA | schematic |
-| Full scale after trim, mismatch | tt, 5 samples | 96 to 104 uA | 99.99 to 101.46 uA | schematic |
-| Full scale, trimmed at 1.80 V | 1.62 V and 1.98 V, 27 C | 96 to 104 uA | 98.59 to 101.79 uA | schematic |
-| Full-scale drift after trim | 0 to 70 C | at most 1.5% (stretch) | 2.10 to 2.33% | schematic |
+| Full scale after trim | 27 C, each corner | 96 to 104 uA | 100.07 to 100.52 uA | schematic |
+| Full scale after trim, mismatch | tt, 5 samples | 96 to 104 uA | 100.10 to 101.53 uA | schematic |
+| Full scale, trimmed at 1.80 V | 1.62 V and 1.98 V, 27 C | 96 to 104 uA | 98.78 to 101.88 uA | schematic |
+| Full-scale drift after trim | 0 to 70 C | at most 1.5% (stretch) | 2.08 to 2.31% | schematic |
 | Reference voltage | 27 C, chosen TC code | 0.12 to 0.20 V | 0.134 to 0.142 V | schematic |
 | Reference TC, box method | 0 to 70 C, after TC trim | at most 200 ppm/C | 15.8 to 23.1 ppm/C | schematic |
 | Reference supply rejection | 1 kHz | at least 20 dB | 38.5 dB | schematic |
@@ -69,7 +69,7 @@ full scale at code 0 and 0.67% at code 63.
 | Corner | Full scale at t = 0 (at least 103 uA) | at t = 63 (at most 97 uA) | Trimmed code |
 |---|---|---|---|
 | tt_1v80_27C | 133.0 uA | 77.0 uA | 28 |
-| ss_1v62_0C | 117.9 uA | 68.2 uA | 11 |
+| ss_1v62_0C | 117.9 uA | 68.2 uA | 12 |
 | ff_1v98_70C | 156.1 uA | 90.4 uA | 50 |
 | ss, 1.98 V, 0 C | 118.3 uA | 68.4 uA | |
 | ff, 1.62 V, 70 C | 151.7 uA | 87.8 uA | |
@@ -108,7 +108,7 @@ because the code is fused at one supply and must serve the whole range.
 
 | Term | Budget | Measured | Run |
 |---|---|---|---|
-| Quantisation | one step, 0.67 to 1.16% | 0 to +1.46% above 100 uA | CI, fs_trimmed and fs_trimmed_mismatch |
+| Quantisation | one step, 0.67 to 1.16% | 0.07 to 1.53% above 100 uA | CI, fs_trimmed and fs_trimmed_mismatch |
 | Comparator offset, 3 sigma | 0.75% | 0.68% (5.42 mV of 800 mV) | CI, cmp_offset |
 | Kickback | 0.13% | 0.08% (0.66 mV) | CI, cmp_kickback |
 | Replica against DAC | 1% | 0.42% sigma at tt, 10 seeds | scratch operating points of pmirror and dac |
@@ -117,7 +117,7 @@ because the code is fused at one supply and must serve the whole range.
 With the line term the linear sum of the budget is 5.4%, over the 4% limit, while the
 random terms in quadrature with the line term added linearly give about 3.5%. The rows
 that hold full scale at 1.62 and 1.98 V with the code trimmed at 1.80 V are met at every
-corner, with the largest error of 1.8% at tt, 1.98 V.
+corner, with the largest error of 1.9% at tt, 1.98 V.
 
 ## DAC
 
@@ -152,5 +152,5 @@ In obs mode (obs high, rep_en low) fb joins rep through an NMOS switch, so V(rep
 buffered by the V-to-I loop. You must disconnect the 32 kOhm resistor and read rep with a
 high-impedance meter in this mode, because 32 kOhm on rep would draw several microamps through
 the follower and the switch. The obs switch is driven by obs and not rep_en in the top, so a
-search started with obs still high runs normally (100.43 uA at tt in CI). Release obs before
+search started with obs still high runs normally (100.52 uA at tt in CI). Release obs before
 reading the full scale, because obs mode puts fb on the loaded pad.

@@ -2,9 +2,10 @@
 
 BUILD ?= build
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists test unit signoff-run crossings clean
+.PHONY: all netlists test unit layout layout-image signoff-run crossings clean
 
 all: cosim
 	@echo "make: trim search at tt_1v80_27C"
@@ -20,11 +21,19 @@ netlists:
 	$(PYTHON) tools/gen_vtoi.py netlist/vtoi.spice
 	$(PYTHON) tools/gen_dac.py netlist/dac.spice
 
+# draw the reference core
+layout:
+	@echo "make: drawing vref_core"
+	$(PYTHON_EXE) layout/vref_core.py $(BUILD)/gds/vref_core.gds
+
+layout-image: layout
+	$(PYTHON_EXE) layout/plot_layout.py $(BUILD)/gds/vref_core.gds doc/img/vref_core_layout.png 1600
+
 unit:
 	@echo "make: measurement tests"
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-signoff-run: cosim
+signoff-run: cosim layout
 	@for config in $(CONFIGS); do \
 		echo "make: signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -35,7 +44,7 @@ test: unit logic-check signoff-run
 # shortest block benches at the corners and crossings, outside CI
 crossings:
 	@mkdir -p $(BUILD)
-	@for bench in trim_range loop_pm ref_tc ref_psrr startup dac_inl cmp_offset; do \
+	@for bench in trim_range loop_pm loop_pm_t0 loop_pm_t63 ref_tc ref_psrr startup dac_inl cmp_offset; do \
 		echo "make: $$bench at the corners and crossings"; \
 		signoff sim runs/crossings.toml $$bench -j 2 --samples 0 --out $(BUILD)/crossings/$$bench \
 			> $(BUILD)/crossings_$$bench.log || exit 1; \

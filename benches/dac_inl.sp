@@ -1,19 +1,7 @@
 * Niatrim DAC INL over 64 codes
 .include netlist/pmirror.spice
 .include netlist/dac.spice
-
-* supply
-vsupply vdd 0 {vdd}
-
-* reference current
-* The bench source stands in for the V-to-I follower, with a 200 MOhm output resistance.
-iref in 0 1.19u
-rref in 0 200meg
-
-* output held at vout
-* A 10 Ohm source resistance stands for the CML tail that holds iout.
-vhold hold 0 {vout}
-rhold hold iout 10
+.include benches/mirror_board.spice
 
 * replica pad, disabled
 * rep_en is held low through 1 kOhm, as in the field after the trim search.
@@ -36,10 +24,6 @@ rbit2 drive2 c2 500
 rbit3 drive3 c3 500
 rbit4 drive4 c4 500
 rbit5 drive5 c5 500
-
-* blocks
-xmirror vdd 0 in odac orep rep_en pmirror
-xdac vdd 0 odac iout c5 c4 c3 c2 c1 c0 dac
 
 .control
 save i(vhold) i(vsupply) v(in)

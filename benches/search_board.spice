@@ -69,6 +69,7 @@ meas tran mirror_in_min_v min v(xtop.xcore.drain) from=150u to=300u
 
 * result after the search
 meas tran done_v find v(done) at=295u
+meas tran end_supply_v find v(vdd) at=295u
 meas tran end5 find v(t5) at=295u
 meas tran end4 find v(t4) at=295u
 meas tran end3 find v(t3) at=295u
@@ -78,13 +79,18 @@ meas tran end0 find v(t0) at=295u
 meas tran iout_end avg i(vload) from=290u to=300u
 let code = 32*(end5 gt half) + 16*(end4 gt half) + 8*(end3 gt half) + 4*(end2 gt half) + 2*(end1 gt half) + (end0 gt half)
 
+* check that done sits at the supply, as its kit buffer drives it
+let done_drop_mv = (end_supply_v - done_v)*1000
+let done_high = abs(done_drop_mv) lt 50
+echo "done_drop_mv = $&done_drop_mv"
+
 * print the full scale only for a live circuit whose search finished
 let fs = -iout_end*1e6
 let live = (vref_v gt 0.05) and (vref_v lt 0.35) and (fs gt 50) and (fs lt 150)
-if live and (done_v gt half)
+if live and done_high
   echo "trim_code = $&code"
   echo "fs_ua = $&fs"
 else
-  echo "trim_search: no result, live $&live done $&done_v full scale $&fs"
+  echo "trim_search: no result, live $&live done $&done_v at supply $&end_supply_v full scale $&fs"
 end
 .endc

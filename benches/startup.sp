@@ -1,4 +1,5 @@
 * Niatrim start-up from a 10 us supply ramp
+.param trim_code=31
 .include netlist/vref.spice
 .include netlist/niatrim.spice
 .include benches/board.spice

@@ -1,4 +1,5 @@
 * Niatrim supply current, full-scale code, replica off
+.param trim_code=31
 .include netlist/vref.spice
 .include netlist/niatrim.spice
 .include benches/board.spice

@@ -21,7 +21,7 @@ asearch [dclk drst_n dstart dcmp dtrim_in5 dtrim_in4 dtrim_in3 dtrim_in2 dtrim_i
 aout [dt5 dt4 dt3 dt2 dt1 dt0 drep_en dcmp_clk]
 + [at5 at4 at3 at2 at1 at0 arep_en acmp_clk] sar_out
 aflag [ddone dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0]
-+ [done trim5 trim4 trim3 trim2 trim1 trim0] sar_out
++ [adone atrim5 atrim4 atrim3 atrim2 atrim1 atrim0] sar_out
 .model sar_out dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 t_rise=1n t_fall=1n)
 
 * drivers into the analog
@@ -33,6 +33,15 @@ xbuf1 at1 vss vss vdd vdd t1 sky130_fd_sc_hd__buf_2
 xbuf0 at0 vss vss vdd vdd t0 sky130_fd_sc_hd__buf_2
 xbufrep arep_en vss vss vdd vdd rep_en sky130_fd_sc_hd__buf_2
 xbufclk acmp_clk vss vss vdd vdd cmp_clk sky130_fd_sc_hd__buf_2
+
+* drivers of the output pins
+xbufdone adone vss vss vdd vdd done sky130_fd_sc_hd__buf_2
+xbuftrim5 atrim5 vss vss vdd vdd trim5 sky130_fd_sc_hd__buf_2
+xbuftrim4 atrim4 vss vss vdd vdd trim4 sky130_fd_sc_hd__buf_2
+xbuftrim3 atrim3 vss vss vdd vdd trim3 sky130_fd_sc_hd__buf_2
+xbuftrim2 atrim2 vss vss vdd vdd trim2 sky130_fd_sc_hd__buf_2
+xbuftrim1 atrim1 vss vss vdd vdd trim1 sky130_fd_sc_hd__buf_2
+xbuftrim0 atrim0 vss vss vdd vdd trim0 sky130_fd_sc_hd__buf_2
 
 * wire estimates
 cw_cmp_clk cmp_clk vss 20f

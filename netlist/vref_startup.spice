@@ -5,7 +5,7 @@
 * Dead-state detector
 * A PMOS from vbp with its gate on vg conducts only while vbp sits near vdd and vg near 0,
 * so the dead state is not a DC solution. It is the one PMOS left on vbp. Running, its Vsg
-* (vbp - vg) stays under 0.6 V with the n-well on vdd, so it passes about 20 pA at ff, 70 C.
+* (vbp - vg) stays under 0.65 V with the n-well on vdd, so it passes about 12 pA at ff, 70 C.
 xdet kick vg vbp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Hold capacitor

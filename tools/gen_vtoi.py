@@ -5,7 +5,7 @@ import sys
 
 FIXED_UNITS = 86
 BITS = 6
-RES = "sky130_fd_pr__res_high_po w=0.69 l=1.01"
+RES = "sky130_fd_pr__res_high_po w=0.69 l=1.12"
 
 
 def mos(name, kind, drain, gate, source, bulk, width, length):
@@ -37,7 +37,7 @@ def main():
         "* and 0 C the mirror input still leaves it 0.39 V of Vds.",
         mos("xfollow", "nfet_01v8", "drain", "gate", "fb", "vss", 4, 1),
         "",
-        "* fixed part, 86 units of 1.0 kOhm",
+        "* fixed part, 86 units of 1.05 kOhm",
         "* Unit resistors are identical, heads included, so a segment of 2^k units keeps its ratio",
         "* over process and temperature.",
     ]
@@ -47,7 +47,7 @@ def main():
         bottom = f"seg{bit - 1}" if bit > 0 else "vss"
         lines += ["", f"* segment {bit}, {2 ** bit} units"]
         lines += string(f"rseg{bit}", top, bottom, 2 ** bit)
-        lines.append("* Shorted while t%d is low. W/L of 133 gives 46 Ohm, 4.1%% of a unit, at ss, 1.62 V, 0 C." % bit)
+        lines.append("* Shorted while t%d is low. W/L of 133 gives 46 Ohm, 4.0%% of a unit, at ss, 1.62 V, 0 C." % bit)
         lines.append(mos(f"xshort{bit}", "nfet_01v8", top, f"tb{bit}", bottom, "vss", 20, 0.15))
         lines.append(mos(f"xinvp{bit}", "pfet_01v8", f"tb{bit}", f"t{bit}", "vdd", "vdd", 0.84, 0.15))
         lines.append(mos(f"xinvn{bit}", "nfet_01v8", f"tb{bit}", f"t{bit}", "vss", "vss", 0.42, 0.15))

@@ -79,7 +79,9 @@ full scale at code 0 and 0.67% at code 63.
 The trim range comes from `make crossings` (trim_range, operating points at each corner's own
 temperature with its chosen TC code), and the trimmed codes from the CI run at 27 C. The
 smallest margins are 14.9 uA at t = 0 (ss_1v62_0C) and 6.6 uA at t = 63 (ff_1v98_70C). The
-same run gives a loop phase margin of 74.9 to 77.7 deg over all seven cases.
+same run gives a loop phase margin of 74.9 to 77.7 deg over all seven cases at trim code 31,
+and 74.7 to 77.9 deg at codes 0 and 63 (loop_pm_t0 and loop_pm_t63, run alone with
+`signoff sim runs/crossings.toml`).
 
 ![Full scale against trim code at the three corners](img/fs_trim.png)
 
@@ -111,7 +113,7 @@ because the code is fused at one supply and must serve the whole range.
 | Quantisation | one step, 0.67 to 1.16% | 0.07 to 1.53% above 100 uA | CI, fs_trimmed and fs_trimmed_mismatch |
 | Comparator offset, 3 sigma | 0.75% | 0.68% (5.42 mV of 800 mV) | CI, cmp_offset |
 | Kickback | 0.13% | 0.08% (0.66 mV) | CI, cmp_kickback |
-| Replica against DAC | 1% | 0.42% sigma at tt, 10 seeds | scratch operating points of pmirror and dac |
+| Replica against DAC | 1% | 0.32% sigma, mean -0.04% (tt, 10 samples) | `signoff sim`, rep_match bench and row |
 | Line sensitivity, 1.62 to 1.98 V | not in the first budget | -1.6% to +1.4% | CI, fs_line |
 
 With the line term the linear sum of the budget is 5.4%, over the 4% limit, while the

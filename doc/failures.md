@@ -44,6 +44,30 @@ leaks 23 pA at ff, 1.98 V, 70 C, 0.03% of the branch.
 copy). The startup row cannot see the fault, so it stands on the pending list. The capacitor
 is kept for faster ramps than the bench's.
 
+**Full scale moved 8%/V with the supply.** fs_line gave 7.98 %/V at tt with the first core.
+A run of the reference alone traced about 5 %/V to DIBL in M1, whose drain sat on vbp and so
+followed vdd, and about 2.5 %/V to M2's gates on vdd. Three attempts were recorded, each from
+DC operating points of the reference alone at the three corners (line sensitivity of Vref over
+1.62 to 1.98 V at 27 C, box TC from 0, 35 and 70 C).
+
+1. An lvt cascode (W=10, L=1) on M1's drain with its gate on vg, and M2's gates on a two-diode
+   stack fed by a copy of the branch current. The cascode's Vgs of 0.33 V left M1's drain only
+   30 mV above vref, so M1 went into triode, the line sensitivity stayed at 3 to 5 %/V and the
+   zero-TC point left the trim range.
+2. The cascode's gate on the lower diode of the stack (0.60 to 0.66 V). The line sensitivity
+   of Vref fell to 0.47 to 0.59 %/V, but the M2 current now falls faster with temperature, so
+   the zero-TC point moved past code 7 (about 30 to 40 ppm/C left at code 7).
+3. Nine fixed M1 units instead of five, a 20/1 cascode, a longer lower diode (0.42/16, which
+   holds M1's drain 0.16 to 0.18 V above vref) and ten M2 devices instead of twelve. The
+   optimum sits at code 3 at every corner, and fs_line gives 0.44 to 0.54 %/V at the three
+   corners and 0.47 to 0.50 %/V over five samples at tt (`signoff sim ... fs_line`).
+
+**Untrimmed full scale 5% higher after the line fix.** Vref at the zero-TC point rose from
+0.137 to 0.145 V at tt, and code 63 reached 94.2 uA at ff_1v98_70C against at most 97 uA. Five
+mismatch samples took it to 99.6 uA. Ru is 1.05 kOhm now (res_high_po w=0.69, l=1.12), which
+gives 89.6 uA at code 63 (ff_1v98_70C) and 117.4 uA at code 0 (ss_1v62_0C) with the trim law
+unchanged (`signoff sim runs/crossings.toml trim_range`).
+
 ## V-to-I converter
 
 **Trim switches twice their allowed resistance.** The segment switches were sized at W/L of 67
@@ -94,6 +118,12 @@ as `.so`. The make rule links the wrapper into the build folder as a .v file.
 wrong code before start, because the shim keeps its previous outputs in the loaded library.
 Every bench runs one search in each ngspice process.
 
+**done and trim above the supply at 1.62 V.** done and trim[5:0] left the logic through
+dac_bridge outputs fixed at 1.8 V, so at 1.62 V they sat 0.18 V above vdd. Each pin is driven
+by a kit buffer (sky130_fd_sc_hd__buf_2) on vdd now, as t, rep_en and cmp_clk are. The search
+bench gives no result unless done ends within 50 mV of the supply, and at ss_1v62_0C it read
+1.62 V at 0 and 27 C (`signoff sim ... trim_search`).
+
 **Icarus $isunknown on task arguments.** `$isunknown` of a concatenation of task arguments
 returned true with every bit known. The checks use `(^{...}) === 1'bx`, and a copy that never
 asserts reset still fails on unknown outputs.
@@ -115,3 +145,9 @@ in the plot that made them. The decks use `gt` and `lt`, and name the plot (`op1
 joins the loaded rep pad and the full scale read 322 uA, while the search itself ended on the
 right code (28 at tt). The search bench releases obs at 280 us, after done, before it reads
 the full scale.
+
+**Loop margin bench called a live loop dead.** The live window of loop_pm, 70 to 140 uA,
+excluded the untrimmed full scale at code 0 at ff_1v98_70C (156.1 uA) and at code 63 at
+ss_1v62_0C (66.5 uA with TC code 3). The window is 50 to 200 uA now. A follower gate railed
+at vdd still gives 226 uA at ss_1v62_0C and code 63, outside it. loop_pm_t0 and loop_pm_t63
+run the same deck at codes 0 and 63 in `make crossings`.

@@ -42,7 +42,7 @@ signoff-run: cosim layout
 test: unit logic-check signoff-run
 
 # shortest block benches at the corners and crossings, outside CI
-crossings:
+crossings: layout
 	@mkdir -p $(BUILD)
 	@for bench in trim_range loop_pm loop_pm_t0 loop_pm_t63 ref_tc ref_psrr startup dac_inl cmp_offset; do \
 		echo "make: $$bench at the corners and crossings"; \

@@ -152,3 +152,96 @@ Second review
      - serious
      - The obs switch is driven by obs and not rep_en, through a kit and2b cell in the top.
      - ``fs_trimmed_obs_high`` row (trim_search_obs)
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read netlist by netlist and rerun outside CI with other mismatch seeds,
+other supply ramps and forced trim codes, at the corners and crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - Full scale moved 7.98 %/V with the supply at tt, because M1's drain followed vdd
+       through vbp (DIBL, about 5 %/V) and M2's gates sat on vdd (about 2.5 %/V).
+     - serious
+     - An lvt cascode holds M1's drain, and a diode pair fed by a copy of the branch current
+       gates M2 (see the next review).
+     - ``fs_line_sensitivity`` at every corner and ``fs_line_sensitivity_mismatch`` over five
+       samples at tt, at most 1 %/V, and ref_psrr
+   * - N2
+     - Neither planted circuit fault was caught, because the dead-state detector starts the
+       core without the hold capacitor.
+     - serious
+     - no_startup_cap stays a listed miss. ota_miller_to_vss returns the OTA's Miller
+       capacitor to vss instead of the output.
+     - ``[[fault]]`` ota_miller_to_vss on loop_pm, which reads -32.9 to -42.6 deg with the
+       fault and 75 to 77 deg without it (``signoff sim`` on a patched copy)
+   * - N3
+     - The replica-against-DAC term of the budget came from scratch operating points.
+     - serious
+     - benches/rep_match.sp measures 4 I(rep)/I(iout) - 1 on pmirror and dac at code 63.
+     - ``rep_match`` row, sigma of 10 samples at tt, at most 1 %
+   * - N4
+     - done and trim[5:0] left through bridges at a fixed 1.8 V, above a 1.62 V supply.
+     - minor
+     - Kit buffers (sky130_fd_sc_hd__buf_2) on vdd drive done and trim[5:0].
+     - trim_search prints ``done_v`` and gives no result unless done ends within 50 mV of
+       the supply
+   * - N5
+     - loop_pm's live window of 70 to 140 uA called the loop dead at code 0 at ff
+       (156 uA).
+     - minor
+     - The window is 50 to 200 uA, and loop_pm_t0 and loop_pm_t63 run the same deck at
+       codes 0 and 63.
+     - ``make crossings``
+   * - N6
+     - start reaches the search through one flop.
+     - minor
+     - A two-flop synchroniser comes with the logic's flow.
+     - open, with the logic bench and the flow
+
+Review of the line-sensitivity change
+-------------------------------------
+
+The changed core (cascode, bias pair, nine fixed M1 units, ten M2 devices) was reviewed
+before it was built, against the specification and the changed plan. The review ran the
+project's benches on a copy at the seven corners and crossings and found no serious fault.
+The loop through M6, the diode pair and M2's gates has one live operating point at every case,
+with a loop gain of 0.16 to 0.21, and starts from 10 us, 100 ns and 1 ms ramps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Vref rose about 5 % with the change, so code 63 gave 94.2 uA at ff_1v98_70C and up
+       to 99.6 uA over five mismatch samples, against at most 97 uA.
+     - minor
+     - Ru is 1.05 kOhm (res_high_po l = 1.12 um), which puts code 63 at 89.6 uA at
+       ff_1v98_70C and code 0 at 117.4 uA at ss_1v62_0C.
+     - trim_range in ``make crossings``, and fs_trimmed at ff_1v98_70C
+   * - C2
+     - The planned schematic had no wire loads while the core was still undrawn.
+     - minor
+     - The core is simulated from its extraction in every configuration, so the schematic
+       carries none.
+     - the ``layout`` key of vref_core in signoff/niatrim.toml and runs/crossings.toml
+   * - C3
+     - The start-up comment gave the detector's Vsg as under 0.6 V. It is 0.641 V at
+       ff_1v98_70C with the new core.
+     - minor
+     - The comment gives 0.65 V and 12 pA.
+     - a DC operating point at ff_1v98_70C

@@ -68,7 +68,7 @@ xi2p tc2n tc2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26
 xi2n tc2n tc2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * M2, ten nfet_01v8 in series with their gates on vgate2
-* M2 works as a triode resistor and sets I = Vref/R (about 58 nA at tt). Its gate is on the
+* M2 works as a triode resistor and sets I = Vref/R (about 62 nA at tt). Its gate is on the
 * bias stack, because on vdd it moved Vref 2.5%/V. A gate on vg would leave the current
 * undefined while M1 and M3 stay in weak inversion. L=16 avoids a kit bin with a negative
 * pclm at ss for W=0.42 L=20.

@@ -201,7 +201,8 @@ def plot_vref(out, vref, tc_code):
     axes.set_ylabel("Vref (mV)")
     axes.set_xlim(0, 70)
     axes.grid(alpha=0.3)
-    source_note(figure, f"Schematic, analog top with field pins, {TYPICAL}, operating points (vref_tc_0/1.sp)")
+    source_note(figure, f"Extracted vref_core, schematic elsewhere, analog top with field pins, {TYPICAL}, "
+                        "operating points (vref_tc_0/1.sp)")
     figure.tight_layout(rect=(0, 0.03, 0.9, 1))
     save(figure, out / "vref_tc.png")
 
@@ -217,7 +218,8 @@ def plot_trim(out, full_scale, tc_codes):
     axes.set_xlim(0, 63)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7, loc="upper right")
-    source_note(figure, "Schematic, analog top with field pins, 27 C, operating points (fs_trim_*.sp)")
+    source_note(figure, "Extracted vref_core, schematic elsewhere, analog top with field pins, 27 C, "
+                        "operating points (fs_trim_*.sp)")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     save(figure, out / "fs_trim.png")
 
@@ -269,8 +271,8 @@ def plot_search(out, columns):
     lower.set_xlim(0, time_us[-1])
     for axes in (upper, middle, lower):
         axes.grid(alpha=0.3)
-    source_note(figure, f"Schematic, whole circuit with d_cosim logic, {TYPICAL}, 27 C, "
-                        "trim_search deck (search_waves.sp)")
+    source_note(figure, f"Extracted vref_core, schematic elsewhere, whole circuit with d_cosim logic, "
+                        f"{TYPICAL}, 27 C, trim_search deck (search_waves.sp)")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     save(figure, out / "trim_search.png")
 

@@ -19,13 +19,15 @@ def thermal_voltage(celsius):
     return BOLTZMANN * (celsius + KELVIN) / CHARGE
 
 
-def run_stack(count, width, length, vdd, vref, corner, folder):
-    """Operating points of the gate-on-vdd nfet_01v8 stack that sets the current."""
+def run_stack(count, width, length, bias, vref, corner, folder):
+    """Operating points of the nfet_01v8 stack that sets the current, gated by the diode pair."""
     area = width * 0.29
     perimeter = 2 * (width + 0.29)
     nodes = ["top"] + [f"n{i}" for i in range(1, count)] + ["0"]
     lines = ["* current stack", f".lib {LIBRARY} {corner}",
-             f"vs top 0 {vref}", f"vg g 0 {vdd}"]
+             f"vs top 0 {vref}", f"ibias 0 g {bias}",
+             "xd2 g g casc 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+             "xd1 casc casc 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42"]
     for i in range(count):
         lines.append(f"xs{i} {nodes[i]} g {nodes[i + 1]} 0 sky130_fd_pr__nfet_01v8 "
                      f"w={width} l={length} ad={area} as={area} pd={perimeter} ps={perimeter}")
@@ -143,8 +145,9 @@ def main():
     parser.add_argument("--hvt-units", type=int, default=2, help="units in M3")
     parser.add_argument("--vref", type=float, default=0.15,
                         help="source-bulk voltage of M1 and drop across M2")
-    parser.add_argument("--vdd", type=float, default=1.8)
-    parser.add_argument("--stack", type=int, default=12, help="devices in M2")
+    parser.add_argument("--bias", type=float, default=58e-9,
+                        help="copy of the branch current into the D2/D1 pair that gates M2")
+    parser.add_argument("--stack", type=int, default=10, help="devices in M2")
     parser.add_argument("--stack-width", type=float, default=0.42)
     parser.add_argument("--stack-length", type=float, default=16.0)
     parser.add_argument("--corner", default="tt")
@@ -163,10 +166,11 @@ def main():
             results[model] = {t: extract(model, args.width, args.length, folder,
                                          t, 3e-9, 1e-7)
                               for t in TEMPERATURES}
+        # Hold the diode pair at a fixed current, because its voltage moves only with ln(I)
         print(f"simulating M2, {args.stack} x nfet_01v8 W = {args.stack_width} "
-              f"L = {args.stack_length} with its gate at {args.vdd} V", flush=True)
+              f"L = {args.stack_length}, gated by D2/D1 at {args.bias * 1e9:.0f} nA", flush=True)
         resistance = run_stack(args.stack, args.stack_width, args.stack_length,
-                               args.vdd, args.vref, args.corner, folder)
+                               args.bias, args.vref, args.corner, folder)
 
     # Fit Vth(T), eta and k(T) = k0 (T/T0)^m around the centre temperature
     print("fitting temperature laws", flush=True)

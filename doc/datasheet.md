@@ -30,12 +30,40 @@ run of `signoff run signoff/niatrim.toml` unless another run is named.
 | Comparator kickback on rep | 11.6 pF on chip | at most 1 mV | 0.47 to 0.66 mV | schematic |
 | Mirror input during a search | ss, 1.62 V, 0 C | at least 0.35 V | 0.479 V | schematic |
 
-## Reference sizing
+## Reference core
+
+M3 (two nfet_01v8 units) is diode-connected at vg, and M1 (nfet_01v8_lvt units with the same
+W = 2 um and L = 4 um) takes vg on its gate with its source at vref. M2, ten nfet_01v8 in
+series, works as a triode resistor from vref to vss and sets the branch current I = Vref/R2.
+A PMOS mirror (M4, M5) makes both branches carry I, so Vref = Vgs3 - Vgs1 = dVth +
+eta VT ln(K).
+
+Two parts hold Vref against the supply. An lvt cascode (four 5/1 fingers) holds M1's drain
+near 0.32 V, 0.16 to 0.19 V above vref, while vbp follows vdd. A copy of the branch current
+(M6) runs into two stacked diodes, D1 (0.42/16) and D2 (1/8). D1 biases the cascode gate
+(vcasc) and the pair gates M2 (vgate2), both free of vdd. Before these parts the full scale
+moved 7.98 %/V with the supply at tt.
+
+| Net, TC code 3 | tt_1v80_27C | ss_1v62_0C | ff_1v98_70C |
+|---|---|---|---|
+| vref | 0.1447 V | 0.1407 V | 0.1485 V |
+| vg | 0.495 V | 0.538 V | 0.431 V |
+| vbp | 0.795 V | 0.555 V | 1.072 V |
+| drain1 (M1 drain) | 0.318 V | 0.304 V | 0.335 V |
+| vcasc | 0.676 V | 0.716 V | 0.619 V |
+| vgate2 | 1.400 V | 1.485 V | 1.278 V |
+
+These are DC operating points of the reference alone on the schematic. The start-up circuit
+injects current into vbp until a copy of the branch current, sensed at vg, turns it off, so
+the dead state is not a DC solution. The new nets vcasc and vgate2 start with vbp, because M6
+shares its gate with M4 and M5.
+
+### Sizing
 
 tools/size_ref.py extracts Vth(T), the current factor and eta of both flavours at the unit
-size (W = 2 um, L = 4 um) in ngspice, solves Vref together with the M2 current over 0 to 70 C,
-and prints the zero-TC ratio K of M1 to M3. Its tt run printed the figures below (the ss and
-ff runs used `--corner ss --vdd 1.62` and `--corner ff --vdd 1.98`).
+size in ngspice, simulates the M2 chain gated by the D2/D1 pair at a fixed 58 nA, solves Vref
+together with the M2 current over 0 to 70 C, and prints the zero-TC ratio K of M1 to M3. Its
+tt run printed the figures below.
 
 | Figure | nfet_01v8 | nfet_01v8_lvt |
 |---|---|---|
@@ -44,21 +72,45 @@ ff runs used `--corner ss --vdd 1.62` and `--corner ff --vdd 1.98`).
 | eta at 35 C | 1.600 | 1.416 |
 | Current-factor temperature exponent | -0.30 | -1.53 |
 
+M3 is two units and M1 nine fixed units plus TC fingers of 1, 2 and 4 units, so code c gives
+K = (9 + c)/2, from 4.5 to 8.
+
 | Corner | K from the script | Chosen TC code (ref_tc) | K of that code |
 |---|---|---|---|
-| tt, 1.80 V | 4.80 | 3 | 4.0 |
-| ss, 1.62 V | 5.17 | 4 | 4.5 |
-| ff, 1.98 V | 4.47 | 3 | 4.0 |
+| tt, 1.80 V | 5.31 | 3 | 6.0 |
+| ss, 1.62 V | 5.38 | 3 | 6.0 |
+| ff, 1.98 V | 5.23 | 3 | 6.0 |
 
-M3 is two units and M1 five fixed units plus TC fingers of 1, 2 and 4 units, so code c gives
-K = (5 + c)/2. The simulated optimum at tt lies between codes 3 and 4, where the box TC falls
-to 23 ppm/C at code 3 and rises to 46 ppm/C at code 4 with the opposite sign (run of
-tools/plot_datasheet.py). Interpolated, the optimum is K = 4.17, so the script reads about
-15% high. The closed-form zero-TC condition, which holds the current and eta constant, gives
-K = 1.85, and misses because the M2 current falls about 0.45%/C and eta differs between the
-flavours (a thesis on a subthreshold MOSFET voltage reference, chapter 4, equation 4-9).
+The simulated optimum at tt lies between codes 2 and 3, where the box TC is 32 ppm/C at code 2
+with Vref falling and 19 ppm/C at code 3 with Vref rising (run of tools/plot_datasheet.py).
+Interpolated, the optimum is K = 5.8, so the script reads about 9% low, just under one code.
+The closed-form zero-TC condition, which holds the current and eta constant, gives K = 1.85
+and misses because the M2 current falls from 69 to 48 nA over 0 to 70 C and eta differs
+between the flavours (a thesis on a subthreshold MOSFET voltage reference, chapter 4,
+equation 4-9).
 
 ![Vref against temperature for the eight TC codes, tt_1v80_27C](img/vref_tc.png)
+
+### Layout
+
+vref_core is drawn by layout/vref_core.py (`make layout`, which writes build/gds/vref_core.gds)
+and covers 2138 um2. M1, M3 and the TC fingers form one array of two rows of nine units inside
+a ring of dummy units, with the lvtn implant over each lvt unit alone.
+
+| Column | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
+|---|---|---|---|---|---|---|---|---|---|
+| Row A | M1 | F2 | M1 | F1 | M3 | F0 | M1 | F2 | M1 |
+| Row B | M1 | F2 | M1 | M1 | M3 | F1 | M1 | F2 | M1 |
+
+M3's two units share the centre column, and the F1, F2 and M1 pairs are point-symmetric about
+the array centre. F0 and the ninth M1 unit take the one remaining pair of places, because
+neither group has an even count. M4, M5 and M6 sit in one n-well with a dummy at each end, and
+the cascode, the diode pair, the M2 chain, the finger switches and their inverters sit beside
+the array. Every bench that includes vref_core simulates its Magic extraction, and
+signoff/vref_core.toml judges DRC in KLayout's deck and Magic's full rules, LVS and ref_tc on
+the extracted core.
+
+![The drawn reference core](img/vref_core_layout.png)
 
 ## Magnitude trim
 
@@ -68,20 +120,19 @@ full scale at code 0 and 0.67% at code 63.
 
 | Corner | Full scale at t = 0 (at least 103 uA) | at t = 63 (at most 97 uA) | Trimmed code |
 |---|---|---|---|
-| tt_1v80_27C | 133.0 uA | 77.0 uA | 28 |
-| ss_1v62_0C | 117.9 uA | 68.2 uA | 12 |
-| ff_1v98_70C | 156.1 uA | 90.4 uA | 50 |
-| ss, 1.98 V, 0 C | 118.3 uA | 68.4 uA | |
-| ff, 1.62 V, 70 C | 151.7 uA | 87.8 uA | |
-| ss, 1.62 V, 0 C, resistors low | 154.8 uA | 89.7 uA | |
-| ff, 1.98 V, 70 C, resistors high | 118.8 uA | 68.7 uA | |
+| tt_1v80_27C | 133.8 uA | 77.4 uA | TRIM_TT |
+| ss_1v62_0C | 117.4 uA | 67.9 uA | TRIM_SS |
+| ff_1v98_70C | 154.8 uA | 89.6 uA | TRIM_FF |
+| ss, 1.98 V, 0 C | 117.7 uA | 68.1 uA | |
+| ff, 1.62 V, 70 C | 154.5 uA | 89.5 uA | |
+| ss, 1.62 V, 0 C, resistors low | 154.4 uA | 89.4 uA | |
+| ff, 1.98 V, 70 C, resistors high | 117.7 uA | 68.1 uA | |
 
 The trim range comes from `make crossings` (trim_range, operating points at each corner's own
 temperature with its chosen TC code), and the trimmed codes from the CI run at 27 C. The
-smallest margins are 14.9 uA at t = 0 (ss_1v62_0C) and 6.6 uA at t = 63 (ff_1v98_70C). The
-same run gives a loop phase margin of 74.9 to 77.7 deg over all seven cases at trim code 31,
-and 74.7 to 77.9 deg at codes 0 and 63 (loop_pm_t0 and loop_pm_t63, run alone with
-`signoff sim runs/crossings.toml`).
+smallest margins are 14.4 uA at t = 0 (ss_1v62_0C) and 7.4 uA at t = 63 (ff_1v98_70C). The
+same run gives a loop phase margin of 74.1 to 77.3 deg over all seven cases at trim code 31,
+and 73.9 to 77.5 deg at codes 0 and 63 (loop_pm_t0 and loop_pm_t63).
 
 ![Full scale against trim code at the three corners](img/fs_trim.png)
 
@@ -95,13 +146,17 @@ run gave the figures below, and every one is inside its limit.
 
 | Case | ref_tc (ppm/C) | ref_psrr (dB) | startup (us) | loop_pm (deg) | dac_inl (LSB) | kickback (mV) |
 |---|---|---|---|---|---|---|
-| tt, 1.80 V, 27 C | 23.1 | 39.4 | 23.3 | 76.3 | 0.006 | 0.55 |
-| ss, 1.62 V, 0 C | 15.8 | 38.5 | 27.5 | 77.1 | 0.004 | 0.47 |
-| ff, 1.98 V, 70 C | 16.3 | 39.9 | 19.2 | 75.5 | 0.017 | 0.66 |
-| ss, 1.98 V, 0 C | 28.6 | 40.3 | 25.6 | 77.0 | 0.008 | 0.48 |
-| ff, 1.62 V, 70 C | 20.4 | 38.1 | 20.8 | 75.7 | 0.001 | 0.65 |
-| ss, 1.62 V, 0 C, resistors low | 15.8 | 38.5 | 22.8 | 74.9 | 0.004 | 0.51 |
-| ff, 1.98 V, 70 C, resistors high | 16.3 | 39.9 | 23.3 | 77.7 | 0.009 | 0.61 |
+| tt, 1.80 V, 27 C | 19.1 | 64.1 | 25.8 | 75.8 | 0.006 | 0.55 |
+| ss, 1.62 V, 0 C | 18.4 | 58.2 | 27.8 | 76.5 | 0.004 | 0.47 |
+| ff, 1.98 V, 70 C | 21.4 | 61.3 | 25.8 | 75.1 | 0.015 | 0.66 |
+| ss, 1.98 V, 0 C | 17.8 | 64.8 | 25.1 | 76.5 | 0.008 | 0.48 |
+| ff, 1.62 V, 70 C | 20.4 | 62.9 | 28.7 | 75.1 | 0.001 | 0.65 |
+| ss, 1.62 V, 0 C, resistors low | 18.4 | 58.2 | 29.4 | 74.1 | 0.004 | 0.51 |
+| ff, 1.98 V, 70 C, resistors high | 21.4 | 61.3 | 24.7 | 77.3 | 0.012 | 0.61 |
+
+The TC code picked at every case is 3. The reference, start-up and loop figures come from the
+extracted vref_core with the other blocks on the schematic, and the DAC and comparator figures
+from the schematic alone.
 
 ## Full-scale error budget
 
@@ -138,7 +193,9 @@ one strobe). At 1 MHz with start at 150 us, done rises at 268.5 us. A reset drop
 cmp_clk at once.
 
 In ngspice the logic runs through d_cosim and Verilator behind a wrapper with one input and
-one output vector, and kit buffers (sky130_fd_sc_hd__buf_2) drive t, rep_en and cmp_clk.
+one output vector, and kit buffers (sky130_fd_sc_hd__buf_2) drive t, rep_en and cmp_clk
+into the analog and done and trim[5:0] out to the pins, so every output swings to the
+corner's supply.
 
 | Wrapper bit | Signal | Wrapper bit | Signal |
 |---|---|---|---|

@@ -68,6 +68,13 @@ mismatch samples took it to 99.6 uA. Ru is 1.05 kOhm now (res_high_po w=0.69, l=
 gives 89.6 uA at code 63 (ff_1v98_70C) and 117.4 uA at code 0 (ss_1v62_0C) with the trim law
 unchanged (`signoff sim runs/crossings.toml trim_range`).
 
+## Layout
+
+**N-implant slivers between array units.** A two-unit trial (one lvt and one svt unit) failed
+KLayout's nsdm.1, because separate n-implant boxes on units 0.5 to 0.6 um apart left gaps
+under 0.38 um. One nsdm sheet covers each NMOS array and the M2 chain, and one psdm sheet the
+PMOS row.
+
 ## V-to-I converter
 
 **Trim switches twice their allowed resistance.** The segment switches were sized at W/L of 67

@@ -2,8 +2,8 @@
 
 Niatrim is a trimmed bias-current DAC for SKY130. It sinks a 6-bit programmable current of
 100 uA full scale (code 63) into a CML tail held near 0.6 V, from a 1.62 to 1.98 V supply over
-0 to 70 C. A two-threshold subthreshold MOS reference sets about 0.137 V, an OTA forces it
-across a trimmed res_high_po string, and a cascoded PMOS mirror feeds a binary
+0 to 70 C. A two-threshold subthreshold MOS reference with a cascoded core sets about 0.145 V,
+an OTA forces it across a trimmed res_high_po string, and a cascoded PMOS mirror feeds a binary
 current-steering DAC of 63 cascoded units. At test, a successive-approximation search in
 SystemVerilog sets the resistor trim by weighing a quarter-scale replica of the full scale,
 dropped across an off-chip 32 kOhm resistor, against a 0.8 V tester reference in a StrongARM
@@ -25,24 +25,29 @@ comparator. In the field the trim codes come from static pins (fuses).
 
 ## Results
 
-Every figure below comes from `signoff run signoff/niatrim.toml` in CI (`.ci/run` on a fresh
-clone), on the schematic with junction areas and estimated wire loads. Nothing is drawn or
-extracted yet. The worst value over the corners, temperatures and samples of each row is given,
-with where it occurred.
+Every figure below comes from CI (`.ci/run` on a fresh clone), which runs
+`signoff run signoff/niatrim.toml` and `signoff run signoff/vref_core.toml`. The reference core
+vref_core is drawn (layout/vref_core.py) and every bench that includes it simulates its Magic
+extraction, with the other blocks on the schematic with junction areas and estimated wire
+loads ("extracted core" below). signoff labels those rows "on the schematic", because the
+other blocks are not drawn. The worst value over the corners, temperatures and samples of each
+row is given, with where it occurred.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| ref_tc, box TC after TC trim | at most 200 ppm/C | 23.1 ppm/C | tt_1v80_27C | schematic |
-| ref_tc_stretch | at most 100 ppm/C | 23.1 ppm/C | tt_1v80_27C | schematic |
-| ref_psrr at 1 kHz | at least 20 dB | 38.5 dB | ss_1v62_0C | schematic |
-| loop_pm | at least 55 deg | 75.5 deg | ff_1v98_70C | schematic |
-| startup, 10 us ramp to within 1% | at most 100 us | 27.5 us | ss_1v62_0C, 0 C | schematic |
+| ref_tc, box TC after TC trim, whole top | at most 200 ppm/C | 21.4 ppm/C | ff_1v98_70C | extracted core |
+| ref_tc, core alone (signoff/vref_core.toml) | at most 200 ppm/C | 21.2 ppm/C | ff_1v98_70C | extracted core |
+| ref_tc_stretch | at most 100 ppm/C | 21.4 ppm/C | ff_1v98_70C | extracted core |
+| ref_psrr at 1 kHz | at least 20 dB | 58.2 dB | ss_1v62_0C | extracted core |
+| loop_pm | at least 55 deg | 75.1 deg | ff_1v98_70C | extracted core |
+| startup, 10 us ramp to within 1% | at most 100 us | 34.2 us | ss_1v62_0C, 70 C | extracted core |
 | dac_inl, 10 samples a corner | at most 0.7 LSB | 0.056 LSB | ff_1v98_70C, sample 2 | schematic |
-| fs_trimmed_typ | 96 to 104 uA | 100.52 uA (code 28) | tt_1v80_27C | schematic |
-| fs_trimmed | 96 to 104 uA | 100.07 to 100.52 uA | tt_1v80_27C (code 28) | schematic |
-| fs_trimmed_mismatch, 5 samples | 96 to 104 uA | 100.10 to 101.53 uA | tt_1v80_27C, sample 5 | schematic |
-| fs_drift (stretch) | at most 1.5% | 2.31%, not met | tt_1v80_27C | schematic |
-| supply_current | at most 300 uA | 18.5 uA | tt_1v80_27C | schematic |
+| fs_trimmed_typ | 96 to 104 uA | 100.26 uA (code 29) | tt_1v80_27C | extracted core |
+| fs_trimmed | 96 to 104 uA | 100.24 to 100.42 uA | ss_1v62_0C (code 14) | extracted core |
+| fs_trimmed_mismatch, 5 samples | 96 to 104 uA | 99.75 to 101.22 uA | tt_1v80_27C, sample 2 | extracted core |
+| fs_drift (stretch) | at most 1.5% | 2.15%, not met | ss_1v62_0C | extracted core |
+| supply_current | at most 300 uA | 18.6 uA | tt_1v80_27C | extracted core |
+| DRC (KLayout and Magic), LVS of vref_core | 0 errors, match | 0, match | | layout |
 | model_agreement | at most 2% | not built | | |
 | logic_bench, logic_reset, logic_route, logic_setup_slack, logic_hold_slack | 0 failures, 0 unknowns, 0 violations, slack at least 0 | not built | | |
 
@@ -50,37 +55,49 @@ The project adds rows of its own in signoff/niatrim.toml.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| fs_line_low, trimmed at 1.80 V, read at 1.62 V | 96 to 104 uA | 98.78 uA | ss_1v62_0C | schematic |
-| fs_line_high, trimmed at 1.80 V, read at 1.98 V | 96 to 104 uA | 101.88 uA | tt_1v80_27C | schematic |
-| fs_trimmed_obs_high, search with obs held high | 96 to 104 uA | 100.52 uA | tt_1v80_27C | schematic |
-| trim_in_load, t follows trim_in before a search | 1 | 1 | tt_1v80_27C | schematic |
+| fs_line_sensitivity, trimmed at 1.80 V, read at 1.62 and 1.98 V | at most 1 %/V | 0.544 %/V | ss_1v62_0C | extracted core |
+| fs_line_sensitivity_mismatch, 5 samples | at most 1 %/V | 0.543 %/V | tt_1v80_27C, sample 4 | extracted core |
+| fs_line_low, trimmed at 1.80 V, read at 1.62 V | 96 to 104 uA | 100.08 uA | ff_1v98_70C | extracted core |
+| fs_line_high, trimmed at 1.80 V, read at 1.98 V | 96 to 104 uA | 100.62 uA | ss_1v62_0C | extracted core |
+| fs_trimmed_obs_high, search with obs held high | 96 to 104 uA | 100.26 uA | tt_1v80_27C | extracted core |
+| trim_in_load, t follows trim_in before a search | 1 | 1 | tt_1v80_27C | extracted core |
+| rep_match, replica against DAC, sigma of 10 samples | at most 1% | 0.32% | tt_1v80_27C | schematic |
 | cmp_offset, mean plus and minus 3 sigma of 10 samples | at most 6 mV | -5.42 to 3.42 mV | tt_1v80_27C | schematic |
 | cmp_kickback on rep | at most 1 mV | 0.66 mV | ff_1v98_70C | schematic |
-| search_headroom, lowest mirror input during a search | at least 0.35 V | 0.479 V | ss_1v62_0C, 0 C | schematic |
+| search_headroom, lowest mirror input during a search | at least 0.35 V | 0.478 V | ss_1v62_0C, 0 C | extracted core |
 
-The verdict of that run is SIGNOFF OPEN: the model, the logic bench, the reset test and the
-flow are not built, and the planted start-up fault is not caught (signoff/pending).
-The datasheet (doc/datasheet.md) gives the trim range, the reference sizing and the curves.
+Two planted faults are caught: ota_miller_to_vss (the OTA's Miller capacitor returned to vss)
+takes loop_pm to -32 to -42 deg, and vref_core_fg0_no_lvtn (the lvtn implant left off one TC
+finger) fails LVS. The start-up fault no_startup_cap is not caught. The verdicts of that run
+are SIGNOFF OPEN for niatrim, because the model, the logic bench, the reset test, the flow and
+the start-up fault stand on the pending list (signoff/pending), and SIGNOFF PASS for vref_core.
+The datasheet (doc/datasheet.md) gives the trim range, the reference core and its layout, and
+the curves.
 
 ## Getting started
 
-You need the machine's EDA tools on PATH (ngspice 45, Verilator, Icarus Verilog), the sky130A
-PDK under `$PDK_ROOT`, Python 3.11 and `signoff`, the project's sign-off command. Two commands
-cover normal use:
+You need the machine's EDA tools on PATH (ngspice 45, Verilator, Icarus Verilog, Magic,
+Netgen, KLayout), the sky130A PDK under `$PDK_ROOT`, Python 3.11, a Python with the klayout
+module in `$PYTHON_EXE` (default /opt/eda/bin/python3) and `signoff`, the project's sign-off
+command. tools/plot_datasheet.py also needs matplotlib. Two commands cover normal use:
 
 | Command | What it does |
 |---|---|
 | `make` | builds the trim logic for ngspice, runs the trim search on the whole circuit at tt_1v80_27C and prints the trimmed full scale (`fs_ua`) and code |
-| `make test` | runs the measurement tests, the quick logic checks and `signoff run` on every configuration in signoff/ |
+| `make test` | draws vref_core, runs the measurement tests, the quick logic checks and `signoff run` on every configuration in signoff/ |
 
 `make crossings` runs the shortest bench of each block, the trim range and the loop margin at
 the corners and at the crossings of process, supply and passives (runs/crossings.toml). It
-takes about 10 minutes and is not part of CI. Its last results are in the datasheet. `make netlists` types out the DAC and V-to-I netlists again from their scripts.
+takes about 15 minutes and is not part of CI. Its last results are in the datasheet. `make layout`
+writes build/gds/vref_core.gds, `make layout-image` redraws doc/img/vref_core_layout.png from
+it, and `make netlists` types out the DAC and V-to-I netlists again from their scripts.
 
 ## Sign-off
 
 The project needs `signoff`. `signoff run signoff/niatrim.toml` simulates every bench at the
-corners and mismatch samples of the locked limits and judges every row. Its last line is the
+corners and mismatch samples of the locked limits and judges every row.
+`signoff run signoff/vref_core.toml` judges the drawn core: DRC in KLayout's deck and Magic's
+full rules, LVS, extraction and its TC on the extracted core alone. Each run's last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is
 on the pending list, signoff/pending, which CI prints. The design is not signed off while a
 row stands there.
@@ -110,6 +127,7 @@ power-up. The search ends about 270 us after power-up with done high, and trim[5
 | Folder | Contents |
 |---|---|
 | netlist/ | one SPICE subcircuit a block, and the parents vref and niatrim |
+| layout/ | klayout.db script of vref_core and its picture script |
 | rtl/ | sar_trim.sv and its d_cosim wrapper |
 | benches/ | ngspice decks and command benches of every row |
 | meas/, tests/ | measurement code and its tests, logic checks, planted faults |

@@ -2,33 +2,44 @@
 
 Niatrim sinks a 6-bit programmable current of 100 uA full scale into a CML tail near 0.6 V. A
 two-threshold subthreshold reference (nfet_01v8_lvt against nfet_01v8) sets Vref, an OTA
-forces it across a res_high_po string R = Ru(86 + t) with Ru = 1.0 kOhm, and a cascoded PMOS
-mirror copies the string current Iref into the DAC bias (12 Iref into a 9-unit diode) and
-into the replica (21 Iref). Full scale is 84 Iref and the replica a quarter of it. Every
-figure here is from the schematic with junction areas and estimated wire loads. No block is
-drawn yet, and no figure comes from an extracted layout or from a model.
+forces it across a res_high_po string R = Ru(86 + t) with Ru = 1.05 kOhm, and a cascoded
+PMOS mirror copies the string current Iref into the DAC bias (12 Iref into a 9-unit diode)
+and into the replica (21 Iref). Full scale is 84 Iref and the replica a quarter of it.
+
+The reference core (vref_core) is drawn, and every bench that includes it simulates its Magic
+extraction. The other blocks are simulated from their schematics with junction areas and
+estimated wire loads. No figure comes from a model yet. In the table, "extracted core" means
+the extracted vref_core with every other block on the schematic. signoff labels these rows
+"on the schematic", because it names the least-extracted netlist of a run, while its netlist
+folder shows vref_core as "extracted by Magic".
 
 ## Electrical characteristics
 
 Figures are the worst over the corners tt_1v80_27C, ss_1v62_0C and ff_1v98_70C, from the CI
-run of `signoff run signoff/niatrim.toml` unless another run is named.
+run of `signoff run signoff/niatrim.toml` and `signoff run signoff/vref_core.toml` unless
+another run is named.
 
 | Parameter | Conditions | Limit | Value | Source |
 |---|---|---|---|---|
-| Full scale after trim | 27 C, each corner | 96 to 104 uA | 100.07 to 100.52 uA | schematic |
-| Full scale after trim, mismatch | tt, 5 samples | 96 to 104 uA | 100.10 to 101.53 uA | schematic |
-| Full scale, trimmed at 1.80 V | 1.62 V and 1.98 V, 27 C | 96 to 104 uA | 98.78 to 101.88 uA | schematic |
-| Full-scale drift after trim | 0 to 70 C | at most 1.5% (stretch) | 2.08 to 2.31% | schematic |
-| Reference voltage | 27 C, chosen TC code | 0.12 to 0.20 V | 0.134 to 0.142 V | schematic |
-| Reference TC, box method | 0 to 70 C, after TC trim | at most 200 ppm/C | 15.8 to 23.1 ppm/C | schematic |
-| Reference supply rejection | 1 kHz | at least 20 dB | 38.5 dB | schematic |
-| V-to-I loop phase margin | with mirror and DAC load | at least 55 deg | 75.5 deg | schematic |
-| Start-up time to 1% | 10 us ramp, 0 and 70 C | at most 100 us | 19.2 to 27.5 us | schematic |
+| Full scale after trim | 27 C, each corner | 96 to 104 uA | 100.24 to 100.42 uA | extracted core |
+| Full scale after trim, mismatch | tt, 5 samples | 96 to 104 uA | 99.75 to 101.22 uA | extracted core |
+| Full scale, trimmed at 1.80 V | 1.62 V and 1.98 V, 27 C | 96 to 104 uA | 100.08 to 100.62 uA | extracted core |
+| Full-scale line sensitivity | 1.62 to 1.98 V, 27 C | at most 1 %/V | 0.44 to 0.54 %/V | extracted core |
+| Full-scale line sensitivity, mismatch | tt, 5 samples | at most 1 %/V | 0.47 to 0.54 %/V | extracted core |
+| Full-scale drift after trim | 0 to 70 C | at most 1.5% (stretch) | 2.09 to 2.15% | extracted core |
+| Reference voltage | 27 C, chosen TC code | 0.12 to 0.20 V | 0.141 to 0.148 V | extracted core |
+| Reference TC, box method | whole top, code picked from rep | at most 200 ppm/C | 18.4 to 21.4 ppm/C | extracted core |
+| Reference TC, box method | core alone, code picked from vref | at most 200 ppm/C | 18.3 to 21.2 ppm/C | extracted core |
+| Reference supply rejection | 1 kHz | at least 20 dB | 58.2 dB | extracted core |
+| V-to-I loop phase margin | with mirror and DAC load | at least 55 deg | 75.1 deg | extracted core |
+| Start-up time to 1% | 10 us ramp, 0 and 70 C | at most 100 us | 21.3 to 34.2 us | extracted core |
 | DAC INL | 10 samples a corner | at most 0.7 LSB | 0.056 LSB | schematic |
-| Supply current | tt, code 63, replica off | at most 300 uA | 18.5 uA | schematic |
+| Supply current | tt, code 63, replica off | at most 300 uA | 18.6 uA | extracted core |
+| Replica against DAC | tt, 10 samples, sigma | at most 1% | 0.32% | schematic |
 | Comparator offset | tt, 10 samples, mean and 3 sigma | at most 6 mV | -5.42 to 3.42 mV | schematic |
 | Comparator kickback on rep | 11.6 pF on chip | at most 1 mV | 0.47 to 0.66 mV | schematic |
-| Mirror input during a search | ss, 1.62 V, 0 C | at least 0.35 V | 0.479 V | schematic |
+| Mirror input during a search | ss, 1.62 V, 0 C | at least 0.35 V | 0.478 V | extracted core |
+| Core area | vref_core | | 2138 um2 | layout |
 
 ## Reference core
 
@@ -120,9 +131,9 @@ full scale at code 0 and 0.67% at code 63.
 
 | Corner | Full scale at t = 0 (at least 103 uA) | at t = 63 (at most 97 uA) | Trimmed code |
 |---|---|---|---|
-| tt_1v80_27C | 133.8 uA | 77.4 uA | TRIM_TT |
-| ss_1v62_0C | 117.4 uA | 67.9 uA | TRIM_SS |
-| ff_1v98_70C | 154.8 uA | 89.6 uA | TRIM_FF |
+| tt_1v80_27C | 133.8 uA | 77.4 uA | 29 |
+| ss_1v62_0C | 117.4 uA | 67.9 uA | 14 |
+| ff_1v98_70C | 154.8 uA | 89.6 uA | 49 |
 | ss, 1.98 V, 0 C | 117.7 uA | 68.1 uA | |
 | ff, 1.62 V, 70 C | 154.5 uA | 89.5 uA | |
 | ss, 1.62 V, 0 C, resistors low | 154.4 uA | 89.4 uA | |
@@ -165,16 +176,18 @@ because the code is fused at one supply and must serve the whole range.
 
 | Term | Budget | Measured | Run |
 |---|---|---|---|
-| Quantisation | one step, 0.67 to 1.16% | 0.07 to 1.53% above 100 uA | CI, fs_trimmed and fs_trimmed_mismatch |
+| Quantisation and the random terms together | | -0.25 to +1.22% from 100 uA | CI, fs_trimmed and fs_trimmed_mismatch |
+| Quantisation | one step, 0.67 to 1.16% | | |
 | Comparator offset, 3 sigma | 0.75% | 0.68% (5.42 mV of 800 mV) | CI, cmp_offset |
 | Kickback | 0.13% | 0.08% (0.66 mV) | CI, cmp_kickback |
 | Replica against DAC | 1% | 0.32% sigma, mean -0.04% (tt, 10 samples) | `signoff sim`, rep_match bench and row |
-| Line sensitivity, 1.62 to 1.98 V | not in the first budget | -1.6% to +1.4% | CI, fs_line |
+| Line sensitivity, 1.62 to 1.98 V | 0.18% (1 %/V over 0.18 V) | -0.11% to +0.09% | CI, fs_line |
 
-With the line term the linear sum of the budget is 5.4%, over the 4% limit, while the
-random terms in quadrature with the line term added linearly give about 3.5%. The rows
-that hold full scale at 1.62 and 1.98 V with the code trimmed at 1.80 V are met at every
-corner, with the largest error of 1.9% at tt, 1.98 V.
+With the line term at its 0.18% the linear sum of the budget is 4.0%, at the limit, and
+3.3% with the random terms in quadrature and the line term added linearly. Before the
+reference was cascoded the line term alone was -1.6% to +1.4%. The rows that hold full scale
+at 1.62 and 1.98 V with the code trimmed at 1.80 V are met at every corner, with the largest
+error from 100 uA of 0.62% at ss, 1.98 V.
 
 ## DAC
 

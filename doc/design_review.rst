@@ -182,8 +182,8 @@ other supply ramps and forced trim codes, at the corners and crossings.
      - serious
      - no_startup_cap stays a listed miss. ota_miller_to_vss returns the OTA's Miller
        capacitor to vss instead of the output.
-     - ``[[fault]]`` ota_miller_to_vss on loop_pm, which reads -32.9 to -42.6 deg with the
-       fault and 75 to 77 deg without it (``signoff sim`` on a patched copy)
+     - ``[[fault]]`` ota_miller_to_vss on loop_pm, which reads -32.5 to -42.0 deg with the
+       fault in CI's fault run and 75.1 to 76.5 deg without it
    * - N3
      - The replica-against-DAC term of the budget came from scratch operating points.
      - serious

@@ -57,8 +57,8 @@ The project adds rows of its own in signoff/niatrim.toml.
 |---|---|---|---|---|
 | fs_line_sensitivity, trimmed at 1.80 V, read at 1.62 and 1.98 V | at most 1 %/V | 0.544 %/V | ss_1v62_0C | extracted core |
 | fs_line_sensitivity_mismatch, 5 samples | at most 1 %/V | 0.543 %/V | tt_1v80_27C, sample 4 | extracted core |
-| fs_line_low, trimmed at 1.80 V, read at 1.62 V | 96 to 104 uA | 100.08 uA | ff_1v98_70C | extracted core |
-| fs_line_high, trimmed at 1.80 V, read at 1.98 V | 96 to 104 uA | 100.62 uA | ss_1v62_0C | extracted core |
+| fs_line_low, trimmed at 1.80 V, read at 1.62 V | 96 to 104 uA | 100.08 to 100.42 uA | ss_1v62_0C | extracted core |
+| fs_line_high, trimmed at 1.80 V, read at 1.98 V | 96 to 104 uA | 100.24 to 100.62 uA | ss_1v62_0C | extracted core |
 | fs_trimmed_obs_high, search with obs held high | 96 to 104 uA | 100.26 uA | tt_1v80_27C | extracted core |
 | trim_in_load, t follows trim_in before a search | 1 | 1 | tt_1v80_27C | extracted core |
 | rep_match, replica against DAC, sigma of 10 samples | at most 1% | 0.32% | tt_1v80_27C | schematic |
@@ -138,8 +138,10 @@ power-up. The search ends about 270 us after power-up with done high, and trim[5
 ## CI
 
 `.ci/run` installs the Debian packages that it uses, checks the tools, and runs `make test`.
-On an 8-core machine the last CI run took 391 s of wall time and 45 CPU-minutes (2671 s of
-user and 36 s of system time), of which `signoff run` spent 340 s on the rows and 45 s on the
-planted fault. One whole-circuit trim search at tt_1v80_27C took 52 s of CPU time, measured
-by rerunning its CI deck alone in ngspice with one thread. CI has not been run on a 2-core
-machine. At 45 CPU-minutes it should take about 25 minutes there.
+On an 8-core machine the last CI run, on a fresh clone with an empty HOME, took 646 s of wall
+time and 64 CPU-minutes (3797 s of user and 49 s of system time). `signoff run` spent 502 s
+on the rows of signoff/niatrim.toml and 132 s on its planted faults, and about 10 s on the
+whole of signoff/vref_core.toml. One whole-circuit trim search at tt_1v80_27C took 52 s of
+CPU time before the core was cascoded (its CI deck rerun alone in ngspice with one thread),
+and that figure was not measured again. CI has not been run on a 2-core machine. At
+64 CPU-minutes it should take about 35 minutes there.

@@ -271,8 +271,8 @@ def plot_search(out, columns):
     lower.set_xlim(0, time_us[-1])
     for axes in (upper, middle, lower):
         axes.grid(alpha=0.3)
-    source_note(figure, f"Extracted vref_core, schematic elsewhere, whole circuit with d_cosim logic, "
-                        f"{TYPICAL}, 27 C, trim_search deck (search_waves.sp)")
+    source_note(figure, f"Extracted vref_core, schematic elsewhere, d_cosim logic, {TYPICAL}, 27 C "
+                        "(search_waves.sp)")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     save(figure, out / "trim_search.png")
 

@@ -22,7 +22,7 @@ let vref_v = v(xtop.vref)
 let iout_ua = -i(vload)*1e6
 echo "vref_v = $&vref_v"
 echo "iout_ua = $&iout_ua"
-* Over the trim range the full scale spans 66 to 156 uA at the corners and crossings. The
+* Over the trim range the full scale spans 68 to 155 uA at the corners and crossings. The
 * window of 50 to 200 uA covers that and still rejects a dead loop or a gate railed at vdd.
 let live = (vref_v gt 0.05) and (vref_v lt 0.35) and (iout_ua gt 50) and (iout_ua lt 200)
 

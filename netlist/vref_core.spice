@@ -14,8 +14,8 @@ xm3a vg vg vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.
 xm3b vg vg vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * M1, nine fixed nfet_01v8_lvt units
-* With the fingers below, M1/M3 spans K = 4.5 to 8 (codes 0 to 7). The zero-TC point sits
-* at code 3 (K = 6) at all three corners.
+* With the fingers below, M1/M3 spans K = 4.5 to 8 (codes 0 to 7). Code 3 (K = 6) is the
+* flattest at all three corners, with the zero-TC point near K = 5.8 at tt.
 xm1a drain1 vg vref vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm1b drain1 vg vref vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm1c drain1 vg vref vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -47,7 +47,7 @@ def main():
         bottom = f"seg{bit - 1}" if bit > 0 else "vss"
         lines += ["", f"* segment {bit}, {2 ** bit} units"]
         lines += string(f"rseg{bit}", top, bottom, 2 ** bit)
-        lines.append("* Shorted while t%d is low. W/L of 133 gives 46 Ohm, 4.0%% of a unit, at ss, 1.62 V, 0 C." % bit)
+        lines.append("* Shorted while t%d is low. W/L of 133 gives 46 Ohm, 3.9%% of a unit, at ss, 1.62 V, 0 C." % bit)
         lines.append(mos(f"xshort{bit}", "nfet_01v8", top, f"tb{bit}", bottom, "vss", 20, 0.15))
         lines.append(mos(f"xinvp{bit}", "pfet_01v8", f"tb{bit}", f"t{bit}", "vdd", "vdd", 0.84, 0.15))
         lines.append(mos(f"xinvn{bit}", "nfet_01v8", f"tb{bit}", f"t{bit}", "vss", "vss", 0.42, 0.15))

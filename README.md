@@ -138,10 +138,11 @@ power-up. The search ends about 270 us after power-up with done high, and trim[5
 ## CI
 
 `.ci/run` installs the Debian packages that it uses, checks the tools, and runs `make test`.
-On an 8-core machine the last CI run, on a fresh clone with an empty HOME, took 646 s of wall
-time and 64 CPU-minutes (3797 s of user and 49 s of system time). `signoff run` spent 502 s
-on the rows of signoff/niatrim.toml and 132 s on its planted faults, and about 10 s on the
-whole of signoff/vref_core.toml. One whole-circuit trim search at tt_1v80_27C took 52 s of
-CPU time before the core was cascoded (its CI deck rerun alone in ngspice with one thread),
-and that figure was not measured again. CI has not been run on a 2-core machine. At
-64 CPU-minutes it should take about 35 minutes there.
+On an 8-core machine the last CI run, on a fresh clone with an empty HOME, took 710 s of wall
+time and 74 CPU-minutes (4359 s of user and 54 s of system time). `signoff run` spent 549 s
+on the rows of signoff/niatrim.toml and 145 s on its planted faults, and about 13 s on the
+whole of signoff/vref_core.toml. The run before it, on the same figures, took 646 s and
+64 CPU-minutes. One whole-circuit trim search at tt_1v80_27C took 52 s of CPU time before the
+core was cascoded (its CI deck rerun alone in ngspice with one thread), and that figure was
+not measured again. CI has not been run on a 2-core machine. At 74 CPU-minutes it should take
+about 40 minutes there.

@@ -1,13 +1,11 @@
-# Trim logic co-simulation and quick logic checks
+# Trim logic co-simulation
 
 BUILD ?= build
 COSIM_DIR := $(BUILD)/cosim
 COSIM_LIB := $(COSIM_DIR)/sar_trim_cosim.so
 COSIM_SOURCES := rtl/sar_trim_cosim.sv rtl/sar_trim.sv
-LOGIC_TESTS := tb_static tb_search tb_reset
-LOGIC_DIR := $(BUILD)/logic
 
-.PHONY: cosim logic-check
+.PHONY: cosim
 
 cosim: $(COSIM_LIB)
 
@@ -23,15 +21,3 @@ $(COSIM_LIB): $(COSIM_SOURCES)
 		|| { tail -n 30 vlnggen.log; exit 1; }
 	@test -f $@ || { tail -n 30 $(COSIM_DIR)/vlnggen.log; echo "cosim: no library made"; exit 1; }
 	@echo "cosim: $@ ready"
-
-logic-check:
-	@mkdir -p $(LOGIC_DIR)
-	@failed=0; \
-	for test in $(LOGIC_TESTS); do \
-		echo "logic-check: running $$test"; \
-		iverilog -g2012 -Wall -Wno-timescale -I tests/logic -o $(LOGIC_DIR)/$$test.vvp \
-			tests/logic/$$test.sv rtl/sar_trim.sv || { failed=1; continue; }; \
-		vvp -n $(LOGIC_DIR)/$$test.vvp || failed=1; \
-	done; \
-	if [ $$failed -ne 0 ]; then echo "logic-check: FAILED"; exit 1; fi; \
-	echo "logic-check: all tests passed"

@@ -20,13 +20,33 @@ module sar_trim (
     logic [2:0] bit_index;
     logic [5:0] code;
     logic       searched;
+    logic       start_meta;
+    logic       start_sync;
     logic       start_seen;
+    logic       start_edge;
 
     // Select the fuse code until a search has started since reset.
     // The select is combinational from an asynchronously cleared flag, so t follows
     // trim_in even when no clock edge ever arrives.
     assign t    = searched ? code : trim_in;
     assign trim = code;
+
+    // Synchronise start
+    // start comes from the tester with no relation to clk, so start_meta may go metastable
+    // and only start_sync, a clock later, reaches the edge detector.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            start_meta <= 1'b0;
+            start_sync <= 1'b0;
+            start_seen <= 1'b0;
+        end else begin
+            start_meta <= start;
+            start_sync <= start_meta;
+            start_seen <= start_sync;
+        end
+    end
+
+    assign start_edge = start_sync && !start_seen;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -35,17 +55,14 @@ module sar_trim (
             bit_index  <= '0;
             code       <= '0;
             searched   <= 1'b0;
-            start_seen <= 1'b0;
             rep_en     <= 1'b0;
             cmp_clk    <= 1'b0;
             done       <= 1'b0;
         end else begin
-            start_seen <= start;
-
             case (state)
                 // Wait for a start edge
                 IDLE: begin
-                    if (start && !start_seen) begin
+                    if (start_edge) begin
                         code     <= '0;
                         searched <= 1'b1;
                         rep_en   <= 1'b1;

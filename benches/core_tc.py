@@ -4,7 +4,7 @@ import sys
 
 import spice
 from meas.boxtc import box_tc_ppm
-from meas.codepick import pick_flattest
+from meas.codepick import pick_flattest, zero_drift_code
 
 # The core has no start-up of its own, so every operating point starts from the nodeset
 # near the live state, and the liveness check voids a run that lands dead.
@@ -65,8 +65,12 @@ def main():
     values = spice.run(env, "core_pick", BODY, "\n".join(control))
     labels = [f"{code}_{temp}" for code in range(8) for temp in (0, 70)]
     check_live(values, labels)
-    tc_code = pick_flattest({code: values[f"vref_{code}_0"] for code in range(8)},
-                            {code: values[f"vref_{code}_70"] for code in range(8)})
+    cold = {code: values[f"vref_{code}_0"] for code in range(8)}
+    hot = {code: values[f"vref_{code}_70"] for code in range(8)}
+    tc_code = pick_flattest(cold, hot)
+
+    # Interpolate the zero-drift ratio K = (9 + code)/2, for comparison with tools/size_ref.py
+    k_optimum = (9 + zero_drift_code(cold, hot)) / 2
 
     # Sweep temperature at that code
     print(f"sweeping temperature with TC code {tc_code}", flush=True)
@@ -78,6 +82,7 @@ def main():
 
     vrefs = [values[f"vref_{temp}"] for temp in spice.TEMPS]
     print(f"tc_code = {tc_code}")
+    print(f"k_optimum = {k_optimum:.3f}")
     print(f"vref_27c_v = {values['vref_27']:.5f}")
     print(f"branch_27c_na = {values['branch_27'] * 1e9:.2f}")
     print(f"tc_ppm = {box_tc_ppm(spice.TEMPS, vrefs):.2f}")

@@ -7,7 +7,7 @@ import unittest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), os.pardir))
 
 from meas.boxtc import box_tc_ppm  # noqa: E402
-from meas.codepick import pick_flattest  # noqa: E402
+from meas.codepick import pick_flattest, zero_drift_code  # noqa: E402
 from meas.settle import settle_time  # noqa: E402
 
 
@@ -68,6 +68,32 @@ class CodePick(unittest.TestCase):
             pick_flattest({0: 0.1}, {0: float("inf")})
         with self.assertRaises(ValueError):
             pick_flattest({0: "x"}, {0: 0.1})
+
+
+class ZeroDrift(unittest.TestCase):
+    def test_known_crossing(self):
+        # drift -0.3 at code 2 and +0.1 at code 3 crosses at 2.75
+        cold = {0: 1.0, 1: 1.0, 2: 1.0, 3: 1.0}
+        hot = {0: 0.2, 1: 0.5, 2: 0.7, 3: 1.1}
+        self.assertAlmostEqual(zero_drift_code(cold, hot), 2.75)
+
+    def test_both_signs(self):
+        # rising drift and falling drift give the same crossing
+        self.assertAlmostEqual(zero_drift_code({0: 0.0, 1: 0.0}, {0: -1.0, 1: 3.0}), 0.25)
+        self.assertAlmostEqual(zero_drift_code({0: 0.0, 1: 0.0}, {0: 1.0, 1: -3.0}), 0.25)
+
+    def test_order_of_keys_free(self):
+        self.assertAlmostEqual(zero_drift_code({1: 0.0, 0: 0.0}, {1: 3.0, 0: -1.0}), 0.25)
+
+    def test_bad_input_fails(self):
+        with self.assertRaises(ValueError):
+            zero_drift_code({0: 0.0, 1: 0.0}, {0: 1.0, 1: 2.0})
+        with self.assertRaises(ValueError):
+            zero_drift_code({0: 0.0}, {0: 1.0})
+        with self.assertRaises(ValueError):
+            zero_drift_code({0: 0.0, 1: 0.0}, {0: 1.0})
+        with self.assertRaises(ValueError):
+            zero_drift_code({0: 0.0, 1: 0.0}, {0: -1.0, 1: float("nan")})
 
 
 class Settle(unittest.TestCase):

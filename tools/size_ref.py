@@ -19,22 +19,28 @@ def thermal_voltage(celsius):
     return BOLTZMANN * (celsius + KELVIN) / CHARGE
 
 
-def run_stack(count, width, length, bias, vref, corner, folder):
-    """Operating points of the nfet_01v8 stack that sets the current, gated by the diode pair."""
+def run_stack(count, width, length, corner, folder):
+    """Current of the nfet_01v8 stack that sets the branch current, against its drop.
+
+    M6 feeds the D2/D1 pair that gates the stack with a copy of the branch current, so the
+    sweep drives the pair from a copy of the stack's own current.
+    """
     area = width * 0.29
     perimeter = 2 * (width + 0.29)
     nodes = ["top"] + [f"n{i}" for i in range(1, count)] + ["0"]
     lines = ["* current stack", f".lib {LIBRARY} {corner}",
-             f"vs top 0 {vref}", f"ibias 0 g {bias}",
+             "vs top 0 0.15", "fcopy g 0 vs 1",
              "xd2 g g casc 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58",
              "xd1 casc casc 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42"]
     for i in range(count):
         lines.append(f"xs{i} {nodes[i]} g {nodes[i + 1]} 0 sky130_fd_pr__nfet_01v8 "
                      f"w={width} l={length} ad={area} as={area} pd={perimeter} ps={perimeter}")
-    lines += [".control", "set wr_singlescale"]
+
+    # Start on the live branch, because zero current also solves the loop
+    lines += [".nodeset v(g)=1.4 v(casc)=0.68", ".control", "set wr_singlescale"]
     for celsius in TEMPERATURES:
-        lines += [f"option temp={celsius}", "op",
-                  f"echo \"stack {celsius} $&i(vs)\" >> {folder}/stack.txt"]
+        lines += [f"option temp={celsius}", "dc vs 0.01 0.4 0.005",
+                  f"wrdata {folder}/stack_{celsius}.txt -i(vs)"]
     lines += [".endc", ".end", ""]
 
     # Run the stack deck
@@ -46,25 +52,35 @@ def run_stack(count, width, length, bias, vref, corner, folder):
     if result.returncode != 0:
         sys.exit(f"ngspice failed on the stack:\n{result.stderr[-2000:]}")
 
-    # Read the resistance at each temperature
-    resistance = {}
-    with open(f"{folder}/stack.txt") as handle:
-        for line in handle:
-            _, celsius, current = line.split()
-            resistance[int(celsius)] = vref / abs(float(current))
-    if len(resistance) != len(TEMPERATURES):
-        sys.exit("stack operating points missing")
-    return resistance
+    # Read the current against the drop at each temperature
+    curves = {}
+    for celsius in TEMPERATURES:
+        drop, current = read_curve(f"{folder}/stack_{celsius}.txt", 60)
+        if min(current[len(current) // 4:]) < 1e-9:
+            sys.exit(f"the stack found no live branch at {celsius} C")
+        curves[celsius] = (drop, current)
+    return curves
 
 
-def run_sweeps(model, width, length, vsb, corner, folder):
-    """Sweep Vgs at each temperature, in saturation and at low Vds."""
+def interpolate(curve, x):
+    """Linear interpolation in a swept curve, held at its ends."""
+    xs, ys = curve
+    x = min(max(x, xs[0]), xs[-1])
+    for i in range(len(xs) - 1):
+        if x <= xs[i + 1]:
+            share = (x - xs[i]) / (xs[i + 1] - xs[i])
+            return ys[i] + share * (ys[i + 1] - ys[i])
+    return ys[-1]
+
+
+def run_sweeps(model, width, length, vsb, vds, corner, folder):
+    """Sweep Vgs at each temperature, at the operating Vds and at low Vds."""
     area = width * 0.29
     perimeter = 2 * (width + 0.29)
     lines = [
         f"* {model} sweep",
         f".lib {LIBRARY} {corner}",
-        "vd d 0 0.6",
+        f"vd d 0 {vds}",
         "vg g 0 0",
         f"vb b 0 {-vsb}",
         f"xm d g 0 b sky130_fd_pr__{model} w={width} l={length} "
@@ -75,7 +91,7 @@ def run_sweeps(model, width, length, vsb, corner, folder):
     for celsius in TEMPERATURES:
         lines += [
             f"option temp={celsius}",
-            "alter vd dc=0.6",
+            f"alter vd dc={vds}",
             "dc vg 0 1.2 0.002",
             f"wrdata {folder}/{model}_sat_{celsius}.txt -i(vd)",
             "alter vd dc=0.05",
@@ -94,7 +110,7 @@ def run_sweeps(model, width, length, vsb, corner, folder):
         sys.exit(f"ngspice failed on {model}:\n{result.stderr[-2000:]}")
 
 
-def read_curve(path):
+def read_curve(path, least=100):
     gate, current = [], []
     with open(path) as handle:
         for line in handle:
@@ -102,7 +118,7 @@ def read_curve(path):
             if len(fields) >= 2:
                 gate.append(float(fields[0]))
                 current.append(float(fields[1]))
-    if len(gate) < 100:
+    if len(gate) < least:
         sys.exit(f"short or missing sweep in {path}")
     return gate, current
 
@@ -145,8 +161,10 @@ def main():
     parser.add_argument("--hvt-units", type=int, default=2, help="units in M3")
     parser.add_argument("--vref", type=float, default=0.15,
                         help="source-bulk voltage of M1 and drop across M2")
-    parser.add_argument("--bias", type=float, default=58e-9,
-                        help="copy of the branch current into the D2/D1 pair that gates M2")
+    parser.add_argument("--m1-vds", type=float, default=0.17,
+                        help="drain-source voltage of M1 under its cascode")
+    parser.add_argument("--m3-vds", type=float, default=0.5,
+                        help="drain-source voltage of the diode M3")
     parser.add_argument("--stack", type=int, default=10, help="devices in M2")
     parser.add_argument("--stack-width", type=float, default=0.42)
     parser.add_argument("--stack-length", type=float, default=16.0)
@@ -158,19 +176,18 @@ def main():
     with tempfile.TemporaryDirectory() as folder:
         with open(os.path.join(folder, ".spiceinit"), "w") as handle:
             handle.write("set num_threads=1\n")
-        for model, vsb in (("nfet_01v8", 0.0), ("nfet_01v8_lvt", args.vref)):
+        for model, vsb, vds in (("nfet_01v8", 0.0, args.m3_vds),
+                                ("nfet_01v8_lvt", args.vref, args.m1_vds)):
             print(f"sweeping {model} at W = {args.width} um, L = {args.length} um, "
                   f"{args.corner}, {TEMPERATURES[0]} to {TEMPERATURES[-1]} C", flush=True)
-            run_sweeps(model, args.width, args.length, vsb, args.corner, folder)
+            run_sweeps(model, args.width, args.length, vsb, vds, args.corner, folder)
             # Fit 3 to 100 nA per square, where M1 and M3 operate
             results[model] = {t: extract(model, args.width, args.length, folder,
                                          t, 3e-9, 1e-7)
                               for t in TEMPERATURES}
-        # Hold the diode pair at a fixed current, because its voltage moves only with ln(I)
         print(f"simulating M2, {args.stack} x nfet_01v8 W = {args.stack_width} "
-              f"L = {args.stack_length}, gated by D2/D1 at {args.bias * 1e9:.0f} nA", flush=True)
-        resistance = run_stack(args.stack, args.stack_width, args.stack_length,
-                               args.bias, args.vref, args.corner, folder)
+              f"L = {args.stack_length}, gated by D2/D1 at a copy of its current", flush=True)
+        stack = run_stack(args.stack, args.stack_width, args.stack_length, args.corner, folder)
 
     # Fit Vth(T), eta and k(T) = k0 (T/T0)^m around the centre temperature
     print("fitting temperature laws", flush=True)
@@ -201,11 +218,11 @@ def main():
             vth, eta, k = results[model][celsius]
         return vth + eta * thermal_voltage(celsius) * math.log(current / (size * k))
 
-    # Vref = Vgs(M3) - Vgs(M1) at the current that M2 passes, I = Vref / R(M2)
+    # Vref = Vgs(M3) - Vgs(M1) at the current that M2 passes with Vref across it
     def reference(celsius, ratio, fitted=False):
         value = args.vref
         for _ in range(60):
-            current = value / resistance[celsius]
+            current = interpolate(stack[celsius], value)
             value = (gate_source("nfet_01v8", celsius, current, hvt_size, fitted)
                      - gate_source("nfet_01v8_lvt", celsius, current,
                                    hvt_size * ratio, fitted))
@@ -251,11 +268,10 @@ def main():
         print(f"{short}_k_exponent = {exponent:.4f}")
     values = [reference(t, ratio) for t in TEMPERATURES]
     box = (max(values) - min(values)) / (sum(values) / len(values)) / 70 * 1e6
-    current = {t: reference(t, ratio) / resistance[t] for t in (0, 35, 70)}
+    current = {t: interpolate(stack[t], reference(t, ratio)) for t in (0, 35, 70)}
     print(f"corner = {args.corner}")
     print(f"unit_w_um = {args.width}")
     print(f"unit_l_um = {args.length}")
-    print(f"m2_resistance_35c_mohm = {resistance[35] / 1e6:.3f}")
     print(f"branch_current_0c_na = {current[0] * 1e9:.1f}")
     print(f"branch_current_35c_na = {current[35] * 1e9:.1f}")
     print(f"branch_current_70c_na = {current[70] * 1e9:.1f}")

@@ -3,9 +3,10 @@
 BUILD ?= build
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
+PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists test unit layout layout-image signoff-run crossings clean
+.PHONY: all netlists test unit layout layout-image signoff-run crossings size-ref clean
 
 all: cosim
 	@echo "make: trim search at tt_1v80_27C"
@@ -14,7 +15,7 @@ all: cosim
 	@grep -m1 -oE "trim_code=[0-9]+, fs_ua=[0-9.]+" $(BUILD)/trim_search_tt.log \
 		|| { cat $(BUILD)/trim_search_tt.log; echo "make: no trimmed full scale printed"; exit 1; }
 
-include mk/cosim.mk
+include $(sort $(wildcard mk/*.mk))
 
 # regenerate the typed-out netlists
 netlists:
@@ -39,7 +40,7 @@ signoff-run: cosim layout
 		signoff run $$config || exit 1; \
 	done
 
-test: unit logic-check signoff-run
+test: unit logic-check model-check signoff-run
 
 # shortest block benches at the corners and crossings, outside CI
 crossings: layout
@@ -49,6 +50,15 @@ crossings: layout
 		signoff sim runs/crossings.toml $$bench -j 2 --samples 0 --out $(BUILD)/crossings/$$bench \
 			> $(BUILD)/crossings_$$bench.log || exit 1; \
 		grep -E "^row" $(BUILD)/crossings_$$bench.log; \
+	done
+
+# zero-TC ratio from the sizing script at the three process corners, outside CI
+size-ref:
+	@mkdir -p $(BUILD)/size_ref
+	@for corner in tt ss ff; do \
+		echo "make: size_ref at $$corner"; \
+		$(PYTHON) tools/size_ref.py --corner $$corner > $(BUILD)/size_ref/$$corner.txt || exit 1; \
+		grep -E "^k_ratio =" $(BUILD)/size_ref/$$corner.txt; \
 	done
 
 clean:

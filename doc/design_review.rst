@@ -205,8 +205,10 @@ other supply ramps and forced trim codes, at the corners and crossings.
    * - N6
      - start reaches the search through one flop.
      - minor
-     - A two-flop synchroniser comes with the logic's flow.
-     - open, with the logic bench and the flow
+     - start passes start_meta and start_sync before the edge detector, and the SDC bounds
+       start's path to the first stage with no hold check.
+     - logic_bench (start pulses of 1 to 150 clocks and edges within 1 ps of a clock edge),
+       logic_reset, and logic_flow
 
 Review of the line-sensitivity change
 -------------------------------------

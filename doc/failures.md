@@ -68,6 +68,15 @@ mismatch samples took it to 99.6 uA. Ru is 1.05 kOhm now (res_high_po w=0.69, l=
 gives 89.6 uA at code 63 (ff_1v98_70C) and 117.4 uA at code 0 (ss_1v62_0C) with the trim law
 unchanged (`signoff sim runs/crossings.toml trim_range`).
 
+**Sizing script read K about one code low.** With the D2/D1 pair held at a fixed 58 nA,
+tools/size_ref.py gave K = 5.31, 5.38 and 5.23 at tt, ss and ff, against simulated optima of
+5.83, 5.84 and 5.78 (the zero crossing of Vref(70 C) - Vref(0 C) over the TC codes in the
+core_tc run of signoff/vref_core.toml). One code is 0.5 in K, so tt and ff missed by more
+than a code. M6 feeds the pair with a copy of the branch current, so M2's gate falls with the
+current as the die warms, and a fixed bias made the current's fall with temperature too
+shallow. The script now sweeps the stack with its diode pair fed by a copy of its own current
+and takes M1 at its cascoded Vds of 0.17 V. It gives 5.60, 5.82 and 5.50 (`make size-ref`).
+
 ## Layout
 
 **N-implant slivers between array units.** A two-unit trial (one lvt and one svt unit) failed
@@ -116,6 +125,31 @@ ends at 40, which is the case that the 11.6 pF on rep covers.
 nominal but 9.7 pF with the kit's low capacitance and width. Four 38 um plates give 11.6 pF
 nominal and 10.3 pF at the low corner, the same plates as in the comparator offset bench.
 
+## Model
+
+**Three reference terms missed the TC.** dVth with a linear slope, a constant eta and K from
+the geometry fitted fb within 0.07 mV but gave a box TC of 205 ppm/C at TC code 0 against
+147 ppm/C on the transistors at tt. The model has a quadratic term in dVth and a linear slope
+in eta now, and gives 149 against 147 ppm/C (`signoff sim ... model`).
+
+**Verilator wiped the set unit errors.** The block that draws the DAC unit errors could wake in
+Verilator with neither its spread nor its seed changed, and cleared errors set by
+set_unit_error. The draw now runs only when the spread or the seed has really changed, and
+`make model-check` sets a unit error in both simulators.
+
+**A swapped pair of DAC drivers moved no model figure.** With the c4 and c3 drivers swapped,
+dac_inl read 7.99 to 8.02 LSB, but the full scale at code 63 and so every model figure that
+the model bench compares stayed as they were. The planted circuit fault is bit 5 typed out
+with 16 units instead (tests/faults/dac_bit5_half.patch), which takes the model's full scale
+from 100.24 to 74.78 uA at tt.
+
+**The DAC fault was not counted against dac_inl.** With bit 5 at 16 units the full scale at
+code 63 is 76.25 uA, outside the 100 uA +-10% window in which dac_inl's post script measures
+INL at all, so every dac_inl run gave no value. signoff counts a run with no value as an error
+and not as a caught fault (`signoff run signoff/niatrim.toml --only faults`). The fault is
+judged on fs_trimmed_typ, where the search on the whole circuit ends at 74.79 uA at tt
+(`signoff sim ... trim_search` on a patched copy).
+
 ## Logic and co-simulation
 
 **vlnggen names its library after a .v source.** With only .sv sources the library came out
@@ -131,9 +165,16 @@ by a kit buffer (sky130_fd_sc_hd__buf_2) on vdd now, as t, rep_en and cmp_clk ar
 bench gives no result unless done ends within 50 mV of the supply, and at ss_1v62_0C it read
 1.62 V at 0 and 27 C (`signoff sim ... trim_search`).
 
+**A start pulse on two clock edges.** A start pulse one clock long whose two edges both fall
+on clock edges meets setup at neither edge, and Icarus started no search. Silicon can miss
+such a pulse too, so the logic bench accepts either no search with the outputs unchanged or
+one correct search for that case alone, and a two-clock pulse on the edges
+(start_on_edge_long) must search.
+
 **Icarus $isunknown on task arguments.** `$isunknown` of a concatenation of task arguments
-returned true with every bit known. The checks use `(^{...}) === 1'bx`, and a copy that never
-asserts reset still fails on unknown outputs.
+returned true with every bit known. The benches apply `$isunknown` to one signal or to a
+vector gathered into a variable first, and a copy with cmp_clk left out of the reset gave 17
+unknown outputs in logic_reset on the RTL and on the gate netlist.
 
 ## Benches
 

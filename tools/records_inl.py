@@ -2,9 +2,7 @@
 """DAC INL and DNL of the model over fixed-seed unit mismatch draws"""
 
 import argparse
-import importlib.metadata
 import pathlib
-import platform
 import subprocess
 import sys
 
@@ -14,7 +12,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 from meas.inl import dnl, endpoint_inl  # noqa: E402
 from records_stats import (fraction_within, mean, percentile, read_model_params,  # noqa: E402
-                           read_values, worst_magnitude)
+                           read_values, tool_versions, worst_magnitude)
 
 LIMIT_LSB = 0.7
 SOURCES = ["model/records_inl_tb.sv", "model/niatrim_model.sv"]
@@ -22,24 +20,6 @@ SOURCES = ["model/records_inl_tb.sv", "model/niatrim_model.sv"]
 
 def fail(message):
     sys.exit(f"records_inl: {message}")
-
-
-def plot_version():
-    try:
-        return f"matplotlib {importlib.metadata.version('matplotlib')} (tools/records_plot.py)"
-    except importlib.metadata.PackageNotFoundError:
-        fail("matplotlib is missing, so tools/records_plot.py cannot draw the histogram")
-
-
-def tool_version(command):
-    try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=60)
-    except OSError as error:
-        fail(f"{command[0]} is missing: {error}")
-    lines = (result.stdout + result.stderr).strip().splitlines()
-    if not lines:
-        fail(f"{' '.join(command)} printed no version")
-    return lines[0].strip()
 
 
 def simulate(params, sigma, draws, first_seed, build):
@@ -139,8 +119,10 @@ def main():
     # Sweep the draws at the fitted sigma and at its upper bound
     build = pathlib.Path(args.build)
     build.mkdir(parents=True, exist_ok=True)
-    versions = [tool_version(["iverilog", "-V"]), f"Python {platform.python_version()}",
-                plot_version()]
+    try:
+        versions = tool_versions(["iverilog", "-V"])
+    except ValueError as error:
+        fail(str(error))
     results = {}
     commands = []
     for label, value in (("fitted", sigma), ("upper", spread["dac_unit_sigma_high"])):

@@ -1,7 +1,10 @@
 """Statistics and parameter handling for the model records"""
 
+import importlib.metadata
 import math
+import platform
 import re
+import subprocess
 
 # Parameter inputs of niatrim_model, in the order of its ports
 MODEL_PARAMS = [
@@ -230,3 +233,24 @@ def interpolate(corners, z_mos, z_resistor, supply=1.8):
         side, share = corner_weight(z_resistor if name in RESISTOR_PARAMS else z_mos)
         point[name] = typical + share * (referred[side][name] - typical)
     return point
+
+
+def tool_versions(simulator):
+    """Version lines of the simulator, Python and matplotlib, for a record's header.
+
+    Raises ValueError when a tool is missing or prints no version.
+    """
+    try:
+        result = subprocess.run(simulator, capture_output=True, text=True, timeout=60)
+    except OSError as error:
+        raise ValueError(f"{simulator[0]} is missing: {error}")
+    lines = (result.stdout + result.stderr).strip().splitlines()
+    if not lines:
+        raise ValueError(f"{' '.join(simulator)} printed no version")
+    try:
+        plot = importlib.metadata.version("matplotlib")
+    except importlib.metadata.PackageNotFoundError:
+        raise ValueError("matplotlib is missing, so tools/records_plot.py cannot draw the histogram")
+    return [lines[0].strip(), f"Python {platform.python_version()}",
+            f"matplotlib {plot} (tools/records_plot.py)"]
+

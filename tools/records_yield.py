@@ -2,10 +2,8 @@
 """Full scale after the trim search over drawn parts, on the model"""
 
 import argparse
-import importlib.metadata
 import math
 import pathlib
-import platform
 import random
 import subprocess
 import sys
@@ -14,7 +12,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
 from records_stats import (CORNER_SIGMA, MODEL_PARAMS, fraction_within, interpolate,  # noqa: E402
-                           mean, percentile, read_model_params, read_values, sample_sigma)
+                           mean, percentile, read_model_params, read_values, sample_sigma,
+                           tool_versions)
 
 CORNER_FILES = {"tt": "tt_1v80_27C.txt", "ss": "ss_1v62_0C.txt", "ff": "ff_1v98_70C.txt"}
 SOURCES = ["model/records_yield_tb.sv", "model/niatrim_model.sv", "rtl/sar_trim.sv"]
@@ -32,24 +31,6 @@ DAC_UNITS = 63
 
 def fail(message):
     sys.exit(f"records_yield: {message}")
-
-
-def plot_version():
-    try:
-        return f"matplotlib {importlib.metadata.version('matplotlib')} (tools/records_plot.py)"
-    except importlib.metadata.PackageNotFoundError:
-        fail("matplotlib is missing, so tools/records_plot.py cannot draw the histogram")
-
-
-def tool_version(command):
-    try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=60)
-    except OSError as error:
-        fail(f"{command[0]} is missing: {error}")
-    lines = (result.stdout + result.stderr).strip().splitlines()
-    if not lines:
-        fail(f"{' '.join(command)} printed no version")
-    return lines[0].strip()
 
 
 def replica_sigma(spread):
@@ -218,8 +199,10 @@ def main():
     write_parts(parts_path, parts, args.seed)
 
     # Trim every part in the model
-    versions = [tool_version(["iverilog", "-V"]), f"Python {platform.python_version()}",
-                plot_version()]
+    try:
+        versions = tool_versions(["iverilog", "-V"])
+    except ValueError as error:
+        fail(str(error))
     lines, command = simulate(parts_path, build)
     try:
         results = parse_results(lines, args.parts)

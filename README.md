@@ -30,8 +30,10 @@ Every figure below comes from CI (`.ci/run` on a fresh clone), which runs
 vref_core is drawn (layout/vref_core.py) and every bench that includes it simulates its Magic
 extraction, with the other blocks on the schematic with junction areas and estimated wire
 loads ("extracted core" below). signoff labels those rows "on the schematic", because the
-other blocks are not drawn. The worst value over the corners, temperatures and samples of each
-row is given, with where it occurred.
+other blocks are not drawn. "model" is the real-number model (model/niatrim_model.sv), "RTL"
+the trim logic in simulation and "routed" the logic after the stock OpenROAD flow. The worst
+value over the corners, temperatures and samples of each row is given, with where it
+occurred. The datasheet (doc/datasheet.md) gives every figure with its run.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -48,8 +50,12 @@ row is given, with where it occurred.
 | fs_drift (stretch) | at most 1.5% | 2.15%, not met | ss_1v62_0C | extracted core |
 | supply_current | at most 300 uA | 18.6 uA | tt_1v80_27C | extracted core |
 | DRC (KLayout and Magic), LVS of vref_core | 0 errors, match | 0, match | | layout |
-| model_agreement | at most 2% | not built | | |
-| logic_bench, logic_reset, logic_route, logic_setup_slack, logic_hold_slack | 0 failures, 0 unknowns, 0 violations, slack at least 0 | not built | | |
+| model_agreement, model against transistors | at most 2% | 0.0165% | ff_1v98_70C | model and extracted core |
+| logic_bench, 61 cases around the model | 0 failures | 0 | | RTL and model |
+| logic_reset, outputs unknown after reset | 0 | 0 | | RTL and gates |
+| logic_route, routing violations | 0 | 0 | | routed |
+| logic_setup_slack, 5% derate | at least 0 ns | 4.27 ns | slow corner | routed |
+| logic_hold_slack, 5% derate | at least 0 ns | 0.109 ns | fast corner | routed |
 
 The project adds rows of its own in signoff/niatrim.toml.
 
@@ -66,25 +72,48 @@ The project adds rows of its own in signoff/niatrim.toml.
 | cmp_kickback on rep | at most 1 mV | 0.66 mV | ff_1v98_70C | schematic |
 | search_headroom, lowest mirror input during a search | at least 0.35 V | 0.478 V | ss_1v62_0C, 0 C | extracted core |
 
-Two planted faults are caught: ota_miller_to_vss (the OTA's Miller capacitor returned to vss)
-takes loop_pm to -32 to -42 deg, and vref_core_fg0_no_lvtn (the lvtn implant left off one TC
-finger) fails LVS. The start-up fault no_startup_cap is not caught. The verdicts of that run
-are SIGNOFF OPEN for niatrim, because the model, the logic bench, the reset test, the flow and
-the start-up fault stand on the pending list (signoff/pending), and SIGNOFF PASS for vref_core.
-The datasheet (doc/datasheet.md) gives the trim range, the reference core and its layout, and
-the curves.
+Four planted faults are caught and one is not. ota_miller_to_vss (the OTA's Miller capacitor
+returned to vss) takes loop_pm to -32.5 to -42.0 deg, dac_bit5_half (DAC bit 5 typed out with
+16 units) takes fs_trimmed_typ to 74.79 uA and the model's full scale with it,
+vref_core_fg0_no_lvtn (the lvtn implant left off one TC finger) fails LVS, and
+sar_start_keeps_code (the search register not cleared at start) gives 656 logic bench
+failures. The start-up fault no_startup_cap is not caught, because the start-up still settles
+in 25.1 to 40.3 us without its hold capacitor. The verdicts of that run are SIGNOFF OPEN for
+niatrim, because that fault stands on the pending list (signoff/pending) beside the unmet
+fs_drift stretch row, and SIGNOFF PASS for vref_core.
+
+Two records too long for CI run on the model and are committed with their run. Over 1000 DAC
+mismatch draws the worst INL is 0.080 LSB (doc/records/model_inl.txt). Over 10,000 parts drawn
+across process, supply, temperature and mismatch, every part trims to 96 to 104 uA, with
+98.72 to 101.94 uA at 27 C and 1.80 V and 97.71 to 102.53 uA over 0 to 70 C and 1.62 to
+1.98 V (doc/records/model_yield.txt).
 
 ## Getting started
 
-You need the machine's EDA tools on PATH (ngspice 45, Verilator, Icarus Verilog, Magic,
-Netgen, KLayout), the sky130A PDK under `$PDK_ROOT`, Python 3.11, a Python with the klayout
+You need the machine's EDA tools on PATH (ngspice 45, Verilator, Icarus Verilog 13, Yosys,
+OpenROAD, Magic, Netgen, KLayout), OpenROAD-flow-scripts under `$FLOW_HOME` (default
+/opt/orfs/flow), the sky130A PDK under `$PDK_ROOT`, Python 3.11, a Python with the klayout
 module in `$PYTHON_EXE` (default /opt/eda/bin/python3) and `signoff`, the project's sign-off
-command. tools/plot_datasheet.py also needs matplotlib. Two commands cover normal use:
+command. tools/plot_datasheet.py and tools/records_plot.py also need matplotlib. Two commands
+cover normal use:
 
 | Command | What it does |
 |---|---|
 | `make` | builds the trim logic for ngspice, runs the trim search on the whole circuit at tt_1v80_27C and prints the trimmed full scale (`fs_ua`) and code |
-| `make test` | draws vref_core, runs the measurement tests, the quick logic checks and `signoff run` on every configuration in signoff/ |
+| `make test` | draws vref_core, runs the measurement tests, the logic bench and reset test, the model's self-test and `signoff run` on every configuration in signoff/ |
+
+Other targets serve the parts one at a time.
+
+| Command | What it does |
+|---|---|
+| `make logic-bench`, `make logic-reset` | the logic bench around the model (prints `failures`) and the reset test on the RTL and on a Yosys gate netlist (prints `unknown_outputs`) |
+| `make model-check` | the model's equations against known answers in Icarus and Verilator |
+| `make logic-flow` | the stock OpenROAD flow on sar_trim, printing route_violations, setup_slack_ns and hold_slack_ns (about 2 minutes) |
+| `make flow-image` | redraws doc/img/sar_trim_layout.png from the flow's GDS |
+| `make model-params` | refits the model at tt_1v80_27C into model/niatrim_model_params.svh |
+| `make size-ref` | the zero-TC sizing script at tt, ss and ff |
+| `make model-corners`, `make model-spread` | refit the model at the three corners and the mismatch spreads into model/params/ (about 16 minutes) |
+| `make model-inl`, `make model-yield` | the 1000-draw INL and 10,000-part yield records on the model, into doc/records/ and doc/img/ |
 
 `make crossings` runs the shortest bench of each block, the trim range and the loop margin at
 the corners and at the crossings of process, supply and passives (runs/crossings.toml). It
@@ -95,7 +124,8 @@ it, and `make netlists` types out the DAC and V-to-I netlists again from their s
 ## Sign-off
 
 The project needs `signoff`. `signoff run signoff/niatrim.toml` simulates every bench at the
-corners and mismatch samples of the locked limits and judges every row.
+corners and mismatch samples of the locked limits and judges every row, the model bench, the
+logic bench, the reset test and the flow among them, and then plants each fault in a copy.
 `signoff run signoff/vref_core.toml` judges the drawn core: DRC in KLayout's deck and Magic's
 full rules, LVS, extraction and its TC on the extracted core alone. Each run's last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is
@@ -129,20 +159,21 @@ power-up. The search ends about 270 us after power-up with done high, and trim[5
 | netlist/ | one SPICE subcircuit a block, and the parents vref and niatrim |
 | layout/ | klayout.db script of vref_core and its picture script |
 | rtl/ | sar_trim.sv and its d_cosim wrapper |
+| model/ | the real-number model, its reader, search and record testbenches, and fitted parameters |
+| flow/ | the stock-flow script, its config and SDC, and the final timing |
 | benches/ | ngspice decks and command benches of every row |
-| meas/, tests/ | measurement code and its tests, logic checks, planted faults |
-| tools/ | sizing script and netlist generators |
+| meas/, tests/ | measurement code and its tests, the logic bench and reset test, their cases (tests/cases/), planted faults |
+| tools/ | sizing script, netlist generators, plots and the model records |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | datasheet, design review, design failures |
+| doc/ | datasheet, design review, design failures, model records |
 
 ## CI
 
 `.ci/run` installs the Debian packages that it uses, checks the tools, and runs `make test`.
-On an 8-core machine the last CI run, on a fresh clone with an empty HOME, took 710 s of wall
-time and 74 CPU-minutes (4359 s of user and 54 s of system time). `signoff run` spent 549 s
-on the rows of signoff/niatrim.toml and 145 s on its planted faults, and about 13 s on the
-whole of signoff/vref_core.toml. The run before it, on the same figures, took 646 s and
-64 CPU-minutes. One whole-circuit trim search at tt_1v80_27C took 52 s of CPU time before the
-core was cascoded (its CI deck rerun alone in ngspice with one thread), and that figure was
-not measured again. CI has not been run on a 2-core machine. At 74 CPU-minutes it should take
-about 40 minutes there.
+On an 8-core machine the last CI run, on a fresh clone of commit 861caee with an empty HOME,
+took 763 s of wall time and 74.5 CPU-minutes (4400 s of user and 70 s of system time).
+`signoff run` spent 549 s on the rows of signoff/niatrim.toml, among them the model bench at
+three corners and the stock flow, 189 s on its planted faults, and about 11 s on the whole of
+signoff/vref_core.toml. The flow alone took about 2 minutes on 2 cores and the model bench
+about 65 s a corner on one core, in the runs that built them. CI has not been run on a 2-core
+machine. At 74.5 CPU-minutes it should take about 40 minutes there.

@@ -8,38 +8,49 @@ and into the replica (21 Iref). Full scale is 84 Iref and the replica a quarter 
 
 The reference core (vref_core) is drawn, and every bench that includes it simulates its Magic
 extraction. The other blocks are simulated from their schematics with junction areas and
-estimated wire loads. No figure comes from a model yet. In the table, "extracted core" means
-the extracted vref_core with every other block on the schematic. signoff labels these rows
-"on the schematic", because it names the least-extracted netlist of a run, while its netlist
-folder shows vref_core as "extracted by Magic".
+estimated wire loads. In the tables, "extracted core" means the extracted vref_core with every
+other block on the schematic, "model" means the real-number model (model/niatrim_model.sv),
+and "RTL" and "routed" mean the trim logic in simulation and after the stock flow. signoff
+labels the extracted-core rows "on the schematic", because it names the least-extracted
+netlist of a run, while its netlist folder shows vref_core as "extracted by Magic".
 
 ## Electrical characteristics
 
-Figures are the worst over the corners tt_1v80_27C, ss_1v62_0C and ff_1v98_70C, from the CI
-run of `signoff run signoff/niatrim.toml` and `signoff run signoff/vref_core.toml` unless
-another run is named.
+Figures are the worst over the corners tt_1v80_27C, ss_1v62_0C and ff_1v98_70C. "CI" is the
+last CI run of `signoff run signoff/niatrim.toml` and `signoff run signoff/vref_core.toml`
+(README, section CI), and every other run is named.
 
-| Parameter | Conditions | Limit | Value | Source |
+| Parameter | Conditions | Limit | Value | Source, run |
 |---|---|---|---|---|
-| Full scale after trim | 27 C, each corner | 96 to 104 uA | 100.24 to 100.42 uA | extracted core |
-| Full scale after trim, mismatch | tt, 5 samples | 96 to 104 uA | 99.75 to 101.22 uA | extracted core |
-| Full scale, trimmed at 1.80 V | 1.62 V and 1.98 V, 27 C | 96 to 104 uA | 100.08 to 100.62 uA | extracted core |
-| Full-scale line sensitivity | 1.62 to 1.98 V, 27 C | at most 1 %/V | 0.44 to 0.54 %/V | extracted core |
-| Full-scale line sensitivity, mismatch | tt, 5 samples | at most 1 %/V | 0.47 to 0.54 %/V | extracted core |
-| Full-scale drift after trim | 0 to 70 C | at most 1.5% (stretch) | 2.09 to 2.15% | extracted core |
-| Reference voltage | 27 C, chosen TC code | 0.12 to 0.20 V | 0.141 to 0.148 V | extracted core |
-| Reference TC, box method | whole top, code picked from rep | at most 200 ppm/C | 18.4 to 21.4 ppm/C | extracted core |
-| Reference TC, box method | core alone, code picked from vref | at most 200 ppm/C | 18.3 to 21.2 ppm/C | extracted core |
-| Reference supply rejection | 1 kHz | at least 20 dB | 58.2 dB | extracted core |
-| V-to-I loop phase margin | with mirror and DAC load | at least 55 deg | 75.1 deg | extracted core |
-| Start-up time to 1% | 10 us ramp, 0 and 70 C | at most 100 us | 21.3 to 34.2 us | extracted core |
-| DAC INL | 10 samples a corner | at most 0.7 LSB | 0.056 LSB | schematic |
-| Supply current | tt, code 63, replica off | at most 300 uA | 18.6 uA | extracted core |
-| Replica against DAC | tt, 10 samples, sigma | at most 1% | 0.32% | schematic |
-| Comparator offset | tt, 10 samples, mean and 3 sigma | at most 6 mV | -5.42 to 3.42 mV | schematic |
-| Comparator kickback on rep | 11.6 pF on chip | at most 1 mV | 0.47 to 0.66 mV | schematic |
-| Mirror input during a search | ss, 1.62 V, 0 C | at least 0.35 V | 0.478 V | extracted core |
-| Core area | vref_core | | 2138 um2 | layout |
+| Full scale after trim | 27 C, each corner | 96 to 104 uA | 100.24 to 100.42 uA | extracted core, CI |
+| Full scale after trim, mismatch | tt, 5 samples | 96 to 104 uA | 99.75 to 101.22 uA | extracted core, CI |
+| Full scale, trimmed at 1.80 V | 1.62 V and 1.98 V, 27 C | 96 to 104 uA | 100.08 to 100.62 uA | extracted core, CI |
+| Full-scale line sensitivity | 1.62 to 1.98 V, 27 C | at most 1 %/V | 0.44 to 0.54 %/V | extracted core, CI |
+| Full-scale line sensitivity, mismatch | tt, 5 samples | at most 1 %/V | 0.47 to 0.54 %/V | extracted core, CI |
+| Full-scale drift after trim | 0 to 70 C | at most 1.5% (stretch) | 2.09 to 2.15% | extracted core, CI |
+| Reference voltage | 27 C, chosen TC code | 0.12 to 0.20 V | 0.141 to 0.148 V | extracted core, CI |
+| Reference TC, box method | whole top, code picked from rep | at most 200 ppm/C | 18.4 to 21.4 ppm/C | extracted core, CI |
+| Reference TC, box method | core alone, code picked from vref | at most 200 ppm/C | 18.3 to 21.2 ppm/C | extracted core, CI |
+| Reference supply rejection | 1 kHz | at least 20 dB | 58.2 dB | extracted core, CI |
+| V-to-I loop phase margin | with mirror and DAC load | at least 55 deg | 75.1 deg | extracted core, CI |
+| Start-up time to 1% | 10 us ramp, 0 and 70 C | at most 100 us | 21.3 to 34.2 us | extracted core, CI |
+| DAC INL | 10 samples a corner | at most 0.7 LSB | 0.056 LSB | schematic, CI |
+| Supply current | tt, code 63, replica off | at most 300 uA | 18.6 uA | extracted core, CI |
+| Replica against DAC | tt, 10 samples, sigma | at most 1% | 0.32% | schematic, CI |
+| Comparator offset | tt, 10 samples, mean and 3 sigma | at most 6 mV | -5.42 to 3.42 mV | schematic, CI |
+| Comparator kickback on rep | 11.6 pF on chip | at most 1 mV | 0.47 to 0.66 mV | schematic, CI |
+| Mirror input during a search | ss, 1.62 V, 0 C | at least 0.35 V | 0.478 V | extracted core, CI |
+| Core area | vref_core | | 2138 um2 | layout, `make layout` |
+| DRC (KLayout and Magic), LVS | vref_core | 0 errors, match | 0 errors, match | layout, CI |
+| Model against transistors | full scale at the model's codes, 27 C | at most 2% | 0.014 to 0.016% | model and extracted core, CI |
+| Logic bench failures | 61 cases around the model | 0 | 0 | RTL and model, CI |
+| Unknown outputs after reset | RTL and gate netlist, 23 check points | 0 | 0 | RTL and gates, CI |
+| Routing violations | sky130hd, stock flow | 0 | 0 | routed, CI |
+| Worst setup slack | slow and fast, 5% derate | at least 0 | 4.27 ns | routed, CI |
+| Worst hold slack | slow and fast, 5% derate | at least 0 | 0.109 ns | routed, CI |
+| DAC INL, 1000 mismatch draws | tt, unit sigma 0.558% | at most 0.7 LSB | 0.080 LSB worst, 100% within | model, `make model-inl` |
+| Full scale after trim, 10,000 parts | 27 C, 1.80 V | 96 to 104 uA | 98.72 to 101.94 uA, yield 100% | model, `make model-yield` |
+| Full scale after trim, 10,000 parts | 0 to 70 C, 1.62 to 1.98 V | 96 to 104 uA | 97.71 to 102.53 uA, yield 100% | model, `make model-yield` |
 
 ## Reference core
 
@@ -72,33 +83,35 @@ shares its gate with M4 and M5.
 ### Sizing
 
 tools/size_ref.py extracts Vth(T), the current factor and eta of both flavours at the unit
-size in ngspice, simulates the M2 chain gated by the D2/D1 pair at a fixed 58 nA, solves Vref
-together with the M2 current over 0 to 70 C, and prints the zero-TC ratio K of M1 to M3. Its
-tt run printed the figures below.
+size in ngspice, with M1 at its cascoded Vds of 0.17 V and its source-bulk voltage of 0.15 V.
+It sweeps the M2 chain against its drop with the D2/D1 pair fed by a copy of the chain's own
+current, as M6 feeds it in the core, solves Vref together with the M2 current over 0 to
+70 C, and prints the zero-TC ratio K of M1 to M3. Its tt run (`make size-ref`) printed the
+figures below.
 
 | Figure | nfet_01v8 | nfet_01v8_lvt |
 |---|---|---|
 | Vth at 35 C | 0.559 V | 0.481 V |
 | Vth temperature slope | -0.730 mV/C | -0.780 mV/C |
 | eta at 35 C | 1.600 | 1.416 |
-| Current-factor temperature exponent | -0.30 | -1.53 |
+| Current-factor temperature exponent | -0.29 | -1.45 |
 
 M3 is two units and M1 nine fixed units plus TC fingers of 1, 2 and 4 units, so code c gives
-K = (9 + c)/2, from 4.5 to 8.
+K = (9 + c)/2, from 4.5 to 8, and one code is 0.5 in K. The simulated optimum is the zero
+crossing of Vref(70 C) - Vref(0 C), interpolated between the TC codes of the extracted core
+alone (k_optimum, printed by the core_tc bench of signoff/vref_core.toml in CI).
 
-| Corner | K from the script | Chosen TC code (ref_tc) | K of that code |
-|---|---|---|---|
-| tt, 1.80 V | 5.31 | 3 | 6.0 |
-| ss, 1.62 V | 5.38 | 3 | 6.0 |
-| ff, 1.98 V | 5.23 | 3 | 6.0 |
+| Corner | K from the script | Simulated optimum | Difference | Chosen TC code | K of that code |
+|---|---|---|---|---|---|
+| tt, 1.80 V | 5.60 | 5.83 | -0.23 | 3 | 6.0 |
+| ss, 1.62 V | 5.82 | 5.84 | -0.02 | 3 | 6.0 |
+| ff, 1.98 V | 5.50 | 5.78 | -0.28 | 3 | 6.0 |
 
-The simulated optimum at tt lies between codes 2 and 3, where the box TC is 32 ppm/C at code 2
-with Vref falling and 19 ppm/C at code 3 with Vref rising (run of tools/plot_datasheet.py).
-Interpolated, the optimum is K = 5.8, so the script reads about 9% low, just under one code.
-The closed-form zero-TC condition, which holds the current and eta constant, gives K = 1.85
-and misses because the M2 current falls from 69 to 48 nA over 0 to 70 C and eta differs
-between the flavours (a thesis on a subthreshold MOSFET voltage reference, chapter 4,
-equation 4-9).
+The script lands within one code of the simulated optimum at every corner. The script's
+branch current falls from 71 to 46 nA over 0 to 70 C at tt, and the two flavours have eta of
+1.60 and 1.42, so the current's fall moves the zero-TC point. The closed-form zero-TC
+condition, which holds the current and eta constant, gives K = 1.89 and misses for that
+reason (a thesis on a subthreshold MOSFET voltage reference, chapter 4, equation 4-9).
 
 ![Vref against temperature for the eight TC codes, tt_1v80_27C](img/vref_tc.png)
 
@@ -148,6 +161,127 @@ and 73.9 to 77.5 deg at codes 0 and 63 (loop_pm_t0 and loop_pm_t63).
 ![Full scale against trim code at the three corners](img/fs_trim.png)
 
 ![One trim search on the whole circuit at tt_1v80_27C](img/trim_search.png)
+
+## Real-number model
+
+model/niatrim_model.sv describes the reference, the trim string, the mirror, the DAC and the
+comparator by their equations, with every fitted quantity as a named real input.
+
+| Block | Equation |
+|---|---|
+| Reference | Vref = [dVth + s(T - 27) + c(T - 27)^2 + (eta + eta'(T - 27)) VT ln(K_unit (9 + tc))] (1 + line (vdd - Vfit)) |
+| Trim string | R(t) = (Ru (86 + t) + Rfix)(1 + tcR (T - 27)) + the on-resistance rsw_k of each switch whose bit is low |
+| V-to-I | Iref = (Vref + Vos,ota) / R(t) |
+| Mirror and DAC | iout = Iref mirror_dac / dac_bias_units x the sum of (1 + e_u) over the units that code switches on |
+| Replica and obs | vrep = Iref mirror_rep rext while rep_en is high, Vfb rext / (rext + Ron,obs) in obs mode, otherwise 0 |
+| Comparator | cmp = (vrep + Vos,cmp > vtrimref), taken at the rising edge of cmp_clk and held |
+
+Vfit is the supply of the corner that the parameters were fitted at. K_unit is 0.5 from the
+geometry (one M1 unit against the two M3 units) and is not fitted,
+because a constant in ln K moves Vref exactly as the slope of dVth does. The unit errors e_u
+are zero unless a seeded draw of spread dac_sigma sets them, and a xorshift generator gives the
+same draw in Icarus and Verilator.
+
+The model bench (benches/model.py, the command bench `model`) takes the parameters at each
+corner from block runs of its own, then compares the model with the whole analog top on
+transistors:
+
+1. The reference, OTA and V-to-I loop with the mirror input as load run at TC codes 0 to 7 at
+   0, 27 and 70 C, at 14 trim codes, at 1.62 and 1.98 V, and in obs mode into 32 kOhm. The
+   reference terms are fitted to fb, and Ru, Rfix and each switch are read from the string's
+   segment nodes at t = 0 and t = 63 and checked at the other trim codes.
+2. The mirror feeds the DAC at 0.6 V and the rep pad held at 0.8 V, which gives the mirror,
+   replica and DAC ratios.
+3. The comparator is strobed 40 times while rep steps through vtrimref in 0.2 mV steps, which
+   gives its systematic offset.
+4. The model picks its TC code from V(rep) in obs mode at 0 and 70 C and runs the search with
+   rtl/sar_trim.sv in Icarus. The analog top then runs at the model's TC and trim codes, and
+   fs_error_pct is the difference between the two full scales. No parameter is taken from the
+   analog top.
+
+`make model-check` tests the equations against known answers in Icarus and in Verilator, and
+checks that a garbled parameter file is refused. `make model-params` writes the typical
+corner's parameters into model/niatrim_model_params.svh, which the logic bench includes.
+
+### Fitted parameters
+
+The model bench printed these parameters in CI (model_params.txt in each corner's run folder,
+and model/params/ from `make model-corners`).
+
+| Parameter | tt_1v80_27C | ss_1v62_0C | ff_1v98_70C |
+|---|---|---|---|
+| dVth at 27 C | 89.23 mV | 85.60 mV | 92.82 mV |
+| dVth slope | -139.2 uV/C | -142.0 uV/C | -136.4 uV/C |
+| eta at 27 C | 1.196 | 1.191 | 1.200 |
+| Line term | 0.43 %/V | 0.46 %/V | 0.40 %/V |
+| Ru | 1053.2 Ohm | 1176.1 Ohm | 920.6 Ohm |
+| String TC | 323 ppm/C | 324 ppm/C | 321 ppm/C |
+| Switch on-resistance, t5 to t0 | 37.6 to 36.4 Ohm | 45.2 to 43.5 Ohm | 33.6 to 32.5 Ohm |
+| odac and orep against the mirror input | 11.997, 20.996 | 11.996, 20.995 | 11.998, 20.996 |
+| DAC bias diode | 9.0005 units | 9.0004 units | 9.0005 units |
+| OTA offset | -4 uV | -4 uV | -5 uV |
+| Comparator offset, no mismatch | 0.12 mV | 0.15 mV | 0.10 mV |
+
+### Before and after trim
+
+Model and transistors side by side at each corner, from the model bench in CI. The
+transistor full scale is the analog top after its own search by operating points, and the
+transistor TC is the reference and V-to-I loop over the eight bench temperatures.
+
+| Figure | Source | tt_1v80_27C | ss_1v62_0C | ff_1v98_70C |
+|---|---|---|---|---|
+| Full scale before trim (t = 31) | model | 98.56 uA (-1.44%) | 85.89 uA (-14.11%) | 115.70 uA (+15.70%) |
+| Full scale before trim (t = 31) | transistors | 98.57 uA (-1.43%) | 85.90 uA (-14.10%) | 115.72 uA (+15.72%) |
+| Trim code | model, transistors | 29, 29 | 14, 14 | 49, 49 |
+| Full scale after trim | model | 100.24 uA (+0.24%) | 100.41 uA (+0.41%) | 100.22 uA (+0.22%) |
+| Full scale after trim | transistors | 100.26 uA (+0.26%) | 100.42 uA (+0.42%) | 100.24 uA (+0.24%) |
+| Vref TC before TC trim (code 0) | model | 148.7 ppm/C | 158.1 ppm/C | 137.5 ppm/C |
+| Vref TC before TC trim (code 0) | transistors | 147.0 ppm/C | 156.4 ppm/C | 135.7 ppm/C |
+| Vref TC after TC trim (code 3) | model | 19.6 ppm/C | 19.1 ppm/C | 22.2 ppm/C |
+| Vref TC after TC trim (code 3) | transistors | 19.1 ppm/C | 18.4 ppm/C | 21.4 ppm/C |
+| Full-scale drift after trim, 0 to 70 C | model | 2.13% | 2.14% | 2.09% |
+| Model against transistors at the model's codes | fs_error_pct | 0.015% | 0.014% | 0.016% |
+
+Offsets before and after trim are the same, because the trim moves only the string. The
+comparator's offset is 0.10 to 0.15 mV without mismatch (model bench) and -5.42 to +3.42 mV
+as mean and 3 sigma of 10 mismatch samples (cmp_offset), 0.68% of full scale. The OTA's
+systematic offset is 4 to 5 uV, 0.003% of Vref.
+
+### Records on the model
+
+`make model-corners` refits the model at the three corners into model/params/, and
+`make model-spread` fits the mismatch spreads from fixed-seed samples at tt_1v80_27C into
+model/params/spread.txt (about 16 minutes together). From those files `make model-inl` and
+`make model-yield` write doc/records/model_inl.txt and doc/records/model_yield.txt, which give
+every setting, seed and figure of their last run. None of these is part of CI.
+
+The DAC unit sigma, 0.558% (95% interval 0.463 to 0.703%), is fitted to the bit weights of
+10 dac_inl mismatch samples at tt. Over 1000 draws of the 63 units the worst endpoint INL of a
+draw has a mean of 0.032 LSB and a largest value of 0.080 LSB, and the worst DNL reaches
+0.134 LSB. At the upper end of the sigma interval the largest INL is 0.101 LSB. Every draw is
+within 0.7 LSB.
+
+![Worst INL and DNL of 1000 DAC draws on the model](img/model_inl.png)
+
+The yield run draws 10,000 parts. Process moves each parameter linearly from tt towards the
+ss or ff set, with a corner taken as 3 sigma and the resistor string drawn apart from the
+MOS terms. Mismatch adds the DAC units, the replica ratio (0.308%), the comparator offset
+(1.47 mV sigma) and Vref (2.39 mV sigma), each from fixed-seed transistor samples at tt. The
+string's segment mismatch, the OTA's offset spread, mismatch in K and the tester's tolerances
+are not drawn. Each part picks its TC code from V(rep) in obs mode and runs the search with
+rtl/sar_trim.sv at 27 C and 1.80 V.
+
+| Full scale at code 63 | Yield, 96 to 104 uA | Mean | Sigma | Least | Greatest |
+|---|---|---|---|---|---|
+| Before trim, t = 31 | 60.0% | 98.84 uA | 4.44 uA | 85.14 uA | 118.62 uA |
+| After trim, 27 C, 1.80 V | 100% | 100.41 uA | 0.45 uA | 98.72 uA | 101.94 uA |
+| After trim, 0 to 70 C and 1.62 to 1.98 V, uniform | 100% | 100.15 uA | 0.77 uA | 97.71 uA | 102.53 uA |
+
+No part fails, so the failing fraction is below 0.03% at 95% confidence. The trim codes run
+from 13 to 53 and every part picks TC code 3. The spread in the field is mostly the string's
+temperature coefficient, the same term that leaves the fs_drift stretch row unmet.
+
+![Full scale after trim of 10,000 parts on the model](img/model_yield.png)
 
 ## Corners and crossings
 
@@ -200,10 +334,11 @@ differential switches that steer each unit to iout or to vdd. INL is the endpoin
 ## Trim logic
 
 sar_trim drives t from trim_in until a search starts after reset, through a combinational
-select, so a stopped clock in the field still passes the fused code. On start it clears its
-code, raises rep_en, waits 16 clocks, and then spends 17 clocks on each bit (16 to settle and
-one strobe). At 1 MHz with start at 150 us, done rises at 268.5 us. A reset drops rep_en and
-cmp_clk at once.
+select, so a stopped clock in the field still passes the fused code. start passes a two-flop
+synchroniser (start_meta, start_sync) and an edge detector, so rep_en rises on the third
+clock edge after start. The search then clears its code, waits 16 clocks, and spends 17
+clocks on each bit (16 to settle and one strobe). At 1 MHz with start at 150 us, done rises
+at 270 us. A reset drops rep_en and cmp_clk at once.
 
 In ngspice the logic runs through d_cosim and Verilator behind a wrapper with one input and
 one output vector, and kit buffers (sky130_fd_sc_hd__buf_2) drive t, rep_en and cmp_clk
@@ -218,11 +353,83 @@ corner's supply.
 | din[6] | cmp | dout[6] | done |
 | din[5:0] | trim_in[5:0] | dout[5:0] | trim[5:0] |
 
+### Logic bench and reset test
+
+The logic bench (tests/logic/logic_bench.sv, `make logic-bench`) closes the search around the
+model with its typical parameters and reads its cases from tests/cases/logic_bench.txt. An
+untrimmed error is set through ru_ohm at t = 31. For each search, a second model instance
+tabulates V(rep) at every code, and the expected code is the largest one whose V(rep) plus the
+comparator offset is above vtrimref (0 when none is). The bench checks the code, the full
+scale within one trim step of 4 (vtrimref - offset)/rext, and the sequence of rep_en,
+cmp_clk and done clock by clock.
+
+| Group | Cases | Expected |
+|---|---|---|
+| Clock held still from power-up, trim_in 0, 21, 42 and 63 | 5 | t equals trim_in, no unknown output |
+| Untrimmed error -26 to +27% | 13 | codes 0 to 62, full scale within one step |
+| Untrimmed error beyond the window (-28 to -50%, +28 to +50%) | 8 | code 0 or 63 |
+| Second search after a first | 4 | stale bits cleared |
+| Comparator offset -20 to +20 mV, with and without an error | 10 | expected code |
+| obs held high | 4 | same code as with obs low |
+| Reset in the wake, settling and strobe phases | 4 | rep_en and cmp_clk drop at once, t returns to trim_in |
+| Start pulses of 1 to 150 clocks, edges up to 50 ps from a clock edge | 10 | one search per start |
+
+A one-clock start pulse whose two edges both fall on clock edges meets setup at neither edge,
+so for that case alone the bench accepts either no search or one correct search.
+
+The reset test (tests/logic/logic_reset.sv, `make logic-reset`) releases reset with the
+clock running, stopped low and stopped high, with start held high through reset, and after a
+reset in mid-search. It counts every output bit that is unknown or floating at 23 check
+points, on the RTL and on a gate netlist that Yosys maps to sky130_fd_sc_hd cells (111 cells)
+and Icarus simulates with the kit's cell models.
+
+### Physical design
+
+flow/run_flow.py runs the stock OpenROAD flow on sar_trim for sky130hd with the slow
+(ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries and a 5% derate in the SDC, then
+times the routed database at both corners with max and min RC extracted from the kit's
+rules. clk is constrained at 1 MHz, the tester and comparator inputs and the outputs have
+200 ns budgets, and start, which is asynchronous, is bounded at 5 ns to the first
+synchroniser stage with no hold check.
+
+![Routed sar_trim, sky130hd](img/sar_trim_layout.png)
+
+| Figure | slow (ss, -40 C, 1.60 V, max RC) | fast (ff, -40 C, 1.95 V, min RC) |
+|---|---|---|
+| Worst setup slack | 4.271 ns | 4.807 ns |
+| Worst hold slack | 0.598 ns | 0.109 ns |
+
+The worst setup path is start into start_meta against its 5 ns bound, and the worst hold path
+is start_meta to start_sync. The paths clocked by clk have hundreds of nanoseconds of setup
+slack. The detailed router left no violation and the antenna check none. The block has 159 cells
+besides fill and taps (24 flip-flops), 1693 um2 of cells in a 67.35 um square die, and the
+flow took about 2 minutes on 2 cores.
+
 ## Test modes
 
 In obs mode (obs high, rep_en low) fb joins rep through an NMOS switch, so V(rep) shows Vref
 buffered by the V-to-I loop. You must disconnect the 32 kOhm resistor and read rep with a
 high-impedance meter in this mode, because 32 kOhm on rep would draw several microamps through
 the follower and the switch. The obs switch is driven by obs and not rep_en in the top, so a
-search started with obs still high runs normally (100.52 uA at tt in CI). Release obs before
+search started with obs still high runs normally (100.26 uA at tt in CI). Release obs before
 reading the full scale, because obs mode puts fb on the loaded pad.
+
+## Planted faults
+
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, and
+each must fail its row. The faults run in CI after every row.
+
+| Fault | Slip | Row | Result in CI |
+|---|---|---|---|
+| ota_miller_to_vss | the OTA's Miller capacitor returned to vss | loop_pm | caught, -32.5 to -42.0 deg |
+| no_startup_cap | the start-up's hold capacitor left out | startup | not caught, settle_us 25.1 to 40.3 us |
+| dac_bit5_half | DAC bit 5 typed out with 16 units instead of 32 | fs_trimmed_typ | caught, 74.79 uA |
+| vref_core_fg0_no_lvtn | the lvtn implant left off TC finger fg0 | LVS of vref_core | caught, LVS fails |
+| sar_start_keeps_code | the search register not cleared at start | logic_bench | caught, 656 failures |
+
+The DAC fault also moves the model. With it, the model bench fits a DAC bias diode of 12.06
+units against 9.00, and the model's trimmed full scale falls from 100.24 to 74.78 uA at tt
+while it still agrees with the transistors within 0.015% (`signoff sim ... model` on a
+patched copy). no_startup_cap is not caught, because the dead-state detector alone starts the
+core well inside the 100 us limit, and it stands on the pending list.
+

@@ -127,6 +127,22 @@ nominal and 10.3 pF at the low corner, the same plates as in the comparator offs
 
 ## Model
 
+**No TC code meets both stretch rows.** The trimmed full scale drifts 2.09 to 2.15% over 0 to
+70 C (fs_drift in CI) against the 1.5% stretch row, because the string's TC of about
++323 ppm/C (the model bench's fit) is not cancelled by a flat Vref. A rising Vref can cancel
+part of it, and the model gives the trade over the eight TC codes with the CI parameters in
+model/params/:
+
+| TC code | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|
+| Vref box TC, ppm/C | 19 to 22 | 59 to 61 | 97 to 100 | 130 to 136 | 160 to 168 |
+| Full-scale drift, 0 to 70 C | 2.09 to 2.15% | 1.81 to 1.84% | 1.55 to 1.57% | 1.31 to 1.33% | 1.08 to 1.11% |
+
+Codes 6 and 7 meet the drift stretch row but put Vref above the 100 ppm/C stretch row, and
+code 5 meets neither with margin. The tester keeps picking the flattest Vref, so the binding
+ref_tc row keeps its margin under mismatch and the fs_drift stretch row stays unmet. Meeting
+both would need a string with a lower TC or finer TC steps, and neither was tried.
+
 **Three reference terms missed the TC.** dVth with a linear slope, a constant eta and K from
 the geometry fitted fb within 0.07 mV but gave a box TC of 205 ppm/C at TC code 0 against
 147 ppm/C on the transistors at tt. The model has a quadratic term in dVth and a linear slope

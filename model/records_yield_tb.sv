@@ -3,30 +3,10 @@
 
 module records_yield_tb;
 
-    real        temp_c = 27.0;
-    real        vdd = 1.8;
-    real        vtrimref = 0.8;
-    real        rext = 32000.0;
-    logic [2:0] tc = 3'd0;
-    logic [5:0] code = 6'd63;
-    logic       obs = 1'b0;
-    logic [5:0] t;
-    logic       rep_en, cmp_clk, cmp;
-    real        vref, iout, vrep;
-
-    logic       clk = 1'b0;
-    logic       rst_n;
-    logic       start = 1'b0;
-    logic [5:0] trim_in = 6'd31;
-    logic       done;
-    logic [5:0] trim;
-
-    `include "niatrim_model_params.svh"
-    `include "niatrim_model_read.svh"
+    `include "niatrim_tester.svh"
 
     localparam real TESTER_VDD = 1.8;
     localparam real TRIM_TEMP_C = 27.0;
-    localparam real METER_OHM = 10.0e6;
     localparam real TESTER_OHM = 32000.0;
     localparam int EXTRA_COLUMNS = 3;
     localparam int COLUMNS = EXTRA_COLUMNS + MODEL_PARAM_COUNT;
@@ -36,12 +16,6 @@ module records_yield_tb;
     string      words [COLUMNS + 1];
     int         word_count;
     int         seed_column = -1;
-
-    niatrim_model model (.*);
-    sar_trim search (.*);
-
-    // Run the trim clock at 1 MHz
-    always #500 clk = ~clk;
 
     // Split a line at blanks into words, with word_count -1 past COLUMNS + 1 words
     // Icarus takes no unpacked array as a task port, so the words are left in the module.
@@ -108,29 +82,6 @@ module records_yield_tb;
         end
     endtask
 
-    // Pick the TC code from V(rep) in obs mode at 0 and 70 C, as the tester does
-    task automatic pick_tc_code(output int best_code);
-        real cold, hot, change, best_change;
-        obs = 1'b1;
-        rext = METER_OHM;
-        best_code = 0;
-        best_change = 1.0e9;
-        for (int tc_code = 0; tc_code < 8; tc_code++) begin
-            tc = 3'(tc_code);
-            temp_c = 0.0;
-            #1 cold = vrep;
-            temp_c = 70.0;
-            #1 hot = vrep;
-            change = (hot > cold) ? hot - cold : cold - hot;
-            if (change < best_change) begin
-                best_change = change;
-                best_code = tc_code;
-            end
-        end
-        obs = 1'b0;
-        tc = 3'(best_code);
-    endtask
-
     // Trim one part at the tester's supply and 27 C, then read it in the field
     task automatic run_part();
         int part, tc_code;
@@ -141,7 +92,7 @@ module records_yield_tb;
         for (int column = EXTRA_COLUMNS; column < COLUMNS; column++)
             void'(store_model_param(column_name[column], column_value[column]));
         vdd = TESTER_VDD;
-        pick_tc_code(tc_code);
+        pick_tc_code(1'b0, tc_code);
 
         // Read the untrimmed full scale from trim_in
         temp_c = TRIM_TEMP_C;
@@ -149,23 +100,7 @@ module records_yield_tb;
         #1 untrimmed = iout;
 
         // Run the search
-        repeat (3) @(negedge clk);
-        rst_n = 1'b1;
-        repeat (3) @(negedge clk);
-        start = 1'b1;
-        @(negedge clk) start = 1'b0;
-        fork
-            wait (done);
-            begin
-                #1000000;
-                $fatal(1, "yield: part %0d gave no done within 1 ms", part);
-            end
-        join_any
-        disable fork;
-        @(negedge clk);
-        if (rep_en !== 1'b0 || t !== trim)
-            $fatal(1, "yield: part %0d has rep_en %b and t %0d after done, trim %0d",
-                   part, rep_en, t, trim);
+        run_search($sformatf("yield: part %0d", part));
         trimmed = iout;
 
         // Read the full scale at the part's own supply and temperature

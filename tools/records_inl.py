@@ -3,7 +3,6 @@
 
 import argparse
 import pathlib
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -12,7 +11,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 from meas.inl import dnl, endpoint_inl  # noqa: E402
 from records_stats import (fraction_within, mean, percentile, read_model_params,  # noqa: E402
-                           read_values, tool_versions, worst_magnitude)
+                           read_values, run_icarus, tool_versions, worst_magnitude)
 
 LIMIT_LSB = 0.7
 SOURCES = ["model/records_inl_tb.sv", "model/niatrim_model.sv"]
@@ -24,30 +23,18 @@ def fail(message):
 
 def simulate(params, sigma, draws, first_seed, build):
     """Compile the testbench in Icarus and sweep every draw; return its output lines."""
-    program = build / "inl.vvp"
-    compile_command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", "model",
-                       "-o", str(program)] + SOURCES
-    print("records_inl: compiling " + " ".join(SOURCES), flush=True)
+    print("records_inl: compiling " + " ".join(SOURCES) + f" and sweeping {draws} draws",
+          flush=True)
+    plusargs = [f"+params={params}", f"+sigma={sigma!r}", f"+draws={draws}",
+                f"+first_seed={first_seed}"]
     try:
-        result = subprocess.run(compile_command, capture_output=True, text=True, timeout=300,
-                                cwd=ROOT)
-    except OSError as error:
-        fail(f"iverilog is missing: {error}")
-    if result.returncode != 0 or result.stderr.strip():
-        fail("the testbench did not compile cleanly:\n" + result.stdout + result.stderr)
-
-    run_command = ["vvp", "-n", str(program), f"+params={params}", f"+sigma={sigma!r}",
-                   f"+draws={draws}", f"+first_seed={first_seed}"]
-    print(f"records_inl: sweeping {draws} draws", flush=True)
-    try:
-        result = subprocess.run(run_command, capture_output=True, text=True, timeout=1800,
-                                cwd=ROOT)
-    except OSError as error:
-        fail(f"vvp is missing: {error}")
-    (build / "inl_sim.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or f"inl: done {draws} draws" not in result.stdout:
-        fail("the sweep failed:\n" + result.stdout[-2000:] + result.stderr)
-    return result.stdout.splitlines(), run_command
+        lines, run_command = run_icarus(ROOT, SOURCES, build / "inl.vvp", plusargs,
+                                        build / "inl_sim.log", 1800)
+    except ValueError as error:
+        fail(str(error))
+    if f"inl: done {draws} draws" not in (line.strip() for line in lines):
+        fail("the sweep did not finish:\n" + "\n".join(lines[-20:]))
+    return lines, run_command
 
 
 def parse_draws(lines, draws, first_seed):

@@ -254,3 +254,31 @@ def tool_versions(simulator):
     return [lines[0].strip(), f"Python {platform.python_version()}",
             f"matplotlib {plot} (tools/records_plot.py)"]
 
+
+def run_icarus(root, sources, program, plusargs, log, timeout):
+    """Compile sources into program with Icarus, run it with plusargs, and return its lines.
+
+    Raises ValueError when a tool is missing, the compile is not clean or the run fails.
+    The run's output is kept in log.
+    """
+    compile_command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", "model",
+                       "-o", str(program)] + sources
+    try:
+        result = subprocess.run(compile_command, capture_output=True, text=True, timeout=300,
+                                cwd=root)
+    except OSError as error:
+        raise ValueError(f"iverilog is missing: {error}")
+    if result.returncode != 0 or result.stderr.strip():
+        raise ValueError("the testbench did not compile cleanly:\n" + result.stdout + result.stderr)
+
+    run_command = ["vvp", "-n", str(program)] + plusargs
+    try:
+        result = subprocess.run(run_command, capture_output=True, text=True, timeout=timeout,
+                                cwd=root)
+    except OSError as error:
+        raise ValueError(f"vvp is missing: {error}")
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise ValueError("the run failed:\n" + result.stdout[-2000:] + result.stderr)
+    return result.stdout.splitlines(), run_command
+

@@ -5,15 +5,14 @@ import argparse
 import math
 import pathlib
 import random
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
 from records_stats import (CORNER_SIGMA, MODEL_PARAMS, fraction_within, interpolate,  # noqa: E402
-                           mean, percentile, read_model_params, read_values, sample_sigma,
-                           tool_versions)
+                           mean, percentile, read_model_params, read_values, run_icarus,
+                           sample_sigma, tool_versions)
 
 CORNER_FILES = {"tt": "tt_1v80_27C.txt", "ss": "ss_1v62_0C.txt", "ff": "ff_1v98_70C.txt"}
 SOURCES = ["model/records_yield_tb.sv", "model/niatrim_model.sv", "rtl/sar_trim.sv"]
@@ -88,29 +87,14 @@ def write_parts(path, parts, seed):
 
 
 def simulate(parts_path, build):
-    program = build / "yield.vvp"
-    compile_command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", "model",
-                       "-o", str(program)] + SOURCES
-    print("records_yield: compiling " + " ".join(SOURCES), flush=True)
+    """Compile the testbench in Icarus and trim every part; return its output lines."""
+    print("records_yield: compiling " + " ".join(SOURCES)
+          + f" and trimming the parts of {parts_path}", flush=True)
     try:
-        result = subprocess.run(compile_command, capture_output=True, text=True, timeout=300,
-                                cwd=ROOT)
-    except OSError as error:
-        fail(f"iverilog is missing: {error}")
-    if result.returncode != 0 or result.stderr.strip():
-        fail("the testbench did not compile cleanly:\n" + result.stdout + result.stderr)
-
-    run_command = ["vvp", "-n", str(program), f"+parts={parts_path}"]
-    print(f"records_yield: trimming the parts of {parts_path}", flush=True)
-    try:
-        result = subprocess.run(run_command, capture_output=True, text=True, timeout=3600,
-                                cwd=ROOT)
-    except OSError as error:
-        fail(f"vvp is missing: {error}")
-    (build / "yield_sim.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        fail("the search failed:\n" + result.stdout[-2000:] + result.stderr)
-    return result.stdout.splitlines(), run_command
+        return run_icarus(ROOT, SOURCES, build / "yield.vvp", [f"+parts={parts_path}"],
+                          build / "yield_sim.log", 3600)
+    except ValueError as error:
+        fail(str(error))
 
 
 def parse_results(lines, count):

@@ -260,9 +260,10 @@ module logic_bench;
         t_before = t;
         done_before = done;
 
-        // A pulse whose rising and falling edges both land on clock edges meets no setup
-        // time, so the logic may miss it, as silicon may.
-        may_miss = skew_ns == 0.0 && start_clocks == $floor(start_clocks);
+        // A one-clock pulse whose rising and falling edges both land on clock edges meets no
+        // setup time, so the logic may miss it, as silicon may. A longer pulse spans a clock
+        // edge with full setup and must start a search.
+        may_miss = skew_ns == 0.0 && start_clocks <= 1.0;
         check("expected class", range_class == outcome,
               $sformatf("the model puts this case %s, the case file says %s", range_class, outcome));
 

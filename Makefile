@@ -5,10 +5,11 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+VREF_GDS := $(BUILD)/gds/vref_core.gds
 
 .PHONY: all netlists test unit layout layout-image signoff-run crossings size-ref clean
 
-all: cosim
+all: cosim $(VREF_GDS)
 	@echo "make: trim search at tt_1v80_27C"
 	@mkdir -p $(BUILD)
 	signoff sim signoff/niatrim.toml trim_search --corner tt_1v80_27C --samples 0 -j 2 > $(BUILD)/trim_search_tt.log
@@ -23,12 +24,14 @@ netlists:
 	$(PYTHON) tools/gen_dac.py netlist/dac.spice
 
 # draw the reference core
-layout:
-	@echo "make: drawing vref_core"
-	$(PYTHON_EXE) layout/vref_core.py $(BUILD)/gds/vref_core.gds
+layout: $(VREF_GDS)
 
-layout-image: layout
-	$(PYTHON_EXE) layout/plot_layout.py $(BUILD)/gds/vref_core.gds doc/img/vref_core_layout.png 1600
+$(VREF_GDS): layout/vref_core.py
+	@echo "make: drawing vref_core"
+	$(PYTHON_EXE) layout/vref_core.py $@
+
+layout-image: $(VREF_GDS)
+	$(PYTHON_EXE) layout/plot_layout.py $(VREF_GDS) doc/img/vref_core_layout.png 1600
 
 unit:
 	@echo "make: measurement tests"

@@ -11,7 +11,7 @@
 vprobe gate_ota gate dc 0 ac 1
 iprobe 0 gate_ota dc 0 ac 0
 xtop vdd 0 iout c5 c4 c3 c2 c1 c0 tc2 tc1 tc0 t5 t4 t3 t2 t1 t0
-+ rep_en obs rep vtrimref cmp_clk cmp gate_ota gate niatrim_open
++ rep_en obs rep vtrimref cmp_clk cmp por_n gate_ota gate niatrim_open
 
 .control
 save v(xtop.vref) v(gate_ota) v(gate) i(vprobe) i(vload)

@@ -7,7 +7,7 @@
 .include benches/field_pins.spice
 
 xtop vdd 0 iout c5 c4 c3 c2 c1 c0 tc2 tc1 tc0 t5 t4 t3 t2 t1 t0
-+ rep_en obs rep vtrimref cmp_clk cmp niatrim
++ rep_en obs rep vtrimref cmp_clk cmp por_n niatrim
 
 .control
 save v(xtop.xcore.vref) i(vload) v(vdd)

@@ -13,6 +13,7 @@
 
     logic       clk = 1'b0;
     logic       rst_n;
+    logic       por_n = 1'b1;
     logic       start = 1'b0;
     logic [5:0] trim_in = 6'd31;
     logic       done;

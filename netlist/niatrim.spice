@@ -3,10 +3,13 @@
 * The top closes its V-to-I loop by tying gate_ota to gate in niatrim below. A loop-gain
 * bench instantiates niatrim_open and puts its probe between the two.
 .subckt niatrim_open vdd vss iout c5 c4 c3 c2 c1 c0 tc2 tc1 tc0 t5 t4 t3 t2 t1 t0
-+ rep_en obs rep vtrimref cmp_clk cmp gate_ota gate
++ rep_en obs rep vtrimref cmp_clk cmp por_n gate_ota gate
 
 * reference
 xvref vdd vss vref vbp tc2 tc1 tc0 vref
+
+* power-on reset
+xpor vdd vss vbp por_n por
 
 * V-to-I loop
 xota vdd vss vref fb gate_ota vbp ota
@@ -40,7 +43,7 @@ cw_drain drain vss 20f
 .ends niatrim_open
 
 .subckt niatrim vdd vss iout c5 c4 c3 c2 c1 c0 tc2 tc1 tc0 t5 t4 t3 t2 t1 t0
-+ rep_en obs rep vtrimref cmp_clk cmp
++ rep_en obs rep vtrimref cmp_clk cmp por_n
 xcore vdd vss iout c5 c4 c3 c2 c1 c0 tc2 tc1 tc0 t5 t4 t3 t2 t1 t0
-+ rep_en obs rep vtrimref cmp_clk cmp gate gate niatrim_open
++ rep_en obs rep vtrimref cmp_clk cmp por_n gate gate niatrim_open
 .ends niatrim

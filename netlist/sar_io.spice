@@ -1,19 +1,19 @@
 * Trim logic with bridges and output buffers
 
-.subckt sar_io vdd vss clk rst_n start cmp trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim_in0
+.subckt sar_io vdd vss clk rst_n por_n start cmp trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim_in0
 + t5 t4 t3 t2 t1 t0 rep_en cmp_clk done trim5 trim4 trim3 trim2 trim1 trim0
 
 * input bridges
 * The threshold sits at 0.8 V, half of the lowest supply, with no undefined band to avoid
 * unknown states reaching the two-state model.
-aclk [clk rst_n start cmp trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim_in0]
-+ [dclk drst_n dstart dcmp dtrim_in5 dtrim_in4 dtrim_in3 dtrim_in2 dtrim_in1 dtrim_in0] sar_in
+aclk [clk rst_n por_n start cmp trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim_in0]
++ [dclk drst_n dpor_n dstart dcmp dtrim_in5 dtrim_in4 dtrim_in3 dtrim_in2 dtrim_in1 dtrim_in0] sar_in
 .model sar_in adc_bridge(in_low=0.8 in_high=0.8 rise_delay=100p fall_delay=100p)
 
 * logic, din and dout listed from the top bit down
-asearch [dclk drst_n dstart dcmp dtrim_in5 dtrim_in4 dtrim_in3 dtrim_in2 dtrim_in1 dtrim_in0]
+* The deck gives the sar_logic model, the product's library or a bench's own build.
+asearch [dclk drst_n dpor_n dstart dcmp dtrim_in5 dtrim_in4 dtrim_in3 dtrim_in2 dtrim_in1 dtrim_in0]
 + [dt5 dt4 dt3 dt2 dt1 dt0 drep_en dcmp_clk ddone dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0] sar_logic
-.model sar_logic d_cosim(simulation="$ROOT/build/cosim/sar_trim_cosim.so" delay=100p)
 
 * output bridges
 * Bridge levels are fixed at 0 and 1.8 V. The kit buffers restore the levels to vdd, and

@@ -3,6 +3,7 @@
 module sar_trim (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       por_n,
     input  logic       start,
     input  logic       cmp,
     input  logic [5:0] trim_in,
@@ -24,6 +25,13 @@ module sar_trim (
     logic       start_sync;
     logic       start_seen;
     logic       start_edge;
+    logic       reset_n;
+
+    // Reset from the pin or the power-on cell
+    // por_n is released with no relation to clk and passes no synchroniser. It releases
+    // long before any start, while every flop's next state equals its reset state, so a
+    // flop that leaves reset one clock late changes nothing.
+    assign reset_n = rst_n && por_n;
 
     // Select the fuse code until a search has started since reset.
     // The select is combinational from an asynchronously cleared flag, so t follows
@@ -34,8 +42,8 @@ module sar_trim (
     // Synchronise start
     // start comes from the tester with no relation to clk, so start_meta may go metastable
     // and only start_sync, a clock later, reaches the edge detector.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             start_meta <= 1'b0;
             start_sync <= 1'b0;
             start_seen <= 1'b0;
@@ -48,8 +56,8 @@ module sar_trim (
 
     assign start_edge = start_sync && !start_seen;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             state      <= IDLE;
             count      <= '0;
             bit_index  <= '0;

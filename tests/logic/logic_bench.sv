@@ -22,6 +22,7 @@ module logic_bench;
 
     logic       clk = 1'b0;
     logic       rst_n;
+    logic       por_n;
     logic       start = 1'b0;
     logic [5:0] trim_in = 6'd21;
     logic [5:0] t, trim;
@@ -45,12 +46,12 @@ module logic_bench;
     logic       rep_en_high, cmp_clk_high, done_high;
 
     sar_trim clock_low (
-        .clk(1'b0), .rst_n(rst_n), .start(start), .cmp(cmp), .trim_in(trim_in),
+        .clk(1'b0), .rst_n(rst_n), .por_n(por_n), .start(start), .cmp(cmp), .trim_in(trim_in),
         .t(t_low), .rep_en(rep_en_low), .cmp_clk(cmp_clk_low), .done(done_low), .trim(trim_low)
     );
 
     sar_trim clock_high (
-        .clk(1'b1), .rst_n(rst_n), .start(start), .cmp(cmp), .trim_in(trim_in),
+        .clk(1'b1), .rst_n(rst_n), .por_n(por_n), .start(start), .cmp(cmp), .trim_in(trim_in),
         .t(t_high), .rep_en(rep_en_high), .cmp_clk(cmp_clk_high), .done(done_high), .trim(trim_high)
     );
 
@@ -389,6 +390,42 @@ module logic_bench;
             $display("  t %0d before the first clock", t);
     endtask
 
+    // Run a power-on reset case
+    // The bench wakes every instance with searched and code at ones, as a part powered up
+    // with no reset can, and holds rst_n high, so only por_n can bring t back to trim_in.
+    task automatic run_por;
+        trim_in = 6'(trim_value);
+        rst_n = 1'b1;
+        dut.searched = 1'b1;
+        dut.code = '1;
+        clock_low.searched = 1'b1;
+        clock_low.code = '1;
+        clock_high.searched = 1'b1;
+        clock_high.code = '1;
+        #1;
+        check("start state shows on t", t === 6'd63 && t_low === 6'd63 && t_high === 6'd63,
+              $sformatf("t %0d, %0d and %0d", t, t_low, t_high));
+
+        // Pulse the power-on reset
+        por_n = 1'b0;
+        #(reset_ns);
+        check_static_outputs("power-on reset held", t, rep_en, cmp_clk, done, trim);
+        por_n = 1'b1;
+        #1;
+        check_static_outputs("clock held low", t_low, rep_en_low, cmp_clk_low, done_low, trim_low);
+        check_static_outputs("clock held high", t_high, rep_en_high, cmp_clk_high, done_high, trim_high);
+        check_static_outputs("after the power-on reset", t, rep_en, cmp_clk, done, trim);
+
+        // Hold the outputs over later clocks
+        if (clock_running) begin
+            repeat (5) @(posedge clk);
+            #1;
+            check_static_outputs("5 clocks after the power-on reset", t, rep_en, cmp_clk, done, trim);
+        end
+        $display("  t %0d after a %0.1f us power-on reset with rst_n high, clock %s", t,
+                 reset_ns / 1000.0, clock_running ? "running" : "not yet started");
+    endtask
+
     // Read and run every case
     initial begin
         string path, line;
@@ -404,8 +441,10 @@ module logic_bench;
         started = $realtime;
 
         // Power up in reset with the clock held still
+        por_n = 1'b0;
         rst_n = 1'b0;
-        #1000 rst_n = 1'b1;
+        #500 por_n = 1'b1;
+        #500 rst_n = 1'b1;
         #1000;
 
         line_number = 0;
@@ -425,6 +464,8 @@ module logic_bench;
                      name, kind, error_pct, offset_mv, obs_level, trim_value, start_clocks, skew_ns);
             if (kind == "static") begin
                 run_static();
+            end else if (kind == "por") begin
+                run_por();
             end else begin
                 clock_running = 1'b1;
                 apply_case();

@@ -7,6 +7,7 @@ module logic_reset;
 
     logic       clk;
     logic       rst_n;
+    logic       por_n;
     logic       start;
     logic       cmp;
     logic [5:0] trim_in;
@@ -58,12 +59,20 @@ module logic_reset;
         void'($value$plusargs("netlist=%s", netlist));
         $display("reset test on the %s netlist", netlist);
 
-        // Power up in reset with the clock running
-        $display("power-up reset, clock running");
+        // Power up on the power-on reset alone, clock stopped
+        $display("power-on reset with rst_n high, clock stopped");
         clk = 1'b0;
         start = 1'b0;
         cmp = 1'b0;
         trim_in = 6'd21;
+        rst_n = 1'b1;
+        por_n = 1'b0;
+        #10 check_outputs("power-on reset asserted");
+        #1000 por_n = 1'b1;
+        #10 check_outputs("power-on reset released");
+
+        // Power up in reset with the clock running
+        $display("power-up reset, clock running");
         rst_n = 1'b0;
         #10 check_outputs("reset asserted");
         run_clocks(5);
@@ -126,6 +135,20 @@ module logic_reset;
         #10 check_outputs("reset asserted in mid-search");
         #1000 rst_n = 1'b1;
         #10 check_outputs("reset released with the clock stopped");
+        run_clocks(5);
+        check_outputs("clock restarted");
+
+        // Drop the power-on reset in mid-search
+        $display("power-on reset in mid-search");
+        start = 1'b1;
+        run_clocks(2);
+        start = 1'b0;
+        run_clocks(40);
+        check_outputs("40 clocks into a search");
+        #200 por_n = 1'b0;
+        #10 check_outputs("power-on reset asserted in mid-search");
+        #1000 por_n = 1'b1;
+        #10 check_outputs("power-on reset released with the clock stopped");
         run_clocks(5);
         check_outputs("clock restarted");
 

@@ -12,15 +12,16 @@ save v(vdd) v(xtop.xcore.vref) v(por_n) i(vload) v(t5) v(t4) v(t3) v(t2) v(t1) v
 tran 50n 140u
 
 * code on t before the first clock edge
-* The simulated flops clear only at a clock edge with reset asserted, so the ones of the
-* start state show on t until the tester clock starts at 20 us.
-meas tran early_supply_v find v(vdd) at=15u
-meas tran early5 find v(t5) at=15u
-meas tran early4 find v(t4) at=15u
-meas tran early3 find v(t3) at=15u
-meas tran early2 find v(t2) at=15u
-meas tran early1 find v(t1) at=15u
-meas tran early0 find v(t0) at=15u
+* The simulated flops clear only at a clock edge with reset asserted, unlike the silicon's
+* level-sensitive clear, so the ones of the start state show on t until the tester clock
+* starts at 10 us. The reset cell must still hold reset at that edge.
+meas tran early_supply_v find v(vdd) at=9.5u
+meas tran early5 find v(t5) at=9.5u
+meas tran early4 find v(t4) at=9.5u
+meas tran early3 find v(t3) at=9.5u
+meas tran early2 find v(t2) at=9.5u
+meas tran early1 find v(t1) at=9.5u
+meas tran early0 find v(t0) at=9.5u
 let early_half = early_supply_v/2
 let start_code = 32*(early5 gt early_half) + 16*(early4 gt early_half) + 8*(early3 gt early_half) + 4*(early2 gt early_half) + 2*(early1 gt early_half) + (early0 gt early_half)
 echo "start_code = $&start_code"

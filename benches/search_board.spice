@@ -22,8 +22,8 @@ rtrim_in2 vdd trim_in2 1k
 rtrim_in1 0 trim_in1 1k
 rtrim_in0 vdd trim_in0 1k
 
-* tester clock through 50 ohm with 2 ns edges
-vclk clk_src 0 pulse(0 {vdd} 20u 2n 2n 498n 1u)
+* tester clock through 50 ohm with 2 ns edges, from the end of the supply ramp
+vclk clk_src 0 pulse(0 {vdd} 10u 2n 2n 498n 1u)
 rclk clk_src clk 50
 
 * trim logic and analog top

@@ -19,8 +19,11 @@ comparator. In the field the trim codes come from static pins (fuses).
  +---------+ vbp     |         +---------+   |   |         |--orep--+--> rep pad --32k--> vss
      +---------------+ (OTA tail bias)       +-------------------->-+   (11.6 pF on chip)
                                                    rep_en           |
-                                vtrimref (0.8 V) ------------> strongarm --> cmp
-         sar_trim: clk, rst_n, start, cmp, trim_in -> t[5:0], rep_en, cmp_clk, done, trim[5:0]
+     |                                                              |
+     | vbp  +-----+                       vtrimref (0.8 V) ---> strongarm --> cmp
+     +----->| por |--> por_n
+            +-----+
+ sar_trim: clk, rst_n, por_n, start, cmp, trim_in -> t[5:0], rep_en, cmp_clk, done, trim[5:0]
 ```
 
 ## Results
@@ -51,7 +54,7 @@ occurred. The datasheet (doc/datasheet.md) gives every figure with its run.
 | supply_current | at most 300 uA | 18.6 uA | tt_1v80_27C | extracted core |
 | DRC (KLayout and Magic), LVS of vref_core | 0 errors, match | 0, match | | layout |
 | model_agreement, model against transistors | at most 2% | 0.0165% | ff_1v98_70C | model and extracted core |
-| logic_bench, 61 cases around the model | 0 failures | 0 | | RTL and model |
+| logic_bench, 63 cases around the model | 0 failures | 0 | | RTL and model |
 | logic_reset, outputs unknown after reset | 0 | 0 | | RTL and gates |
 | logic_route, routing violations | 0 | 0 | | routed |
 | logic_setup_slack, 5% derate | at least 0 ns | 4.27 ns | slow corner | routed |
@@ -144,8 +147,15 @@ row stands there.
 | obs | digital in | test mode, joins fb to rep while rep_en is low |
 | rep | analog out | replica current, a quarter of full scale, into 32 kOhm while rep_en is high |
 | vtrimref | analog in | 0.8 V tester reference during the search |
-| clk, rst_n, start | digital in | 1 MHz trim clock, reset, search request |
+| clk, start | digital in | 1 MHz trim clock, search request |
+| rst_n | digital in | tester reset, tied high in the field |
 | done, trim[5:0] | digital out | search finished and its code, for the fuses |
+
+The power-on reset cell (por) holds the trim logic in reset from the first millivolts of a
+supply ramp until the supply is above about 1.3 V and the reference runs, and again after a
+dip, so that t passes trim_in in the field with no tester. rst_n is still needed at test: it
+ends a search early, and after a search it returns t to trim_in. por_n is internal and
+reaches the logic beside rst_n.
 
 At test, the tester first reads V(rep) in obs mode at 0 and 70 C with the 32 kOhm resistor
 disconnected and a high-impedance meter on rep, and fuses the TC code that moves least. It

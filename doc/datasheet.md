@@ -43,7 +43,7 @@ last CI run of `signoff run signoff/niatrim.toml` and `signoff run signoff/vref_
 | Core area | vref_core | | 2138 um2 | layout, `make layout` |
 | DRC (KLayout and Magic), LVS | vref_core | 0 errors, match | 0 errors, match | layout, CI |
 | Model against transistors | full scale at the model's codes, 27 C | at most 2% | 0.014 to 0.016% | model and extracted core, CI |
-| Logic bench failures | 61 cases around the model | 0 | 0 | RTL and model, CI |
+| Logic bench failures | 63 cases around the model | 0 | 0 | RTL and model, CI |
 | Unknown outputs after reset | RTL and gate netlist, 23 check points | 0 | 0 | RTL and gates, CI |
 | Routing violations | sky130hd, stock flow | 0 | 0 | routed, CI |
 | Worst setup slack | slow and fast, 5% derate | at least 0 | 4.27 ns | routed, CI |
@@ -331,6 +331,35 @@ differential switches that steer each unit to iout or to vdd. INL is the endpoin
 
 ![DAC transfer and INL at tt_1v80_27C](img/dac_transfer.png)
 
+## Power-on reset
+
+The power-on reset cell (netlist/por.spice) holds por_n low from the first millivolts of a
+supply ramp. A copy of the reference's branch current is weighed against two long PMOS from
+vdd, so the comparator reports a good supply only while the reference runs and vdd is above
+about 1.3 V. A delay capacitor then charges from the supply through three long PMOS, and
+por_n rises once it crosses the output stage's threshold. A slow fall trips the comparator
+about 90 mV below its rising trip and clears the capacitor. A fast dip stops the reference
+before the comparator can act, so a low-Vt PMOS on the capacitor, gated by vdd, empties it
+from its own charge whenever the supply drops well below it.
+
+| Parameter | Conditions | Value | Run |
+|---|---|---|---|
+| Release after the ramp's end | 10 us ramp, 0 and 70 C | 3.57 to 15.07 us | por_ramp, `signoff sim` at the three corners |
+| Release after the ramp's end | 100 ns ramp, 0 and 70 C | 5.29 to 16.61 us | por_ramp with ramp_us=0.1, `signoff sim` |
+| Supply at release | 1 ms ramp, 0 and 70 C | 1.29 to 1.43 V | por_ramp with ramp_us=1000, `signoff sim` |
+| por_n during the ramp | 100 ns and 10 us ramps | at most 0.075 V | por_ramp, `signoff sim` |
+| Rising release level | slow rise | 1.26 to 1.41 V | por_steady, `signoff sim` at 0 and 70 C |
+| Falling trip | slow fall | 1.14 to 1.29 V | por_steady, `signoff sim` at 0 and 70 C |
+| Supply where the reference stops | slow fall | 1.00 to 1.16 V | por_steady, `signoff sim` at 0 and 70 C |
+| Hysteresis | | 81 to 101 mV | por_steady, `signoff sim` at 0 and 70 C |
+| Resets, 1.62 to 1.98 V | slow moves over the range | 0 | por_steady, `signoff sim` at 0 and 70 C |
+| Hold after a dip to 0 V, 1 us, 100 ns edges | as a multiple of the release time | 1.08 to 1.50 | por_dip_zero, `signoff sim` at 0 and 70 C |
+| Hold after a dip to 0.7 V, 20 us, 1 us edges | as a multiple of the release time | 1.07 to 1.42 | por_dip_low, `signoff sim` at 0 and 70 C |
+| Idle current | released, 0 and 70 C | 89 to 178 nA | por_ramp, `signoff sim` |
+
+The reset cell's idle current is part of the supply current rows. rst_n still serves the
+tester (section Pins of the README), and the logic takes reset from either input.
+
 ## Trim logic
 
 sar_trim drives t from trim_in until a search starts after reset, through a combinational
@@ -347,11 +376,12 @@ corner's supply.
 
 | Wrapper bit | Signal | Wrapper bit | Signal |
 |---|---|---|---|
-| din[9] | clk | dout[14:9] | t[5:0] |
-| din[8] | rst_n | dout[8] | rep_en |
-| din[7] | start | dout[7] | cmp_clk |
-| din[6] | cmp | dout[6] | done |
-| din[5:0] | trim_in[5:0] | dout[5:0] | trim[5:0] |
+| din[10] | clk | dout[14:9] | t[5:0] |
+| din[9] | rst_n | dout[8] | rep_en |
+| din[8] | por_n | dout[7] | cmp_clk |
+| din[7] | start | dout[6] | done |
+| din[6] | cmp | dout[5:0] | trim[5:0] |
+| din[5:0] | trim_in[5:0] | | |
 
 ### Logic bench and reset test
 
@@ -372,6 +402,7 @@ cmp_clk and done clock by clock.
 | Comparator offset -20 to +20 mV, with and without an error | 10 | expected code |
 | obs held high | 4 | same code as with obs low |
 | Reset in the wake, settling and strobe phases | 4 | rep_en and cmp_clk drop at once, t returns to trim_in |
+| por_n pulsed with searched and code set at ones and rst_n high (clock still, and clocked) | 2 | t follows trim_in |
 | Start pulses of 1 to 150 clocks, edges up to 50 ps from a clock edge | 10 | one search per start |
 
 A one-clock start pulse whose two edges both fall on clock edges meets setup at neither edge,

@@ -125,6 +125,22 @@ ends at 40, which is the case that the 11.6 pF on rep covers.
 nominal but 9.7 pF with the kit's low capacitance and width. Four 38 um plates give 11.6 pF
 nominal and 10.3 pF at the low corner, the same plates as in the comparator offset bench.
 
+## Power-on reset
+
+**Reset released through a dip to 0.7 V.** In the first cell, count was emptied only by the
+comparator's low flag. In a 20 us dip to 0.7 V with 1 us edges at 0 C the reference and the
+comparator both stop, while count keeps 1.05 to 1.5 V above the supply because its charge
+has no path. The output stage then held por_n at the supply through the dip, and on the
+return edge por_n followed vdd past mid-rail until the comparator woke at about 1.3 V.
+por_dip_low read a hold ratio of -0.11 at tt_1v80_27C and 0 C (hold -0.82 us) and failed at
+ss and ff at 0 C as well, and por_dip_zero read -0.01 at ff_1v98_70C and 0 C, where count
+kept 0.7 V through a PMOS drain junction (`signoff sim` of both benches at the three corners,
+0 and 70 C). A dip detector now empties count from count's own charge. A low-Vt PMOS in its
+own well on count, with its gate on vdd, lifts the node dip once the supply falls a threshold
+below count, and a 4/0.5 NMOS on dip clears count. dip falls again only once the reference
+is back, through a leak gated by vbp. The same runs then gave 1.07 to 1.42 for por_dip_low
+and 1.08 to 1.50 for por_dip_zero.
+
 ## Model
 
 **No TC code meets both stretch rows.** The trimmed full scale drifts 2.09 to 2.15% over 0 to
@@ -215,3 +231,10 @@ excluded the untrimmed full scale at code 0 at ff_1v98_70C (156.1 uA) and at cod
 ss_1v62_0C (66.5 uA with TC code 3). The window is 50 to 200 uA now. A follower gate railed
 at vdd still gives 226 uA at ss_1v62_0C and code 63, outside it. loop_pm_t0 and loop_pm_t63
 run the same deck at codes 0 and 63 in `make crossings`.
+
+**Power-up bench never cleared the logic.** With the tester clock starting at 20 us, the
+power-up bench read code 15 instead of trim_in (21) at tt_1v80_27C, because the reset cell
+released at 17.5 us and the simulated flops, started at ones, clear only at a clock edge or a
+falling reset edge. Silicon flops clear on the level. The tester clock now starts at the end
+of the 10 us ramp, while reset still holds at every corner (release 3.6 us or more after the
+ramp), and power_up gives 21 at tt_1v80_27C and ff_1v98_70C (`signoff sim`).

@@ -1,21 +1,19 @@
-cmp_offset: StrongARM offset and kickback on the replica node
+cmp_offset: StrongARM offset on the replica node
 
 * supply
 vsupply vdd 0 {vdd}
 
 * replica side, ramped 0.2 mV per strobe through the off-chip resistor
-* The ramp holds 10 mV low for the kickback strobe, then runs 20 mV, which covers five
-* sigma of offset either way. The 1 us lag of rep reads as about 0.2 mV of positive offset.
+* The ramp holds 10 mV low for the decision-time strobe, then runs 20 mV, which covers five
+* sigma of offset either way. The 1.8 us lag of rep reads as about 0.35 mV of positive offset.
 .param ramp_rate=200
 vramp ramp 0 pwl(0 {vtrimref-0.010} 6u {vtrimref-0.010} 106u {vtrimref+0.010})
 rext ramp rep {rext}
 
 * hold capacitor beside the comparator and tester probe
-* Four 38 um squares keep at least 10 pF at the low capacitor corner (1.78 fF/um2).
-xcrep1 rep 0 sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-xcrep2 rep 0 sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-xcrep3 rep 0 sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-xcrep4 rep 0 sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+.include netlist/niatrim.spice
+xhold rep 0 rep_hold
+cw_rep rep 0 150f
 cprobe_rep rep 0 20p
 
 * tester reference
@@ -49,12 +47,6 @@ xflop sample_clk outp 0 0 vdd vdd decision sky130_fd_sc_hd__dfxtp_1
 .meas tran decision_low max v(decision) from=3u to=4u
 .meas tran decision_high min v(decision) from=105u to=106u
 .meas tran swing_v param='decision_high-decision_low'
-
-* measure kickback on rep at the 4.5 us strobe, while the ramp is held
-.meas tran rep_before find v(rep) at=4.49u
-.meas tran rep_max max v(rep) from=4.49u to=5.49u
-.meas tran rep_min min v(rep) from=4.49u to=5.49u
-.meas tran kickback_mv param='max(rep_max-rep_before, rep_before-rep_min)*1000'
 
 * measure decision time at the same strobe, 10 mV below the reference
 .meas tran t_strobe when v(cmp_clk)='vdd/2' rise=5

@@ -2,8 +2,6 @@
 .include netlist/vref.spice
 .include netlist/niatrim.spice
 .include benches/board.spice
-.include benches/rep_pad.spice
-.include benches/field_pins.spice
 
 * analog top, opened between the OTA and the follower gate
 * The 0 V source and the injection current form Tian's loop probe, which leaves the

@@ -1,5 +1,25 @@
 * Niatrim analog top
 
+.subckt rep_hold rep vss
+
+* twelve MIM plates of 2.9 pF
+* Twelve plates keep 30.9 pF at the low capacitor corner, so the 21 fC that the comparator
+* draws at a strobe moves rep by under 0.7 mV with no tester probe on the pad. The 1.1 us
+* time constant with the 32 kOhm pad leaves the 16 us settling of each search step.
+xplate1 rep vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xplate2 rep vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xplate3 rep vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xplate4 rep vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xplate5 rep vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xplate6 rep vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xplate7 rep vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xplate8 rep vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xplate9 rep vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xplate10 rep vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xplate11 rep vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xplate12 rep vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+.ends rep_hold
+
 * The top closes its V-to-I loop by tying gate_ota to gate in niatrim below. A loop-gain
 * bench instantiates niatrim_open and puts its probe between the two.
 .subckt niatrim_open vdd vss iout c5 c4 c3 c2 c1 c0 tc2 tc1 tc0 t5 t4 t3 t2 t1 t0
@@ -27,13 +47,8 @@ xdac vdd vss odac iout c5 c4 c3 c2 c1 c0 dac
 * comparator
 xcmp vdd vss cmp_clk rep vtrimref cmp cmp_b strongarm
 
-* rep hold capacitor, four MIM plates of 2.9 pF
-* The plates keep 10.3 pF at the low capacitor corner, so the strobe's kickback on rep stays
-* under 1 mV behind the 32 kOhm pad load.
-xcrep1 rep vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-xcrep2 rep vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-xcrep3 rep vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-xcrep4 rep vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+* rep hold capacitor
+xhold rep vss rep_hold
 
 * wire estimates
 cw_rep rep vss 150f

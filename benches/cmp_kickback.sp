@@ -4,7 +4,9 @@ cmp_kickback: StrongARM kickback on rep held by the on-chip capacitance
 vsupply vdd 0 {vdd}
 
 * replica side, held 10 mV below and then 10 mV above vtrimref through the off-chip resistor
-vhold hold 0 pwl(0 {vtrimref-0.010} 11u {vtrimref-0.010} 11.01u {vtrimref+0.010})
+* The step comes 15 us ahead of the second strobe, so rep has settled to within 20 uV at the
+* high capacitor corner.
+vhold hold 0 pwl(0 {vtrimref-0.010} 5u {vtrimref-0.010} 5.01u {vtrimref+0.010})
 rext hold rep {rext}
 
 * on-chip hold capacitance and rep wiring, no tester probe

@@ -5,7 +5,7 @@ vsupply vdd 0 {vdd}
 
 * replica side, ramped 0.2 mV per strobe through the off-chip resistor
 * The ramp holds 10 mV low for the decision-time strobe, then runs 20 mV, which covers five
-* sigma of offset either way. The 1.8 us lag of rep reads as about 0.35 mV of positive offset.
+* sigma of offset either way. The 2.5 us lag of rep reads as about 0.5 mV of positive offset.
 .param ramp_rate=200
 vramp ramp 0 pwl(0 {vtrimref-0.010} 6u {vtrimref-0.010} 106u {vtrimref+0.010})
 rext ramp rep {rext}

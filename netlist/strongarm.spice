@@ -7,11 +7,23 @@
 * still has overdrive with the 0.8 V common mode at ss, 1.62 V and 0 C.
 xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* input pair, 7.5 um2 each
-* The pair area sets the offset and the kickback on rep together. It is a quarter above
-* 6 um2, because 6 um2 left under 1 mV of margin on the 6 mV 3-sigma offset.
-xinp dn inp tail vss sky130_fd_pr__nfet_01v8 w=5 l=1.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xinn dp inn tail vss sky130_fd_pr__nfet_01v8 w=5 l=1.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* input pair, 21 um2 each
+* The pair area sets the offset, and the rep hold capacitance and the dummies below keep the
+* kickback of the larger pair under 1 mV. 7.5 um2 gave a 3-sigma offset of 7.9 mV on one
+* ten-sample draw.
+xinp dn inp tail vss sky130_fd_pr__nfet_01v8 w=7 l=3 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xinn dp inn tail vss sky130_fd_pr__nfet_01v8 w=7 l=3 ad=2.03 as=2.03 pd=14.58 ps=14.58
+
+* kickback dummies
+* Each input carries a channel that dissolves as its own pair drain falls, so it returns
+* the gate charge that the falling drain draws through the pair. They do not cancel the
+* first nanosecond, while the tail falls.
+xdninv_p dnb dn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdninv_n dnb dn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdpinv_p dpb dp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdpinv_n dpb dp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdummyp dnb inp dnb vss sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdummyn dpb inn dpb vss sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cross-coupled NMOS, long for matching
 xlnn xn xp dn vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

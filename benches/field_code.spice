@@ -1,12 +1,20 @@
 * Field code pins
 
-* fuse pins: code 63, TC code 3
-rc5 vdd c5 1k
-rc4 vdd c4 1k
-rc3 vdd c3 1k
-rc2 vdd c2 1k
-rc1 vdd c1 1k
-rc0 vdd c0 1k
+* DAC code pins, each at vdd or 0 by its bit of dac_code
+ec5 c5_level 0 vdd 0 {floor(dac_code/32) - 2*floor(dac_code/64)}
+ec4 c4_level 0 vdd 0 {floor(dac_code/16) - 2*floor(dac_code/32)}
+ec3 c3_level 0 vdd 0 {floor(dac_code/8) - 2*floor(dac_code/16)}
+ec2 c2_level 0 vdd 0 {floor(dac_code/4) - 2*floor(dac_code/8)}
+ec1 c1_level 0 vdd 0 {floor(dac_code/2) - 2*floor(dac_code/4)}
+ec0 c0_level 0 vdd 0 {floor(dac_code/1) - 2*floor(dac_code/2)}
+rc5 c5_level c5 1k
+rc4 c4_level c4 1k
+rc3 c3_level c3 1k
+rc2 c2_level c2 1k
+rc1 c1_level c1 1k
+rc0 c0_level c0 1k
+
+* fuse pins: TC code 3
 rtc2 0 tc2 1k
 rtc1 vdd tc1 1k
 rtc0 vdd tc0 1k

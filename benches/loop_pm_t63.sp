@@ -1,5 +1,5 @@
 * Niatrim V-to-I loop phase margin, trim code 63
-.param trim_code=63
+.param trim_code=63 dac_code=63
 .include benches/rep_pad.spice
 .include benches/field_pins.spice
 .include benches/loop_probe.spice

@@ -1,5 +1,5 @@
 * Niatrim start-up from a 10 us supply ramp
-.param trim_code=31
+.param trim_code=31 dac_code=63
 .include netlist/vref.spice
 .include netlist/niatrim.spice
 .include benches/board.spice

@@ -247,3 +247,97 @@ with a loop gain of 0.16 to 0.21, and starts from 10 us, 100 ns and 1 ms ramps.
      - minor
      - The comment gives 0.65 V and 12 pA.
      - a DC operating point at ff_1v98_70C
+
+Review of the complete circuit
+------------------------------
+
+The complete circuit was read netlist by netlist, with its benches, its RTL and its
+documents, and the findings below were fixed on it. Each fix names the run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The trim logic had no power-on reset. A part powered up in the field without a reset
+       pulse could wake with searched at 1 and any code, so t ignored the fuses.
+     - serious
+     - A reset cell (netlist/por.spice) holds the logic through every supply ramp until the
+       supply is above about 1.3 V and the reference runs, and re-arms after a dip. It
+       reaches sar_trim through an input of its own, por_n, beside rst_n.
+     - por_release, por_steady, por_release_level, por_trip_margin, por_hysteresis,
+       por_dip_zero and por_dip_low, and the fault por_stuck_released
+   * - Q2
+     - A release inside the supply range can stick at ss and 1.62 V, and a delay set by a
+       nanoamp current can pass the tester's start at 150 us.
+     - serious
+     - The cell releases at 1.26 to 1.41 V on a slow rise, trips at 1.14 to 1.29 V on a slow
+       fall, 89 to 150 mV above the supply where the reference stops, with 81 to 101 mV of
+       hysteresis. Its delay runs from the supply through three long PMOS, and it releases
+       3.6 to 15.1 us after a 10 us ramp (`signoff sim` of por_steady and por_ramp at the
+       three corners, 0 and 70 C). From a 100 ns ramp it releases after 5.3 to 16.6 us, and
+       on a 1 ms ramp at 1.29 to 1.43 V (por_ramp with ramp_us at 0.1 and 1000).
+     - por_release at 0 and 70 C, por_release_level, por_trip_margin and por_hysteresis
+   * - Q3
+     - Every whole-circuit run started in reset, so none could show the reset where P1 lives.
+     - serious
+     - The logic bench drives por_n in two cases that start with searched and code at ones and
+       rst_n high. power_up ties rst_n high and starts every register at ones in its wrapper,
+       and reads t = trim_in (21) at tt_1v80_27C and ff_1v98_70C (`signoff sim`). Its first
+       run read 15, because the tester clock started after the release and the simulated flops
+       clear only at an edge. The clock now starts at the end of the ramp.
+     - logic_bench, power_up_trim_in
+   * - Q4
+     - A short deep dip clears the flops, and a cell whose delay is emptied only by its bias
+       releases at once. The first cell also released through a 20 us dip to 0.7 V at 0 C,
+       where the reference and comparator stop with count still charged (hold ratio -0.11 at
+       tt_1v80_27C).
+     - serious
+     - A low-Vt PMOS on the delay capacitor, gated by vdd, empties it from its own charge
+       whenever the supply falls well below it (doc/failures.md, Power-on reset). After a
+       dip to 0 V for 1 us with 100 ns edges the reset holds 1.08 to 1.50 release times, and
+       after 20 us at 0.7 V 1.07 to 1.42 (`signoff sim` at the three corners, 0 and 70 C, and
+       at ss and ff with the supply at 1.62 and 1.98 V).
+     - por_dip_zero and por_dip_low at 0 and 70 C
+   * - P3
+     - cmp_kickback passed only with the tester's 20 pF probe beside the 11.6 pF of plates.
+     - serious
+     - The bench holds rep with the on-chip capacitance alone. rep_hold is now ten 38 um
+       sites with a plate on both MIM layers (about 49 pF at the low capacitor corner), the
+       input pair is 7/3 um with a dummy on each input driven from its own pair drain, and
+       cmp_kickback reads 0.49 to 0.75 mV. The larger hold first broke cmp_offset through a
+       new mismatch draw (-7.85 mV with the 5/1.5 um pair), and the 7/3 um pair brings it to
+       -3.19 to 3.39 mV (doc/failures.md, Comparator; `signoff sim` at each corner).
+     - cmp_kickback at every corner, cmp_offset over 10 samples at tt
+   * - P4
+     - The loop in obs mode, where the TC code is picked, was not benched. It read 37.1 to
+       39.0 deg, because rep's plates and the meter sat on fb through the obs switch.
+     - serious
+     - A res_high_po resistor of 0.69/80 um (34 to 42 kOhm) between rep and the obs switch
+       isolates fb. loop_pm_obs reads 76.7 to 79.4 deg, and the 0.4% that it drops into the
+       meter scales every TC code alike (`signoff sim` at the three corners).
+     - loop_pm_obs at every corner
+   * - M1
+     - `make` on a fresh clone ran the trim search before vref_core was drawn, so signoff
+       stopped on the missing GDS and printed no full scale.
+     - minor
+     - The default target draws vref_core first, and .ci/run runs `make` and then
+       `make test` on its fresh clone.
+     - .ci/run (section CI of the README)
+   * - M2
+     - supply_current is taken at code 63, the code that draws least. At code 0 the DAC dumps
+       its whole current into vdd.
+     - minor
+     - supply_code0 runs the same board at code 0, which draws 117.3 uA at tt_1v80_27C against
+       18.7 uA at code 63 (`signoff sim`). The datasheet gives both.
+     - supply_current_code0 at tt, at most 300 uA
+   * - M3
+     - The sample counts of the mismatch figures were not stated beside them.
+     - minor
+     - The README and the datasheet give the sample count beside every mismatch figure.
+     - the documents

@@ -17,7 +17,7 @@ comparator. In the field the trim codes come from static pins (fuses).
  | core +  |      |     |<-----| follower| fb    | cascoded|      | 63 units   |
  | startup |      +--^--+      | + trim R|--obs--+ PMOS    |      +------------+
  +---------+ vbp     |         +---------+   |   |         |--orep--+--> rep pad --32k--> vss
-     +---------------+ (OTA tail bias)       +-------------------->-+   (11.6 pF on chip)
+     +---------------+ (OTA tail bias)       +-------------------->-+   (49 pF on chip)
                                                    rep_en           |
      |                                                              |
      | vbp  +-----+                       vtrimref (0.8 V) ---> strongarm --> cmp
@@ -102,7 +102,7 @@ cover normal use:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the trim logic for ngspice, runs the trim search on the whole circuit at tt_1v80_27C and prints the trimmed full scale (`fs_ua`) and code |
+| `make` | builds the trim logic for ngspice, draws vref_core, runs the trim search on the whole circuit at tt_1v80_27C and prints the trimmed full scale (`fs_ua`) and code |
 | `make test` | draws vref_core, runs the measurement tests, the logic bench and reset test, the model's self-test and `signoff run` on every configuration in signoff/ |
 
 Other targets serve the parts one at a time.

@@ -249,6 +249,11 @@ systematic offset is 4 to 5 uV, 0.003% of Vref.
 
 ### Records on the model
 
+The records below were made before the rep hold, the comparator's input pair and the obs
+resistor changed, and they were not rerun. Their comparator term (1.47 mV sigma) is larger
+than the 1.10 mV that the present pair gives over 10 samples at tt, and the obs resistor
+scales V(rep) alike at every TC code.
+
 `make model-corners` refits the model at the three corners into model/params/, and
 `make model-spread` fits the mismatch spreads from fixed-seed samples at tt_1v80_27C into
 model/params/spread.txt (about 16 minutes together). From those files `make model-inl` and
@@ -438,8 +443,11 @@ flow took about 2 minutes on 2 cores.
 
 ## Test modes
 
-In obs mode (obs high, rep_en low) fb joins rep through an NMOS switch, so V(rep) shows Vref
-buffered by the V-to-I loop. You must disconnect the 32 kOhm resistor and read rep with a
+In obs mode (obs high, rep_en low) fb joins rep through an NMOS switch and a res_high_po
+resistor of 34 to 42 kOhm, so V(rep) shows Vref buffered by the V-to-I loop. The resistor keeps
+the hold capacitance on rep and the meter's capacitance off fb, where they would take the
+loop's phase margin to 37 to 39 deg, and it drops about 0.4% of fb into a 10 MOhm meter, the
+same at every TC code. You must disconnect the 32 kOhm resistor and read rep with a
 high-impedance meter in this mode, because 32 kOhm on rep would draw several microamps through
 the follower and the switch. The obs switch is driven by obs and not rep_en in the top, so a
 search started with obs still high runs normally (100.26 uA at tt in CI). Release obs before

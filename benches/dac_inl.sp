@@ -10,14 +10,13 @@ renable enable_drive rep_en 1k
 rpad orep 0 {rext}
 cpad orep 0 10p
 
-* code inputs, binary count with 1 us per code
-* Each bit is a pulse with 2 ns edges behind 500 Ohm, about a kit buffer's drive.
-vbit0 drive0 0 pulse(0 {vdd} 1u 2n 2n 0.998u 2u)
-vbit1 drive1 0 pulse(0 {vdd} 2u 2n 2n 1.998u 4u)
-vbit2 drive2 0 pulse(0 {vdd} 4u 2n 2n 3.998u 8u)
-vbit3 drive3 0 pulse(0 {vdd} 8u 2n 2n 7.998u 16u)
-vbit4 drive4 0 pulse(0 {vdd} 16u 2n 2n 15.998u 32u)
-vbit5 drive5 0 pulse(0 {vdd} 32u 2n 2n 31.998u 64u)
+* code inputs, each held by a source behind 500 Ohm, about a kit buffer's drive
+vbit0 drive0 0 0
+vbit1 drive1 0 0
+vbit2 drive2 0 0
+vbit3 drive3 0 0
+vbit4 drive4 0 0
+vbit5 drive5 0 0
 rbit0 drive0 c0 500
 rbit1 drive1 c1 500
 rbit2 drive2 c2 500
@@ -26,26 +25,41 @@ rbit4 drive4 c4 500
 rbit5 drive5 c5 500
 
 .control
-save i(vhold) i(vsupply) v(in)
-tran 5n 64u
+save v(vdd) i(vhold) i(vsupply) v(in)
 
-* resample at 5 ns, 200 points per code
-* Averages come from index ranges rather than meas, because a failed meas keeps its old value.
-linearize i(vhold) i(vsupply) v(in)
-set resampled = $curplot
+* take the logic level from the supply at code 0
+op
+set first = $curplot
 
-* average each code over 0.55 to 0.95 us of its slot
+* solve each of the 64 codes at its operating point
+* The currents gather in a plot of their own, because each op makes a new one.
+setplot new
+set results = $curplot
 let currents = vector(64)
 let code = 0
+let level = {$first}.vdd
 while code < 64
-  let first = code * 200 + 110
-  let last = code * 200 + 190
-  let currents[code] = -mean(vhold#branch[first,last])
+  let b0 = level*(code - 2*floor(code/2))
+  let b1 = level*(floor(code/2) - 2*floor(code/4))
+  let b2 = level*(floor(code/4) - 2*floor(code/8))
+  let b3 = level*(floor(code/8) - 2*floor(code/16))
+  let b4 = level*(floor(code/16) - 2*floor(code/32))
+  let b5 = level*(floor(code/32) - 2*floor(code/64))
+  alter vbit0 = $&b0
+  alter vbit1 = $&b1
+  alter vbit2 = $&b2
+  alter vbit3 = $&b3
+  alter vbit4 = $&b4
+  alter vbit5 = $&b5
+  op
+  set solved = $curplot
+  setplot $results
+  let currents[code] = -{$solved}.vhold#branch
   let code = code + 1
 end
 let ifs_ua = currents[63] * 1e6
-let vin_v = mean(v(in)[12710,12790])
-let idd_fs_ua = -mean(vsupply#branch[12710,12790]) * 1e6
+let vin_v = {$solved}.v(in)
+let idd_fs_ua = -{$solved}.vsupply#branch * 1e6
 
 * report liveness
 echo "ifs_ua = $&ifs_ua"
@@ -56,7 +70,7 @@ echo "idd_fs_ua = $&idd_fs_ua"
 setplot new
 let codes = vector(64)
 setscale codes
-let currents = {$resampled}.currents
+let currents = {$results}.currents
 wrdata dac_currents.txt currents
 .endc
 .end

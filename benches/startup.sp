@@ -21,7 +21,7 @@ let iout_dc_ua = iout_final*1e6
 echo "iout_dc_ua = $&iout_dc_ua"
 
 * ramp from zero and write the waveforms for the post script
-tran 20n 300u
+tran 20n 300u 0 200n
 let iout_ua = -i(vload)*1e6
 set wr_singlescale
 set wr_vecnames

@@ -118,11 +118,12 @@ Other targets serve the parts one at a time.
 | `make model-corners`, `make model-spread` | refit the model at the three corners and the mismatch spreads into model/params/ (about 16 minutes) |
 | `make model-inl`, `make model-yield` | the 1000-draw INL and 10,000-part yield records on the model, into doc/records/ and doc/img/ |
 
-`make crossings` runs the shortest bench of each block, the trim range and the loop margin at
-the corners and at the crossings of process, supply and passives (runs/crossings.toml). It
-takes about 15 minutes and is not part of CI. Its last results are in the datasheet. `make layout`
-writes build/gds/vref_core.gds, `make layout-image` redraws doc/img/vref_core_layout.png from
-it, and `make netlists` types out the DAC and V-to-I netlists again from their scripts.
+`make crossings` runs the shortest bench of each block, the trim range, the loop margins and
+the reset dips at the corners and at the crossings of process, supply and passives
+(runs/crossings.toml). It takes about 30 minutes and is not part of CI. Its last results are in
+the datasheet. `make layout` writes build/gds/vref_core.gds, `make layout-image` redraws
+doc/img/vref_core_layout.png from it, and `make netlists` types out the DAC and V-to-I
+netlists again from their scripts.
 
 ## Sign-off
 

@@ -156,7 +156,7 @@ The trim range comes from `make crossings` (trim_range, operating points at each
 temperature with its chosen TC code), and the trimmed codes from the CI run at 27 C. The
 smallest margins are 14.4 uA at t = 0 (ss_1v62_0C) and 7.4 uA at t = 63 (ff_1v98_70C). The
 same run gives a loop phase margin of 74.1 to 77.3 deg over all seven cases at trim code 31,
-and 73.9 to 77.5 deg at codes 0 and 63 (loop_pm_t0 and loop_pm_t63).
+and 73.8 to 77.4 deg at codes 0 and 63 (loop_pm_t0 and loop_pm_t63).
 
 ![Full scale against trim code at the three corners](img/fs_trim.png)
 
@@ -294,19 +294,21 @@ temperature coefficient, the same term that leaves the fs_drift stretch row unme
 corners and at four crossings, each at its own temperature, nominal with no mismatch. Its last
 run gave the figures below, and every one is inside its limit.
 
-| Case | ref_tc (ppm/C) | ref_psrr (dB) | startup (us) | loop_pm (deg) | dac_inl (LSB) | kickback (mV) |
-|---|---|---|---|---|---|---|
-| tt, 1.80 V, 27 C | 19.1 | 64.1 | 25.8 | 75.8 | 0.006 | 0.55 |
-| ss, 1.62 V, 0 C | 18.4 | 58.2 | 27.8 | 76.5 | 0.004 | 0.47 |
-| ff, 1.98 V, 70 C | 21.4 | 61.3 | 25.8 | 75.1 | 0.015 | 0.66 |
-| ss, 1.98 V, 0 C | 17.8 | 64.8 | 25.1 | 76.5 | 0.008 | 0.48 |
-| ff, 1.62 V, 70 C | 20.4 | 62.9 | 28.7 | 75.1 | 0.001 | 0.65 |
-| ss, 1.62 V, 0 C, resistors low | 18.4 | 58.2 | 29.4 | 74.1 | 0.004 | 0.51 |
-| ff, 1.98 V, 70 C, resistors high | 21.4 | 61.3 | 24.7 | 77.3 | 0.012 | 0.61 |
+| Case | ref_tc (ppm/C) | ref_psrr (dB) | startup (us) | loop_pm (deg) | loop_pm_obs (deg) | dac_inl (LSB) | kickback (mV) | por_dip_zero | por_dip_low |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.80 V, 27 C | 19.1 | 64.1 | 25.1 | 75.8 | 78.4 | 0.006 | 0.60 | 1.21 | 1.18 |
+| ss, 1.62 V, 0 C | 18.4 | 58.2 | 27.2 | 76.5 | 79.4 | 0.004 | 0.49 | 1.08 | 1.07 |
+| ff, 1.98 V, 70 C | 21.4 | 61.3 | 24.9 | 75.1 | 76.7 | 0.015 | 0.75 | 1.50 | 1.42 |
+| ss, 1.98 V, 0 C | 17.8 | 64.8 | 24.7 | 76.4 | 79.3 | 0.008 | 0.50 | 1.27 | 1.23 |
+| ff, 1.62 V, 70 C | 20.4 | 62.9 | 28.0 | 75.1 | 76.8 | 0.001 | 0.75 | 1.18 | 1.15 |
+| ss, 1.62 V, 0 C, resistors low | 18.4 | 58.2 | 28.3 | 74.0 | 77.2 | 0.004 | 0.61 | 1.09 | 1.07 |
+| ff, 1.98 V, 70 C, resistors high | 21.4 | 61.3 | 24.4 | 77.2 | 78.8 | 0.012 | 0.61 | 1.36 | 1.31 |
 
 The TC code picked at every case is 3. The reference, start-up and loop figures come from the
-extracted vref_core with the other blocks on the schematic, and the DAC and comparator figures
-from the schematic alone.
+extracted vref_core with the other blocks on the schematic, and the DAC, comparator and reset
+figures from the schematic alone. The two reset columns are the hold after a dip as a multiple
+of the release time, each at the case's own temperature. The run took 30 minutes of wall time
+with two simulations at a time (54 CPU-minutes).
 
 ## Full-scale error budget
 

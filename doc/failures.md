@@ -304,3 +304,15 @@ held rep with the four plates. It now uses rep_hold, as the comparator benches d
 bench at tt_1v80_27C (`signoff sim signoff/niatrim.toml model --corner tt_1v80_27C`) gives a
 model_agreement of 0.015%, TC code 3 and trim code 29 from both the model and the transistors,
 and an obs_ron_ohm of 42.9 kOhm with the isolation resistor.
+
+**DAC INL read the major carry before it settled.** dac_inl stepped the code every 1 us in one
+transient and averaged each code over 0.55 to 0.95 us of its slot. At code 32, where every
+unit switches, the average was 0.024 uA (0.015 LSB) below the settled current at ff_1v98_70C,
+and a longer time step moved it to +0.023 or -0.032 LSB. The bench now solves each of the 64
+codes at its operating point, which gives the settled currents and runs in a quarter of the
+time. The ten samples at tt_1v80_27C agree with the transient bench within 0.0001 LSB
+(`signoff sim` of both), and the nominal INL at ff_1v98_70C is below 0.0001 LSB.
+
+**Start-up bench steps held at 20 ns.** The 300 us start-up transient ran with a 20 ns step
+limit, so each run took about a minute. The limit is 200 ns now, which moves settle_us by
+0.1 to 0.3 us at tt_1v80_27C (`signoff sim`) and takes a quarter of the time.

@@ -252,7 +252,9 @@ Review of the complete circuit
 ------------------------------
 
 The complete circuit was read netlist by netlist, with its benches, its RTL and its
-documents, and the findings below were fixed on it. Each fix names the run that shows it.
+documents, and the findings below were fixed on it. Each fix names the run that shows it, and
+every row named under "Covered by" was met in the last CI run (README, section CI) with the
+figures given here, except where another run is named.
 
 .. list-table::
    :header-rows: 1

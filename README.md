@@ -45,45 +45,57 @@ occurred. The datasheet (doc/datasheet.md) gives every figure with its run.
 | ref_tc_stretch | at most 100 ppm/C | 21.4 ppm/C | ff_1v98_70C | extracted core |
 | ref_psrr at 1 kHz | at least 20 dB | 58.2 dB | ss_1v62_0C | extracted core |
 | loop_pm | at least 55 deg | 75.1 deg | ff_1v98_70C | extracted core |
-| startup, 10 us ramp to within 1% | at most 100 us | 34.2 us | ss_1v62_0C, 70 C | extracted core |
-| dac_inl, 10 samples a corner | at most 0.7 LSB | 0.056 LSB | ff_1v98_70C, sample 2 | schematic |
+| startup, 10 us ramp to within 1% | at most 100 us | 33.2 us | ss_1v62_0C, 70 C | extracted core |
+| dac_inl, 10 samples a corner | at most 0.7 LSB | 0.054 LSB | ss_1v62_0C, sample 5 | schematic |
 | fs_trimmed_typ | 96 to 104 uA | 100.26 uA (code 29) | tt_1v80_27C | extracted core |
 | fs_trimmed | 96 to 104 uA | 100.24 to 100.42 uA | ss_1v62_0C (code 14) | extracted core |
-| fs_trimmed_mismatch, 5 samples | 96 to 104 uA | 99.75 to 101.22 uA | tt_1v80_27C, sample 2 | extracted core |
+| fs_trimmed_mismatch, 5 samples | 96 to 104 uA | 99.75 to 100.63 uA | tt_1v80_27C, sample 2 | extracted core |
 | fs_drift (stretch) | at most 1.5% | 2.15%, not met | ss_1v62_0C | extracted core |
-| supply_current | at most 300 uA | 18.6 uA | tt_1v80_27C | extracted core |
+| supply_current, code 63, replica off | at most 300 uA | 18.7 uA | tt_1v80_27C | extracted core |
 | DRC (KLayout and Magic), LVS of vref_core | 0 errors, match | 0, match | | layout |
 | model_agreement, model against transistors | at most 2% | 0.0165% | ff_1v98_70C | model and extracted core |
 | logic_bench, 63 cases around the model | 0 failures | 0 | | RTL and model |
 | logic_reset, outputs unknown after reset | 0 | 0 | | RTL and gates |
 | logic_route, routing violations | 0 | 0 | | routed |
-| logic_setup_slack, 5% derate | at least 0 ns | 4.27 ns | slow corner | routed |
-| logic_hold_slack, 5% derate | at least 0 ns | 0.109 ns | fast corner | routed |
+| logic_setup_slack, 5% derate | at least 0 ns | 4.28 ns | slow corner | routed |
+| logic_hold_slack, 5% derate | at least 0 ns | 0.112 ns | fast corner | routed |
 
 The project adds rows of its own in signoff/niatrim.toml.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | fs_line_sensitivity, trimmed at 1.80 V, read at 1.62 and 1.98 V | at most 1 %/V | 0.544 %/V | ss_1v62_0C | extracted core |
-| fs_line_sensitivity_mismatch, 5 samples | at most 1 %/V | 0.543 %/V | tt_1v80_27C, sample 4 | extracted core |
+| fs_line_sensitivity_mismatch, 5 samples | at most 1 %/V | 0.531 %/V | tt_1v80_27C, sample 1 | extracted core |
 | fs_line_low, trimmed at 1.80 V, read at 1.62 V | 96 to 104 uA | 100.08 to 100.42 uA | ss_1v62_0C | extracted core |
 | fs_line_high, trimmed at 1.80 V, read at 1.98 V | 96 to 104 uA | 100.24 to 100.62 uA | ss_1v62_0C | extracted core |
 | fs_trimmed_obs_high, search with obs held high | 96 to 104 uA | 100.26 uA | tt_1v80_27C | extracted core |
 | trim_in_load, t follows trim_in before a search | 1 | 1 | tt_1v80_27C | extracted core |
 | rep_match, replica against DAC, sigma of 10 samples | at most 1% | 0.32% | tt_1v80_27C | schematic |
-| cmp_offset, mean plus and minus 3 sigma of 10 samples | at most 6 mV | -5.42 to 3.42 mV | tt_1v80_27C | schematic |
-| cmp_kickback on rep | at most 1 mV | 0.66 mV | ff_1v98_70C | schematic |
+| cmp_offset, mean plus and minus 3 sigma of 10 samples | at most 6 mV | -3.19 to 3.39 mV | tt_1v80_27C | schematic |
+| cmp_kickback on rep, on-chip capacitance alone | at most 1 mV | 0.75 mV | ff_1v98_70C | schematic |
+| loop_pm_obs, obs high, 10 MOhm and 20 pF meter on rep | at least 55 deg | 76.7 deg | ff_1v98_70C | extracted core |
+| supply_current_code0, code 0, replica off | at most 300 uA | 117.3 uA | tt_1v80_27C | extracted core |
+| power_up_trim_in, rst_n tied high, logic started at ones | 1 | 1 | tt_1v80_27C | extracted core |
+| por_release, after a 10 us ramp, 0 and 70 C | at most 100 us | 15.07 us | ss_1v62_0C, 70 C | schematic |
+| por_steady, resets while the supply moves over 1.62 to 1.98 V | 0 | 0 | | schematic |
+| por_release_level, slow rise | at most 1.5 V | 1.370 V | ss_1v62_0C | schematic |
+| por_trip_margin, falling trip above the reference's stop | at least 50 mV | 89.3 mV | ss_1v62_0C | schematic |
+| por_hysteresis | at least 50 mV | 88.9 mV | ss_1v62_0C | schematic |
+| por_dip_zero, hold after 1 us at 0 V over the release time, 0 and 70 C | at least 1 | 1.083 | ss_1v62_0C, 0 C | schematic |
+| por_dip_low, hold after 20 us at 0.7 V over the release time, 0 and 70 C | at least 1 | 1.068 | ss_1v62_0C, 0 C | schematic |
 | search_headroom, lowest mirror input during a search | at least 0.35 V | 0.478 V | ss_1v62_0C, 0 C | extracted core |
 
-Four planted faults are caught and one is not. ota_miller_to_vss (the OTA's Miller capacitor
-returned to vss) takes loop_pm to -32.5 to -42.0 deg, dac_bit5_half (DAC bit 5 typed out with
+Five planted faults are caught and one is not. ota_miller_to_vss (the OTA's Miller capacitor
+returned to vss) takes loop_pm to -32.6 to -42.1 deg, dac_bit5_half (DAC bit 5 typed out with
 16 units) takes fs_trimmed_typ to 74.79 uA and the model's full scale with it,
-vref_core_fg0_no_lvtn (the lvtn implant left off one TC finger) fails LVS, and
+vref_core_fg0_no_lvtn (the lvtn implant left off one TC finger) fails LVS,
 sar_start_keeps_code (the search register not cleared at start) gives 656 logic bench
-failures. The start-up fault no_startup_cap is not caught, because the start-up still settles
-in 25.1 to 40.3 us without its hold capacitor. The verdicts of that run are SIGNOFF OPEN for
-niatrim, because that fault stands on the pending list (signoff/pending) beside the unmet
-fs_drift stretch row, and SIGNOFF PASS for vref_core.
+failures, and por_stuck_released (the reset cell's output inverter driven from vss, so por_n
+never asserts) takes por_dip_zero to a hold ratio of 0.008 to 0.010. The start-up fault
+no_startup_cap is not caught, because the start-up still settles in 23.3 to 37.6 us without
+its hold capacitor. The verdicts of that run are SIGNOFF OPEN for niatrim, because that fault
+stands on the pending list (signoff/pending) beside the unmet fs_drift stretch row, and
+SIGNOFF PASS for vref_core.
 
 Two records too long for CI run on the model and are committed with their run. Over 1000 DAC
 mismatch draws the worst INL is 0.080 LSB (doc/records/model_inl.txt). Over 10,000 parts drawn
@@ -180,11 +192,17 @@ power-up. The search ends about 270 us after power-up with done high, and trim[5
 
 ## CI
 
-`.ci/run` installs the Debian packages that it uses, checks the tools, and runs `make test`.
-On an 8-core machine the last CI run, on a fresh clone of commit c21b62c with an empty HOME,
-took 763 s of wall time and 74 CPU-minutes (4363 s of user and 73 s of system time).
-`signoff run` spent 553 s on the rows of signoff/niatrim.toml, among them the model bench at
-three corners and the stock flow, 185 s on its planted faults, and about 11 s on the whole of
-signoff/vref_core.toml. Every figure equals that of the run before it, on 861caee. The flow alone took about 2 minutes on 2 cores and the model bench
-about 65 s a corner on one core, in the runs that built them. CI has not been run on a 2-core
-machine. At 74 CPU-minutes it should take about 40 minutes there.
+`.ci/run` installs the Debian packages that it uses, checks the tools, and runs the README's
+two commands on its fresh clone, `make` and then `make test`. The last CI run, on an 8-core
+machine with a fresh clone of commit 4f3bf29 and an empty HOME, took 26.3 minutes of wall time
+(1577 s) and 166 CPU-minutes (9853 s of user and 104 s of system time). `make` took 180 s and
+`make test` 1394 s, of which `signoff run` spent 1210 s on the rows of signoff/niatrim.toml,
+165 s on its planted faults and about 12 s on signoff/vref_core.toml.
+
+The wall time is inside the 30 minutes that CI is held to, and the CPU time is not inside
+its 100 CPU-minutes. On this machine a run slows down when eight run at once: the trim search
+at tt_1v80_27C takes about 122 s alone (`signoff sim` with one job) and 172 to 315 s in CI,
+where nine of them run, and user time counts the difference. The whole-circuit transients
+dominate, with 2362 s of the CI run in the trim searches and 1544 s in fs_line. The run before
+it, on commit cee4bf7 with the transient INL bench and 20 ns start-up steps, took 38.9 minutes
+and 209 CPU-minutes. CI has not been run on a 2-core machine.

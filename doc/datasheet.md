@@ -23,32 +23,37 @@ last CI run of `signoff run signoff/niatrim.toml` and `signoff run signoff/vref_
 | Parameter | Conditions | Limit | Value | Source, run |
 |---|---|---|---|---|
 | Full scale after trim | 27 C, each corner | 96 to 104 uA | 100.24 to 100.42 uA | extracted core, CI |
-| Full scale after trim, mismatch | tt, 5 samples | 96 to 104 uA | 99.75 to 101.22 uA | extracted core, CI |
+| Full scale after trim, mismatch | tt, 5 samples | 96 to 104 uA | 99.75 to 100.63 uA | extracted core, CI |
 | Full scale, trimmed at 1.80 V | 1.62 V and 1.98 V, 27 C | 96 to 104 uA | 100.08 to 100.62 uA | extracted core, CI |
 | Full-scale line sensitivity | 1.62 to 1.98 V, 27 C | at most 1 %/V | 0.44 to 0.54 %/V | extracted core, CI |
-| Full-scale line sensitivity, mismatch | tt, 5 samples | at most 1 %/V | 0.47 to 0.54 %/V | extracted core, CI |
+| Full-scale line sensitivity, mismatch | tt, 5 samples | at most 1 %/V | 0.50 to 0.53 %/V | extracted core, CI |
 | Full-scale drift after trim | 0 to 70 C | at most 1.5% (stretch) | 2.09 to 2.15% | extracted core, CI |
 | Reference voltage | 27 C, chosen TC code | 0.12 to 0.20 V | 0.141 to 0.148 V | extracted core, CI |
 | Reference TC, box method | whole top, code picked from rep | at most 200 ppm/C | 18.4 to 21.4 ppm/C | extracted core, CI |
 | Reference TC, box method | core alone, code picked from vref | at most 200 ppm/C | 18.3 to 21.2 ppm/C | extracted core, CI |
 | Reference supply rejection | 1 kHz | at least 20 dB | 58.2 dB | extracted core, CI |
 | V-to-I loop phase margin | with mirror and DAC load | at least 55 deg | 75.1 deg | extracted core, CI |
-| Start-up time to 1% | 10 us ramp, 0 and 70 C | at most 100 us | 21.3 to 34.2 us | extracted core, CI |
-| DAC INL | 10 samples a corner | at most 0.7 LSB | 0.056 LSB | schematic, CI |
-| Supply current | tt, code 63, replica off | at most 300 uA | 18.6 uA | extracted core, CI |
+| V-to-I loop phase margin, obs mode | obs high, rep_en low, 10 MOhm and 20 pF meter on rep | at least 55 deg | 76.7 deg | extracted core, CI |
+| Start-up time to 1% | 10 us ramp, 0 and 70 C | at most 100 us | 20.8 to 33.2 us | extracted core, CI |
+| DAC INL | 10 samples a corner | at most 0.7 LSB | 0.054 LSB | schematic, CI |
+| Supply current | tt, code 63, replica off | at most 300 uA | 18.7 uA | extracted core, CI |
+| Supply current | tt, code 0, replica off | at most 300 uA | 117.3 uA | extracted core, CI |
 | Replica against DAC | tt, 10 samples, sigma | at most 1% | 0.32% | schematic, CI |
-| Comparator offset | tt, 10 samples, mean and 3 sigma | at most 6 mV | -5.42 to 3.42 mV | schematic, CI |
-| Comparator kickback on rep | 11.6 pF on chip | at most 1 mV | 0.47 to 0.66 mV | schematic, CI |
+| Comparator offset | tt, 10 samples, mean and 3 sigma | at most 6 mV | -3.19 to 3.39 mV | schematic, CI |
+| Comparator kickback on rep | on-chip hold alone (49 pF at the low capacitor corner), no probe | at most 1 mV | 0.49 to 0.75 mV | schematic, CI |
 | Mirror input during a search | ss, 1.62 V, 0 C | at least 0.35 V | 0.478 V | extracted core, CI |
 | Core area | vref_core | | 2138 um2 | layout, `make layout` |
 | DRC (KLayout and Magic), LVS | vref_core | 0 errors, match | 0 errors, match | layout, CI |
 | Model against transistors | full scale at the model's codes, 27 C | at most 2% | 0.014 to 0.016% | model and extracted core, CI |
 | Logic bench failures | 63 cases around the model | 0 | 0 | RTL and model, CI |
+| Power-up with rst_n tied high, logic started at ones | t against trim_in | equal | equal (21) | extracted core and RTL, CI |
+| Power-on reset release | 10 us ramp, 0 and 70 C | at most 100 us | 3.57 to 15.07 us | schematic, CI |
+| Power-on reset hold after a dip | 0 V for 1 us, and 0.7 V for 20 us, 0 and 70 C | at least 1 release time | 1.07 to 1.50 release times | schematic, CI |
 | Unknown outputs after reset | RTL and gate netlist, 23 check points | 0 | 0 | RTL and gates, CI |
 | Routing violations | sky130hd, stock flow | 0 | 0 | routed, CI |
-| Worst setup slack | slow and fast, 5% derate | at least 0 | 4.27 ns | routed, CI |
-| Worst hold slack | slow and fast, 5% derate | at least 0 | 0.109 ns | routed, CI |
-| DAC INL, 1000 mismatch draws | tt, unit sigma 0.558% | at most 0.7 LSB | 0.080 LSB worst, 100% within | model, `make model-inl` |
+| Worst setup slack | slow and fast, 5% derate | at least 0 | 4.28 ns | routed, CI |
+| Worst hold slack | slow and fast, 5% derate | at least 0 | 0.112 ns | routed, CI |
+| DAC INL, 1000 mismatch draws | tt, unit sigma 0.558% from 10 samples | at most 0.7 LSB | 0.080 LSB worst, 100% within | model, `make model-inl` |
 | Full scale after trim, 10,000 parts | 27 C, 1.80 V | 96 to 104 uA | 98.72 to 101.94 uA, yield 100% | model, `make model-yield` |
 | Full scale after trim, 10,000 parts | 0 to 70 C, 1.62 to 1.98 V | 96 to 104 uA | 97.71 to 102.53 uA, yield 100% | model, `make model-yield` |
 
@@ -220,7 +225,8 @@ and model/params/ from `make model-corners`).
 | odac and orep against the mirror input | 11.997, 20.996 | 11.996, 20.995 | 11.998, 20.996 |
 | DAC bias diode | 9.0005 units | 9.0004 units | 9.0005 units |
 | OTA offset | -4 uV | -4 uV | -5 uV |
-| Comparator offset, no mismatch | 0.12 mV | 0.15 mV | 0.10 mV |
+| Comparator offset, no mismatch | 0.93 mV | 0.99 mV | 0.88 mV |
+| Obs path, switch and isolation resistor | 42.9 kOhm | 48.7 kOhm | 37.0 kOhm |
 
 ### Before and after trim
 
@@ -243,8 +249,11 @@ transistor TC is the reference and V-to-I loop over the eight bench temperatures
 | Model against transistors at the model's codes | fs_error_pct | 0.015% | 0.014% | 0.016% |
 
 Offsets before and after trim are the same, because the trim moves only the string. The
-comparator's offset is 0.10 to 0.15 mV without mismatch (model bench) and -5.42 to +3.42 mV
-as mean and 3 sigma of 10 mismatch samples (cmp_offset), 0.68% of full scale. The OTA's
+comparator's offset is 0.88 to 0.99 mV without mismatch (model bench) and -3.19 to +3.39 mV
+as mean and 3 sigma of 10 mismatch samples (cmp_offset), 0.42% of full scale. The offset
+without mismatch was 0.10 to 0.15 mV with the earlier 5/1.5 um pair and 11.6 pF hold, and the
+runs did not separate how much of the rise comes from the pair's dummies and how much from
+rep's lag behind the larger hold in the model bench's stepped ramp. The OTA's
 systematic offset is 4 to 5 uV, 0.003% of Vref.
 
 ### Records on the model
@@ -270,8 +279,9 @@ within 0.7 LSB.
 
 The yield run draws 10,000 parts. Process moves each parameter linearly from tt towards the
 ss or ff set, with a corner taken as 3 sigma and the resistor string drawn apart from the
-MOS terms. Mismatch adds the DAC units, the replica ratio (0.308%), the comparator offset
-(1.47 mV sigma) and Vref (2.39 mV sigma), each from fixed-seed transistor samples at tt. The
+MOS terms. Mismatch adds the DAC units, the replica ratio (0.308%, 10 samples), the comparator
+offset (1.47 mV sigma, 10 samples) and Vref (2.39 mV sigma, 5 samples), each from fixed-seed
+transistor samples at tt. The
 string's segment mismatch, the OTA's offset spread, mismatch in K and the tester's tolerances
 are not drawn. Each part picks its TC code from V(rep) in obs mode and runs the search with
 rtl/sar_trim.sv at 27 C and 1.80 V.
@@ -296,19 +306,22 @@ run gave the figures below, and every one is inside its limit.
 
 | Case | ref_tc (ppm/C) | ref_psrr (dB) | startup (us) | loop_pm (deg) | loop_pm_obs (deg) | dac_inl (LSB) | kickback (mV) | por_dip_zero | por_dip_low |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, 1.80 V, 27 C | 19.1 | 64.1 | 25.1 | 75.8 | 78.4 | 0.006 | 0.60 | 1.21 | 1.18 |
-| ss, 1.62 V, 0 C | 18.4 | 58.2 | 27.2 | 76.5 | 79.4 | 0.004 | 0.49 | 1.08 | 1.07 |
-| ff, 1.98 V, 70 C | 21.4 | 61.3 | 24.9 | 75.1 | 76.7 | 0.015 | 0.75 | 1.50 | 1.42 |
-| ss, 1.98 V, 0 C | 17.8 | 64.8 | 24.7 | 76.4 | 79.3 | 0.008 | 0.50 | 1.27 | 1.23 |
-| ff, 1.62 V, 70 C | 20.4 | 62.9 | 28.0 | 75.1 | 76.8 | 0.001 | 0.75 | 1.18 | 1.15 |
-| ss, 1.62 V, 0 C, resistors low | 18.4 | 58.2 | 28.3 | 74.0 | 77.2 | 0.004 | 0.61 | 1.09 | 1.07 |
-| ff, 1.98 V, 70 C, resistors high | 21.4 | 61.3 | 24.4 | 77.2 | 78.8 | 0.012 | 0.61 | 1.36 | 1.31 |
+| tt, 1.80 V, 27 C | 19.1 | 64.1 | 25.2 | 75.8 | 78.4 | 0.000 | 0.60 | 1.21 | 1.18 |
+| ss, 1.62 V, 0 C | 18.4 | 58.2 | 27.3 | 76.5 | 79.4 | 0.000 | 0.49 | 1.08 | 1.07 |
+| ff, 1.98 V, 70 C | 21.4 | 61.3 | 25.2 | 75.1 | 76.7 | 0.000 | 0.75 | 1.50 | 1.42 |
+| ss, 1.98 V, 0 C | 17.8 | 64.8 | 24.6 | 76.4 | 79.3 | 0.000 | 0.50 | 1.27 | 1.23 |
+| ff, 1.62 V, 70 C | 20.4 | 62.9 | 28.0 | 75.1 | 76.8 | 0.000 | 0.75 | 1.18 | 1.15 |
+| ss, 1.62 V, 0 C, resistors low | 18.4 | 58.2 | 28.4 | 74.0 | 77.2 | 0.000 | 0.61 | 1.09 | 1.07 |
+| ff, 1.98 V, 70 C, resistors high | 21.4 | 61.3 | 24.5 | 77.2 | 78.8 | 0.000 | 0.61 | 1.36 | 1.31 |
 
 The TC code picked at every case is 3. The reference, start-up and loop figures come from the
 extracted vref_core with the other blocks on the schematic, and the DAC, comparator and reset
 figures from the schematic alone. The two reset columns are the hold after a dip as a multiple
 of the release time, each at the case's own temperature. The run took 30 minutes of wall time
-with two simulations at a time (54 CPU-minutes).
+with two simulations at a time (54 CPU-minutes). The startup and dac_inl columns come from a
+later run of those two benches (`signoff sim runs/crossings.toml dac_inl startup`), after the
+INL bench moved to operating points and the start-up transient to 200 ns steps. Nominal INL
+with no mismatch is below 0.0001 LSB at every case.
 
 ## Full-scale error budget
 
@@ -319,8 +332,8 @@ because the code is fused at one supply and must serve the whole range.
 |---|---|---|---|
 | Quantisation and the random terms together | | -0.25 to +1.22% from 100 uA | CI, fs_trimmed and fs_trimmed_mismatch |
 | Quantisation | one step, 0.67 to 1.16% | | |
-| Comparator offset, 3 sigma | 0.75% | 0.68% (5.42 mV of 800 mV) | CI, cmp_offset |
-| Kickback | 0.13% | 0.08% (0.66 mV) | CI, cmp_kickback |
+| Comparator offset, 3 sigma | 0.75% | 0.42% (3.39 mV of 800 mV, 10 samples) | CI, cmp_offset |
+| Kickback | 0.13% | 0.09% (0.75 mV) | CI, cmp_kickback |
 | Replica against DAC | 1% | 0.32% sigma, mean -0.04% (tt, 10 samples) | `signoff sim`, rep_match bench and row |
 | Line sensitivity, 1.62 to 1.98 V | 0.18% (1 %/V over 0.18 V) | -0.11% to +0.09% | CI, fs_line |
 
@@ -334,7 +347,7 @@ error from 100 uA of 0.62% at ss, 1.98 V.
 
 The DAC has 63 identical cascoded NMOS units (6.5/10 um) and a 9-unit bias diode, with
 differential switches that steer each unit to iout or to vdd. INL is the endpoint INL of the
-64 codes with iout held at 0.6 V.
+64 codes with iout held at 0.6 V, each code solved at its operating point.
 
 ![DAC transfer and INL at tt_1v80_27C](img/dac_transfer.png)
 
@@ -462,11 +475,12 @@ each must fail its row. The faults run in CI after every row.
 
 | Fault | Slip | Row | Result in CI |
 |---|---|---|---|
-| ota_miller_to_vss | the OTA's Miller capacitor returned to vss | loop_pm | caught, -32.5 to -42.0 deg |
-| no_startup_cap | the start-up's hold capacitor left out | startup | not caught, settle_us 25.1 to 40.3 us |
+| ota_miller_to_vss | the OTA's Miller capacitor returned to vss | loop_pm | caught, -32.6 to -42.1 deg |
+| no_startup_cap | the start-up's hold capacitor left out | startup | not caught, settle_us 23.3 to 37.6 us |
 | dac_bit5_half | DAC bit 5 typed out with 16 units instead of 32 | fs_trimmed_typ | caught, 74.79 uA |
 | vref_core_fg0_no_lvtn | the lvtn implant left off TC finger fg0 | LVS of vref_core | caught, LVS fails |
 | sar_start_keeps_code | the search register not cleared at start | logic_bench | caught, 656 failures |
+| por_stuck_released | the reset cell's output inverter driven from vss, so por_n never asserts | por_dip_zero | caught, hold ratio 0.008 to 0.010 |
 
 The DAC fault also moves the model. With it, the model bench fits a DAC bias diode of 12.06
 units against 9.00, and the model's trimmed full scale falls from 100.24 to 74.78 uA at tt

@@ -194,15 +194,16 @@ power-up. The search ends about 270 us after power-up with done high, and trim[5
 
 `.ci/run` installs the Debian packages that it uses, checks the tools, and runs the README's
 two commands on its fresh clone, `make` and then `make test`. The last CI run, on an 8-core
-machine with a fresh clone of commit 4f3bf29 and an empty HOME, took 26.3 minutes of wall time
-(1577 s) and 166 CPU-minutes (9853 s of user and 104 s of system time). `make` took 180 s and
-`make test` 1394 s, of which `signoff run` spent 1210 s on the rows of signoff/niatrim.toml,
-165 s on its planted faults and about 12 s on signoff/vref_core.toml.
+machine with a fresh clone of commit 02ff1be and an empty HOME, took 24.1 minutes of wall time
+(1449 s) and 150 CPU-minutes (8918 s of user and 90 s of system time). `make` took 199 s and
+`make test` 1246 s, of which `signoff run` spent 1089 s on the rows of signoff/niatrim.toml,
+138 s on its planted faults and about 10 s on signoff/vref_core.toml. Every figure equals that
+of the run before it, on 4f3bf29, which took 26.3 minutes and 166 CPU-minutes.
 
 The wall time is inside the 30 minutes that CI is held to, and the CPU time is not inside
-its 100 CPU-minutes. On this machine a run slows down when eight run at once: the trim search
-at tt_1v80_27C takes about 122 s alone (`signoff sim` with one job) and 172 to 315 s in CI,
-where nine of them run, and user time counts the difference. The whole-circuit transients
-dominate, with 2362 s of the CI run in the trim searches and 1544 s in fs_line. The run before
-it, on commit cee4bf7 with the transient INL bench and 20 ns start-up steps, took 38.9 minutes
-and 209 CPU-minutes. CI has not been run on a 2-core machine.
+its 100 CPU-minutes. Part of the CPU time is contention, because a run slows down when eight
+run at once on this machine. The trim search at tt_1v80_27C takes about 122 s alone
+(`signoff sim` with one job), while the nine trim-search runs at the corners and samples took
+172 to 315 s each in the run on 4f3bf29. The whole-circuit transients dominate, with 2362 s of that run in the trim searches and 1544 s in
+fs_line. The run on cee4bf7, with the transient INL bench and 20 ns start-up steps, took 38.9
+minutes and 209 CPU-minutes. CI has not been run on a 2-core machine.

@@ -10,7 +10,6 @@ vhold hold 0 pwl(0 {vtrimref-0.010} 5u {vtrimref-0.010} 5.01u {vtrimref+0.010})
 rext hold rep {rext}
 
 * on-chip hold capacitance and rep wiring, no tester probe
-.include netlist/niatrim.spice
 xhold rep 0 rep_hold
 cw_rep rep 0 150f
 

@@ -11,7 +11,6 @@ vramp ramp 0 pwl(0 {vtrimref-0.010} 6u {vtrimref-0.010} 106u {vtrimref+0.010})
 rext ramp rep {rext}
 
 * hold capacitor beside the comparator and tester probe
-.include netlist/niatrim.spice
 xhold rep 0 rep_hold
 cw_rep rep 0 150f
 cprobe_rep rep 0 20p

@@ -137,7 +137,6 @@ def comparator_body(level, vtrimref):
         "* rep pad, stepped through the off-chip resistor",
         f"vstep step 0 pwl({' '.join(points)})",
         "rext step rep {rext}",
-        ".include netlist/niatrim.spice",
         "xhold rep 0 rep_hold",
         "cw_rep rep 0 150f",
         "cprobe rep 0 20p",

@@ -5,12 +5,9 @@
 vsupply supply 0 pwl(0 0 10u {vdd} 100u {vdd} 150u 1.98 450u 1.62 550u 1.62 850u 1.98 900u 1.98 2.9m 0 3m 0 5m 1.98 5.2m 1.98)
 rsupply supply vdd 1
 
-* branch-current copy into a meter
-xcopy copy vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vcopy copy 0 0
-
+* branch current read from the reset cell's own copy of the reference PMOS
 .control
-save v(vdd) v(por_n) v(vref) v(xpor.low) i(vcopy)
+save v(vdd) v(por_n) v(vref) v(xpor.low) @m.xpor.xmirror.msky130_fd_pr__pfet_01v8[id]
 tran 100n 5.2m
 
 * count resets inside the supply range
@@ -20,9 +17,9 @@ echo "resets = $&resets"
 
 * find the falling trip and the reference stop on the slow fall
 meas tran fall_v find v(vdd) when v(por_n)=0.5 fall=1 from=900u
-meas tran copy_live find i(vcopy) at=900u
+meas tran copy_live find @m.xpor.xmirror.msky130_fd_pr__pfet_01v8[id] at=900u
 let copy_half = 0.5*copy_live
-meas tran ref_stop_v find v(vdd) when i(vcopy)=copy_half fall=1 from=900u
+meas tran ref_stop_v find v(vdd) when @m.xpor.xmirror.msky130_fd_pr__pfet_01v8[id]=copy_half fall=1 from=900u
 
 * find the comparator's rising trip and the release on the slow rise
 meas tran rise_v find v(vdd) when v(xpor.low)=0.5 fall=last

@@ -343,3 +343,17 @@ figures given here, except where another run is named.
      - minor
      - The README and the datasheet give the sample count beside every mismatch figure.
      - the documents
+
+The change was then read once more as a whole: netlist/por.spice, netlist/strongarm.spice,
+the rep hold, the obs resistor in netlist/vtoi.spice, the reset, kickback, obs, supply and
+INL benches, and the trim search's rep waveform at tt_1v80_27C. Three things were changed.
+por_steady read the reference's stop through an extra PMOS on vbp that only the bench had,
+and now reads the reset cell's own copy of the branch current, which moves por_trip_margin
+from 89.3 to 88.8 mV at ss_1v62_0C (`signoff sim` at the three corners). The rep hold moved
+from the analog top into netlist/rep_hold.spice, so the comparator benches and the model bench
+no longer include the whole top to reach it. A comment in the reset cell called its charging
+switch open where it conducts. In the trim search, rep settles with a time constant of about
+2.5 us with the tester's probe, so a step leaves about 0.3 mV at the next strobe on the large
+early steps and a few microvolts on the last bits, where the decisions are close. The strobe
+dips rep by 0.43 to 0.53 mV, as cmp_kickback gives. Neither was changed.
+

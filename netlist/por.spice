@@ -25,8 +25,8 @@ xlowp low ok vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 
 xlown low ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Delay
-* The wide copy on vbp is a switch that opens only once the reference is live. The three
-* long PMOS then set the charging current from the supply itself.
+* The wide copy on vbp conducts only once the reference is live, so it acts as a switch. The
+* three long PMOS then set the charging current from the supply itself.
 xcharge feed vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xlimit1 lim1 vss feed vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xlimit2 lim2 vss lim1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42

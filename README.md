@@ -79,8 +79,8 @@ The project adds rows of its own in signoff/niatrim.toml.
 | por_release, after a 10 us ramp, 0 and 70 C | at most 100 us | 15.07 us | ss_1v62_0C, 70 C | schematic |
 | por_steady, resets while the supply moves over 1.62 to 1.98 V | 0 | 0 | | schematic |
 | por_release_level, slow rise | at most 1.5 V | 1.370 V | ss_1v62_0C | schematic |
-| por_trip_margin, falling trip above the reference's stop | at least 50 mV | 89.3 mV | ss_1v62_0C | schematic |
-| por_hysteresis | at least 50 mV | 88.9 mV | ss_1v62_0C | schematic |
+| por_trip_margin, falling trip above the reference's stop | at least 50 mV | 88.8 mV | ss_1v62_0C | schematic |
+| por_hysteresis | at least 50 mV | 89.0 mV | ss_1v62_0C | schematic |
 | por_dip_zero, hold after 1 us at 0 V over the release time, 0 and 70 C | at least 1 | 1.083 | ss_1v62_0C, 0 C | schematic |
 | por_dip_low, hold after 20 us at 0.7 V over the release time, 0 and 70 C | at least 1 | 1.068 | ss_1v62_0C, 0 C | schematic |
 | search_headroom, lowest mirror input during a search | at least 0.35 V | 0.478 V | ss_1v62_0C, 0 C | extracted core |

@@ -251,9 +251,10 @@ transistor TC is the reference and V-to-I loop over the eight bench temperatures
 Offsets before and after trim are the same, because the trim moves only the string. The
 comparator's offset is 0.88 to 0.99 mV without mismatch (model bench) and -3.19 to +3.39 mV
 as mean and 3 sigma of 10 mismatch samples (cmp_offset), 0.42% of full scale. The offset
-without mismatch was 0.10 to 0.15 mV with the earlier 5/1.5 um pair and 11.6 pF hold, and the
-runs did not separate how much of the rise comes from the pair's dummies and how much from
-rep's lag behind the larger hold in the model bench's stepped ramp. The OTA's
+without mismatch was 0.10 to 0.15 mV with the earlier 5/1.5 um pair and 11.6 pF hold. The
+model bench reads both inputs at each strobe's edge, so rep's lag behind the hold does not
+enter it, and the runs did not separate the rise between the pair's dummies and the kickback
+on rep during the decision. The OTA's
 systematic offset is 4 to 5 uV, 0.003% of Vref.
 
 ### Records on the model

@@ -353,7 +353,7 @@ from 89.3 to 88.8 mV at ss_1v62_0C (`signoff sim` at the three corners). The rep
 from the analog top into netlist/rep_hold.spice, so the comparator benches and the model bench
 no longer include the whole top to reach it. A comment in the reset cell called its charging
 switch open where it conducts. In the trim search, rep settles with a time constant of about
-2.5 us with the tester's probe, so a step leaves about 0.3 mV at the next strobe on the large
+2.5 us with the tester's probe, so a step leaves 0.3 to 0.8 mV at the next strobe on the large
 early steps and a few microvolts on the last bits, where the decisions are close. The strobe
 dips rep by 0.43 to 0.53 mV, as cmp_kickback gives. Neither was changed.
 

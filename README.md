@@ -194,11 +194,13 @@ power-up. The search ends about 270 us after power-up with done high, and trim[5
 
 `.ci/run` installs the Debian packages that it uses, checks the tools, and runs the README's
 two commands on its fresh clone, `make` and then `make test`. The last CI run, on an 8-core
-machine with a fresh clone of commit 02ff1be and an empty HOME, took 24.1 minutes of wall time
-(1449 s) and 150 CPU-minutes (8918 s of user and 90 s of system time). `make` took 199 s and
-`make test` 1246 s, of which `signoff run` spent 1089 s on the rows of signoff/niatrim.toml,
-138 s on its planted faults and about 10 s on signoff/vref_core.toml. Every figure equals that
-of the run before it, on 4f3bf29, which took 26.3 minutes and 166 CPU-minutes.
+machine with a fresh clone of commit f0ad899 and an empty HOME, took 21.3 minutes of wall time
+(1277 s) and 133 CPU-minutes (7877 s of user and 79 s of system time). `make` took 162 s and
+`make test` 1111 s, of which `signoff run` spent 969 s on the rows of signoff/niatrim.toml,
+124 s on its planted faults and about 10 s on signoff/vref_core.toml. Its figures equal those
+of the runs on 02ff1be (24.1 minutes, 150 CPU-minutes) and 4f3bf29 (26.3 minutes,
+166 CPU-minutes), except por_trip_margin, which moved from 89.3 to 88.8 mV when por_steady
+stopped loading vbp with a copy of its own.
 
 The wall time is inside the 30 minutes that CI is held to, and the CPU time is not inside
 its 100 CPU-minutes. Part of the CPU time is contention, because a run slows down when eight

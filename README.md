@@ -206,6 +206,7 @@ The wall time is inside the 30 minutes that CI is held to, and the CPU time is n
 its 100 CPU-minutes. Part of the CPU time is contention, because a run slows down when eight
 run at once on this machine. The trim search at tt_1v80_27C takes about 122 s alone
 (`signoff sim` with one job), while the nine trim-search runs at the corners and samples took
-172 to 315 s each in the run on 4f3bf29. The whole-circuit transients dominate, with 2362 s of that run in the trim searches and 1544 s in
-fs_line. The run on cee4bf7, with the transient INL bench and 20 ns start-up steps, took 38.9
-minutes and 209 CPU-minutes. CI has not been run on a 2-core machine.
+172 to 315 s each in the run on 4f3bf29. The whole-circuit transients dominate, with 2362 s
+of that run in the trim searches and 1544 s in fs_line. The run on cee4bf7, with the
+transient INL bench and 20 ns start-up steps, took 38.9 minutes and 209 CPU-minutes. CI has
+not been run on a 2-core machine.

@@ -78,7 +78,7 @@ LOOP_BODY = "\n".join([
     "",
     "* blocks",
     "xvref vdd 0 vref vbp tc2 tc1 tc0 vref",
-    "xota vdd 0 vref fb gate vbp ota",
+    "xota vdd 0 vref fb gate vbp obs ota",
     "xvtoi vdd 0 gate fb drain rep obs t5 t4 t3 t2 t1 t0 vtoi",
     "",
     "* mirror input, sensed",

@@ -19,7 +19,7 @@ rcode0 pin0 tc0 1k
 
 * Reference loaded by the OTA as a follower
 xref vdd 0 vref vbp tc2 tc1 tc0 vref
-xota vdd 0 vref out out vbp ota
+xota vdd 0 vref out out vbp 0 ota
 xload out 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * Branch current copy

@@ -12,7 +12,7 @@ xvref vdd vss vref vbp tc2 tc1 tc0 vref
 xpor vdd vss vbp por_n por
 
 * V-to-I loop
-xota vdd vss vref fb gate_ota vbp ota
+xota vdd vss vref fb gate_ota vbp obs_gated ota
 xvtoi vdd vss gate fb drain rep obs_gated t5 t4 t3 t2 t1 t0 vtoi
 
 * obs interlock

@@ -28,6 +28,12 @@ K_UNIT = 0.5
 # The trim law is taken with TC code 3, on which it does not depend.
 LOOP_TC_CODE = 3
 
+# Tester's meter on rep in obs mode, in place of the 32 kOhm resistor
+METER_OHM = 10e6
+
+# ln of the drift finger's 3/2 ratio, for the comparison of its PTAT form
+DRIFT_LOG_RATIO = math.log(1.5)
+
 # Trim codes of the resistor law: the ends, each bit alone and each bit cleared
 TRIM_CODES = sorted({0, 63} | {1 << bit for bit in range(6)}
                     | {63 - (1 << bit) for bit in range(6)})
@@ -46,10 +52,12 @@ CMP_FIRST_STROBE_US = 2.0
 # Parameter inputs of niatrim_model, in the order of its ports
 PARAMS = ["ref_dvth_v", "ref_dvth_slope_v_per_c", "ref_dvth_curve_v_per_c2", "ref_eta",
           "ref_eta_slope_per_c", "ref_k_unit", "ref_line_per_v", "ref_vdd_v", "ota_offset_v",
-          "ru_ohm", "ru_tc_per_c", "rfix_ohm", "rsw5_ohm", "rsw4_ohm", "rsw3_ohm", "rsw2_ohm",
-          "rsw1_ohm", "rsw0_ohm", "mirror_dac_ratio", "mirror_rep_ratio", "dac_bias_units",
-          "dac_sigma", "dac_seed", "obs_ron_ohm", "cmp_offset_v"]
-INTEGER_PARAMS = {"dac_seed"}
+          "ota_drift_v", "ota_drift_slope_v_per_c", "ota_drift_curve_v_per_c2", "ru_ohm",
+          "ru_tc_per_c", "ru_tc2_per_c2", "rfix_ohm", "rsw5_ohm", "rsw4_ohm", "rsw3_ohm",
+          "rsw2_ohm", "rsw1_ohm", "rsw0_ohm", "string_sigma", "string_seed", "mirror_dac_ratio",
+          "mirror_rep_ratio", "dac_bias_units", "dac_sigma", "dac_seed", "obs_ron_ohm",
+          "cmp_offset_v"]
+INTEGER_PARAMS = {"dac_seed", "string_seed"}
 
 MODEL_SOURCES = ["model/niatrim_search_tb.sv", "model/niatrim_model.sv", "rtl/sar_trim.sv"]
 MODEL_LINE = re.compile(r"^(\w+) = (\S+)$")
@@ -202,7 +210,7 @@ def loop_readings(label):
 
 
 def run_loop(env, level):
-    """Reference over temperature and TC code, trim law, line and obs switch."""
+    """Reference over temperature and TC code in both obs states, trim law, line and obs switch."""
     print("running the reference and V-to-I loop", flush=True)
     control = [spice.set_code("t", str(UNTRIMMED_CODE), 6, level)]
     labels = []
@@ -212,6 +220,23 @@ def run_loop(env, level):
             control.append(spice.set_code("tc", str(code), 3, level))
             control += loop_readings(f"tc{code}_{temp}")
             labels.append(f"tc{code}_{temp}")
+
+    # drift offset and string TC at TC code 3 over the sweep temperatures
+    control.append(spice.set_code("tc", str(LOOP_TC_CODE), 3, level))
+    for temp in spice.TEMPS:
+        control += [f"option temp = {temp}"] + loop_readings(f"drift_{temp}")
+        labels.append(f"drift_{temp}")
+
+    # obs high, rep on the tester's meter, as the TC pick reads it
+    control += [f"alter vobs dc = {level}", f"alter rext = {METER_OHM:g}"]
+    for temp in REF_TEMPS:
+        control.append(f"option temp = {temp}")
+        for code in range(8):
+            control.append(spice.set_code("tc", str(code), 3, level))
+            control += loop_readings(f"obs_tc{code}_{temp}")
+            labels.append(f"obs_tc{code}_{temp}")
+        control.append(spice.echo(f"rep_meter_{temp}", "v(rep)"))
+    control += ["alter vobs dc = 0", f"alter rext = {env['rext']}"]
 
     # trim law at 27 C
     control += [f"option temp = {FIT_TEMP}", spice.set_code("tc", str(LOOP_TC_CODE), 3, level)]
@@ -241,6 +266,14 @@ def run_loop(env, level):
     check_loop(values, labels)
     if "rep_obs" not in values:
         fail("reading rep_obs missing")
+
+    # check that the meter and the obs switch were in place
+    for temp in REF_TEMPS:
+        if f"rep_meter_{temp}" not in values:
+            fail(f"reading rep_meter_{temp} missing")
+        ratio = values[f"rep_meter_{temp}"] / values[f"fb_obs_tc7_{temp}"]
+        if not 0.99 < ratio < 1.0:
+            fail(f"rep reads {ratio:.4f} of fb at {temp} C in obs mode on the meter")
     return values
 
 
@@ -281,6 +314,7 @@ def fit_reference(values, level):
     nominal = values[f"vref_tc{LOOP_TC_CODE}_{FIT_TEMP}"]
     span = LINE_SUPPLIES[1] - LINE_SUPPLIES[0]
     line = (values["vref_line1"] - values["vref_line0"]) / span / nominal
+    observed = f"obs_tc{LOOP_TC_CODE}_{FIT_TEMP}"
     params = {
         "ref_dvth_v": solution[0],
         "ref_dvth_slope_v_per_c": solution[1],
@@ -290,7 +324,7 @@ def fit_reference(values, level):
         "ref_k_unit": K_UNIT,
         "ref_line_per_v": line,
         "ref_vdd_v": level,
-        "ota_offset_v": values[f"fb_tc{LOOP_TC_CODE}_{FIT_TEMP}"] - nominal,
+        "ota_offset_v": values[f"fb_{observed}"] - values[f"vref_{observed}"],
     }
     quality = {
         "ref_fit_rms_mv": math.sqrt(sum(r * r for r in residuals) / len(residuals)) * 1e3,
@@ -299,10 +333,46 @@ def fit_reference(values, level):
     return params, quality
 
 
+def fit_drift(values, base_offset):
+    """Drift finger's offset at TC code 3, a quadratic in temperature about 27 C.
+
+    The offset is what the obs-low fb holds above Vref beyond the base offset at 27 C, so the
+    full scale in normal operation keeps the base offset's own small drift.
+    """
+    offsets = {temp: values[f"fb_drift_{temp}"] - values[f"vref_drift_{temp}"] - base_offset
+               for temp in spice.TEMPS}
+    rows = [[1.0, temp - FIT_TEMP, (temp - FIT_TEMP) ** 2] for temp in spice.TEMPS]
+    drift, slope, curve = solve_least_squares(rows, [offsets[temp] for temp in spice.TEMPS])
+    quadratic = [offsets[temp] - drift - slope * (temp - FIT_TEMP) - curve * (temp - FIT_TEMP) ** 2
+                 for temp in spice.TEMPS]
+
+    # a straight line, and n VT ln(3/2) with a fitted n, for comparison
+    line = solve_least_squares([row[:2] for row in rows], [offsets[temp] for temp in spice.TEMPS])
+    straight = [offsets[temp] - line[0] - line[1] * (temp - FIT_TEMP) for temp in spice.TEMPS]
+    terms = {temp: thermal_voltage(temp) * DRIFT_LOG_RATIO for temp in spice.TEMPS}
+    factor = (sum(offsets[temp] * terms[temp] for temp in spice.TEMPS)
+              / sum(terms[temp] ** 2 for temp in spice.TEMPS))
+    ptat = [offsets[temp] - factor * terms[temp] for temp in spice.TEMPS]
+
+    base = [values[f"fb_obs_tc{LOOP_TC_CODE}_{temp}"] - values[f"vref_obs_tc{LOOP_TC_CODE}_{temp}"]
+            - base_offset for temp in REF_TEMPS]
+    params = {"ota_drift_v": drift, "ota_drift_slope_v_per_c": slope,
+              "ota_drift_curve_v_per_c2": curve}
+    quality = {f"ota_drift_{temp}c_mv": offsets[temp] * 1e3 for temp in REF_TEMPS}
+    quality.update({
+        "ota_drift_fit_max_uv": max(abs(error) for error in quadratic) * 1e6,
+        "ota_drift_line_fit_max_uv": max(abs(error) for error in straight) * 1e6,
+        "ota_drift_ptat_factor": factor,
+        "ota_drift_ptat_fit_max_uv": max(abs(error) for error in ptat) * 1e6,
+        "ota_base_offset_drift_max_uv": max(abs(error) for error in base) * 1e6,
+    })
+    return params, quality
+
+
 def pick_block_tc_code(values):
-    """Flattest fb between 0 and 70 C, which the obs switch shows on rep."""
-    return pick_flattest({code: values[f"fb_tc{code}_0"] for code in range(8)},
-                         {code: values[f"fb_tc{code}_70"] for code in range(8)})
+    """Flattest obs-high fb between 0 and 70 C, which the obs switch shows on rep."""
+    return pick_flattest({code: values[f"fb_obs_tc{code}_0"] for code in range(8)},
+                         {code: values[f"fb_obs_tc{code}_70"] for code in range(8)})
 
 
 def run_reference_sweep(env, level, tc_code):
@@ -329,7 +399,7 @@ def fit_trim(values, rext):
     # every switch open at code 63, every switch closed at code 0
     unit = sum(segment(63, bit) for bit in range(6)) / 63
     fixed = (values["fb_trim63"] - values["seg5_trim63"]) / values["iref_trim63"] - 86 * unit
-    params = {"ru_ohm": unit, "rfix_ohm": fixed}
+    params = {"ru_ohm": unit, "rfix_ohm": fixed, "string_sigma": 0.0, "string_seed": 1}
     for bit in range(6):
         params[f"rsw{bit}_ohm"] = segment(0, bit)
 
@@ -340,16 +410,22 @@ def fit_trim(values, rext):
                                                if not (code >> bit) & 1)
         errors.append(values[f"fb_trim{code}"] / values[f"iref_trim{code}"] - law)
 
-    # TC of the whole string at the untrimmed code
-    resistance = {temp: values[f"fb_tc{LOOP_TC_CODE}_{temp}"]
-                  / values[f"iref_tc{LOOP_TC_CODE}_{temp}"] for temp in REF_TEMPS}
-    params["ru_tc_per_c"] = ((resistance[70] - resistance[0]) / (70 - 0)) / resistance[FIT_TEMP]
+    # TC of the whole string at the untrimmed code, a quadratic about 27 C
+    resistance = {temp: values[f"fb_drift_{temp}"] / values[f"iref_drift_{temp}"]
+                  for temp in spice.TEMPS}
+    rows = [[1.0, temp - FIT_TEMP, (temp - FIT_TEMP) ** 2] for temp in spice.TEMPS]
+    nominal, slope, curve = solve_least_squares(rows, [resistance[temp] for temp in spice.TEMPS])
+    params["ru_tc_per_c"] = slope / nominal
+    params["ru_tc2_per_c2"] = curve / nominal
+    tc_errors = [resistance[temp] / (nominal + slope * (temp - FIT_TEMP)
+                                     + curve * (temp - FIT_TEMP) ** 2) - 1 for temp in spice.TEMPS]
 
     # obs switch from its drop into the pad
     rep = values["rep_obs"]
     params["obs_ron_ohm"] = (values["fb_obs"] - rep) / (rep / rext)
     units = [segment(63, bit) / (1 << bit) for bit in range(6)]
     quality = {"trim_law_error_max_ohm": max(abs(error) for error in errors),
+               "string_tc_fit_max_ppm": max(abs(error) for error in tc_errors) * 1e6,
                "segment_unit_spread_pct": (max(units) - min(units)) / unit * 100}
     return params, quality
 
@@ -533,6 +609,9 @@ def main():
     # block runs and fits
     loop = run_loop(env, level)
     params, quality = fit_reference(loop, level)
+    drift_params, drift_quality = fit_drift(loop, params["ota_offset_v"])
+    params.update(drift_params)
+    quality.update(drift_quality)
     trim_params, trim_quality = fit_trim(loop, float(env["rext"]))
     params.update(trim_params)
     quality.update(trim_quality)
@@ -560,7 +639,7 @@ def main():
     tc_model = int(model["tc_code"])
     trim_model = int(model["trim_code"])
 
-    # transistors: TC pick from fb in the loop run, then the analog top
+    # transistors: TC pick from the obs-high fb in the loop run, then the analog top
     tc_transistors = pick_block_tc_code(loop)
     sweep = run_reference_sweep(env, level, tc_transistors)
     top = run_top(env, level, tc_model, trim_model, tc_transistors)
@@ -579,6 +658,9 @@ def main():
     figures.update({
         "cmp_offset_mv": params["cmp_offset_v"] * 1e3,
         "ota_offset_mv": params["ota_offset_v"] * 1e3,
+        "ota_drift_mv": params["ota_drift_v"] * 1e3,
+        "ota_drift_slope_uv_per_c": params["ota_drift_slope_v_per_c"] * 1e6,
+        "ota_drift_curve_nv_per_c2": params["ota_drift_curve_v_per_c2"] * 1e9,
         "tc_code_model": tc_model,
         "tc_code_tr": tc_transistors,
         "trim_code_model": trim_model,

@@ -8,6 +8,7 @@ RECORDS_SPREAD := model/params/spread.txt
 RECORDS_SAMPLED := dac_inl rep_match cmp_offset
 RECORDS_SAMPLES := 10
 RECORDS_SEARCH_SAMPLES := 5
+RECORDS_STEP_SAMPLES := 20
 
 .PHONY: model-corners model-spread model-inl model-yield records-check
 
@@ -42,11 +43,17 @@ model-spread: layout
 		--samples $(RECORDS_SEARCH_SAMPLES) -j 2 --out $(RECORDS_DIR)/spread/trim_search \
 		> $(RECORDS_DIR)/spread/trim_search.log 2>&1 \
 		|| { cat $(RECORDS_DIR)/spread/trim_search.log; exit 1; }
+	@echo "model-spread: trim_step, $(RECORDS_STEP_SAMPLES) samples at tt_1v80_27C"
+	@signoff sim signoff/niatrim.toml trim_step --corner tt_1v80_27C \
+		--samples $(RECORDS_STEP_SAMPLES) -j 2 --out $(RECORDS_DIR)/spread/trim_step \
+		> $(RECORDS_DIR)/spread/trim_step.log 2>&1 \
+		|| { cat $(RECORDS_DIR)/spread/trim_step.log; exit 1; }
 	$(PYTHON) tools/records_spread.py --dac-inl $(RECORDS_DIR)/spread/dac_inl \
 		--rep-match $(RECORDS_DIR)/spread/rep_match --cmp-offset $(RECORDS_DIR)/spread/cmp_offset \
-		--trim-search $(RECORDS_DIR)/spread/trim_search --dac-samples $(RECORDS_SAMPLES) \
-		--rep-samples $(RECORDS_SAMPLES) --cmp-samples $(RECORDS_SAMPLES) \
-		--search-samples $(RECORDS_SEARCH_SAMPLES) --out $(RECORDS_SPREAD)
+		--trim-search $(RECORDS_DIR)/spread/trim_search --trim-step $(RECORDS_DIR)/spread/trim_step \
+		--dac-samples $(RECORDS_SAMPLES) --rep-samples $(RECORDS_SAMPLES) \
+		--cmp-samples $(RECORDS_SAMPLES) --search-samples $(RECORDS_SEARCH_SAMPLES) \
+		--step-samples $(RECORDS_STEP_SAMPLES) --out $(RECORDS_SPREAD)
 
 # DAC INL and DNL over 1000 unit mismatch draws
 model-inl:

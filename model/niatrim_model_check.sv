@@ -140,6 +140,24 @@ module niatrim_model_check;
         #1 check("iout_t31_70c_a", iout);
         temp_c = 27.0;
 
+        // Check that obs takes the drift offset out, at 27 and 70 C
+        obs = 1'b1;
+        #1 check("iout_t31_obs_a", iout);
+        temp_c = 70.0;
+        #1 check("iout_t31_obs_70c_a", iout);
+        temp_c = 27.0;
+        obs = 1'b0;
+
+        // Check the string with known segment errors
+        model.set_segment_error(5, 0.1);
+        model.set_segment_error(6, -0.05);
+        t = 6'd63;
+        #1 check("iout_segments_t63_a", iout);
+        t = 6'd31;
+        #1 check("iout_segments_t31_a", iout);
+        model.set_segment_error(5, 0.0);
+        model.set_segment_error(6, 0.0);
+
         // Check the DAC with known unit errors
         model.set_unit_error(1, 0.05);
         model.set_unit_error(2, 0.02);
@@ -202,6 +220,13 @@ module niatrim_model_check;
             $display("FAIL draw spread = %.5f, expected 0.006 to 0.014", spread);
             failed++;
         end
+
+        // Check a draw of the string's segments on top of the DAC draw
+        string_seed = 5;
+        string_sigma = 0.01;
+        #1 check("draw_segment0_error", model.segment_error[0]);
+        check("draw_fixed_error", model.segment_error[6]);
+        check("draw_string_t31_a", iout);
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0)

@@ -1,6 +1,6 @@
 // Niatrim model parameter file reader
 
-localparam int MODEL_PARAM_COUNT = 25;
+localparam int MODEL_PARAM_COUNT = 31;
 
 function automatic bit is_digit(input byte character);
     return character >= "0" && character <= "9";
@@ -62,22 +62,28 @@ function automatic int store_model_param(input string name, input real value);
     if (name == "ref_line_per_v") begin ref_line_per_v = value; return 6; end
     if (name == "ref_vdd_v") begin ref_vdd_v = value; return 7; end
     if (name == "ota_offset_v") begin ota_offset_v = value; return 8; end
-    if (name == "ru_ohm") begin ru_ohm = value; return 9; end
-    if (name == "ru_tc_per_c") begin ru_tc_per_c = value; return 10; end
-    if (name == "rfix_ohm") begin rfix_ohm = value; return 11; end
-    if (name == "rsw5_ohm") begin rsw5_ohm = value; return 12; end
-    if (name == "rsw4_ohm") begin rsw4_ohm = value; return 13; end
-    if (name == "rsw3_ohm") begin rsw3_ohm = value; return 14; end
-    if (name == "rsw2_ohm") begin rsw2_ohm = value; return 15; end
-    if (name == "rsw1_ohm") begin rsw1_ohm = value; return 16; end
-    if (name == "rsw0_ohm") begin rsw0_ohm = value; return 17; end
-    if (name == "mirror_dac_ratio") begin mirror_dac_ratio = value; return 18; end
-    if (name == "mirror_rep_ratio") begin mirror_rep_ratio = value; return 19; end
-    if (name == "dac_bias_units") begin dac_bias_units = value; return 20; end
-    if (name == "dac_sigma") begin dac_sigma = value; return 21; end
-    if (name == "obs_ron_ohm") begin obs_ron_ohm = value; return 22; end
-    if (name == "cmp_offset_v") begin cmp_offset_v = value; return 23; end
-    if (name == "dac_seed") begin dac_seed = int'(value); return 24; end
+    if (name == "ota_drift_v") begin ota_drift_v = value; return 9; end
+    if (name == "ota_drift_slope_v_per_c") begin ota_drift_slope_v_per_c = value; return 10; end
+    if (name == "ota_drift_curve_v_per_c2") begin ota_drift_curve_v_per_c2 = value; return 11; end
+    if (name == "ru_ohm") begin ru_ohm = value; return 12; end
+    if (name == "ru_tc_per_c") begin ru_tc_per_c = value; return 13; end
+    if (name == "ru_tc2_per_c2") begin ru_tc2_per_c2 = value; return 14; end
+    if (name == "rfix_ohm") begin rfix_ohm = value; return 15; end
+    if (name == "rsw5_ohm") begin rsw5_ohm = value; return 16; end
+    if (name == "rsw4_ohm") begin rsw4_ohm = value; return 17; end
+    if (name == "rsw3_ohm") begin rsw3_ohm = value; return 18; end
+    if (name == "rsw2_ohm") begin rsw2_ohm = value; return 19; end
+    if (name == "rsw1_ohm") begin rsw1_ohm = value; return 20; end
+    if (name == "rsw0_ohm") begin rsw0_ohm = value; return 21; end
+    if (name == "string_sigma") begin string_sigma = value; return 22; end
+    if (name == "mirror_dac_ratio") begin mirror_dac_ratio = value; return 23; end
+    if (name == "mirror_rep_ratio") begin mirror_rep_ratio = value; return 24; end
+    if (name == "dac_bias_units") begin dac_bias_units = value; return 25; end
+    if (name == "dac_sigma") begin dac_sigma = value; return 26; end
+    if (name == "obs_ron_ohm") begin obs_ron_ohm = value; return 27; end
+    if (name == "cmp_offset_v") begin cmp_offset_v = value; return 28; end
+    if (name == "dac_seed") begin dac_seed = int'(value); return 29; end
+    if (name == "string_seed") begin string_seed = int'(value); return 30; end
     return -1;
 endfunction
 
@@ -169,8 +175,8 @@ task automatic read_model_params(input string path, output int errors);
             errors++;
         if (status <= 0)
             continue;
-        if (name == "dac_seed" && value != real'(int'(value))) begin
-            $display("model params: %s:%0d: dac_seed is not an integer", path, line_number);
+        if ((name == "dac_seed" || name == "string_seed") && value != real'(int'(value))) begin
+            $display("model params: %s:%0d: %s is not an integer", path, line_number, name);
             errors++;
             continue;
         end

@@ -16,6 +16,7 @@ module records_yield_tb;
     string      words [COLUMNS + 1];
     int         word_count;
     int         seed_column = -1;
+    int         string_seed_column = -1;
 
     // Split a line at blanks into words, with word_count -1 past COLUMNS + 1 words
     // Icarus takes no unpacked array as a task port, so the words are left in the module.
@@ -61,6 +62,8 @@ module records_yield_tb;
             seen[index] = 1'b1;
             if (column_name[column] == "dac_seed")
                 seed_column = column;
+            if (column_name[column] == "string_seed")
+                string_seed_column = column;
         end
     endtask
 
@@ -148,6 +151,9 @@ module records_yield_tb;
                        int'(column_value[0]));
             if (column_value[seed_column] != real'(int'(column_value[seed_column])))
                 $fatal(1, "yield: %s:%0d: dac_seed is not an integer", path, line_number);
+            if (column_value[string_seed_column]
+                    != real'(int'(column_value[string_seed_column])))
+                $fatal(1, "yield: %s:%0d: string_seed is not an integer", path, line_number);
             run_part();
             parts++;
         end

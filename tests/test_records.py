@@ -4,6 +4,7 @@ import glob
 import math
 import os
 import random
+import shutil
 import sys
 import tempfile
 import unittest
@@ -158,12 +159,14 @@ class Parameters(unittest.TestCase):
     def test_good_file_is_read(self):
         print("checking that the model's own test parameters are read", flush=True)
         params = read_model_params(GOOD_PARAMS)
-        self.assertEqual(len(params), 25)
+        self.assertEqual(len(params), 31)
+        self.assertEqual(params["ota_drift_curve_v_per_c2"], -3e-7)
+        self.assertEqual(params["string_seed"], 1)
 
     def test_garbled_files_fail(self):
         cases = sorted(glob.glob(os.path.join(CASES, "model_garbled_*.txt")))
         cases += sorted(glob.glob(os.path.join(CASES, "records_garbled_*.txt")))
-        self.assertGreaterEqual(len(cases), 8)
+        self.assertGreaterEqual(len(cases), 9)
         for case in cases:
             print(f"checking that {os.path.basename(case)} is refused", flush=True)
             with self.assertRaises(ValueError):
@@ -310,6 +313,71 @@ class Records(unittest.TestCase):
                 handle.write("rep_error_pct           =  1.5e-01\n")
             with self.assertRaises(SystemExit):
                 records_spread.rep_spread(folder, 2)
+
+
+def trim_step_runs(folder, cases):
+    """Lay case logs out as the trim_step samples of a run folder, in the order given."""
+    for index, case in enumerate(cases, start=1):
+        run = os.path.join(folder, "spec", "trim_step", f"tt_1v80_27C_sample_{index}")
+        os.makedirs(run)
+        shutil.copy(os.path.join(CASES, f"records_trim_step_{case}.txt"),
+                    os.path.join(run, "run.log"))
+    return folder
+
+
+class StringSpread(unittest.TestCase):
+
+    def test_known_answer_in_both_orders(self):
+        print("checking the string unit sigma from an ideal and a heavy sample", flush=True)
+        # segment 5 of one sample 1% heavy: sigma = sqrt(31248 / 5) a / (63 + 32 a)
+        heavy = 0.01
+        expected = math.sqrt(31248 / 5) * heavy / (63 + 32 * heavy)
+        fixed = 86000 / (86 * (63000 + 320) / 63) - 1
+        for order in (["ideal", "heavy"], ["heavy", "ideal"]):
+            with tempfile.TemporaryDirectory() as folder:
+                values = records_spread.string_spread(trim_step_runs(folder, order), 2)
+            self.assertAlmostEqual(values["string_unit_sigma"], expected, places=9)
+            self.assertEqual(values["string_unit_degrees"], 5)
+            self.assertLess(values["string_unit_sigma_low"], expected)
+            self.assertGreater(values["string_unit_sigma_high"], expected)
+            self.assertAlmostEqual(values["string_fixed_deviation_mean"], fixed / 2, places=9)
+            self.assertAlmostEqual(values["string_unit_ohm_mean"], 1002.54, places=6)
+            self.assertEqual(values["string_samples_step_max"], 1.2)
+            self.assertEqual(values["string_samples_step_min"], 0.9)
+
+    def test_equal_samples_give_no_spread(self):
+        print("checking that identical samples give a zero string sigma", flush=True)
+        with tempfile.TemporaryDirectory() as folder:
+            values = records_spread.string_spread(trim_step_runs(folder, ["heavy", "heavy"]), 2)
+        self.assertAlmostEqual(values["string_unit_sigma"], 0.0, places=12)
+
+    def test_garbled_or_missing_samples_fail(self):
+        for case in ("garbled", "missing", "negative"):
+            print(f"checking that a trim_step sample with records_trim_step_{case}.txt fails",
+                  flush=True)
+            with tempfile.TemporaryDirectory() as folder:
+                with self.assertRaises(SystemExit):
+                    records_spread.string_spread(trim_step_runs(folder, ["ideal", case]), 2)
+        print("checking that a missing trim_step sample fails", flush=True)
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(SystemExit):
+                records_spread.string_spread(trim_step_runs(folder, ["ideal", "heavy"]), 3)
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(SystemExit):
+                records_spread.string_spread(folder, 2)
+
+    def test_yield_parts_carry_the_string_draw(self):
+        print("checking the string sigma and seed of drawn parts", flush=True)
+        typical = read_model_params(GOOD_PARAMS)
+        corners = {"tt": typical, "ss": dict(typical), "ff": dict(typical)}
+        spread = {"dac_unit_sigma": 0.005, "rep_ratio_sigma": 0.003, "cmp_offset_sigma_v": 0.001,
+                  "vref_sigma_v": 0.002, "string_unit_sigma": 0.004}
+        parts = records_yield.draw_parts(corners, spread, 3, 1)
+        for index, (_, params) in enumerate(parts):
+            self.assertEqual(params["string_sigma"], 0.004)
+            self.assertEqual(params["string_seed"], records_yield.STRING_SEED_BASE + index)
+            self.assertEqual(params["dac_seed"], records_yield.DAC_SEED_BASE + index)
+            self.assertNotEqual(params["string_seed"], params["dac_seed"])
 
 
 if __name__ == "__main__":

@@ -12,12 +12,13 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
 
 from meas.inl import dnl, endpoint_inl, read_currents  # noqa: E402
-from records_stats import (bit_deviations, bit_weights, mean, sample_sigma,  # noqa: E402
-                           sigma_interval, unit_sigma, worst_magnitude)
+from records_stats import (DAC_BITS, bit_deviations, bit_weights, mean,  # noqa: E402
+                           sample_sigma, sigma_interval, unit_sigma, worst_magnitude)
 
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)")
 SAMPLE = re.compile(r"_sample_(\d+)$")
 CORNER = "tt_1v80_27C"
+FIXED_UNITS = 86
 LEVEL = 1.8
 
 
@@ -134,16 +135,67 @@ def vref_spread(out, count):
             "search_samples_fs_max_ua": max(full_scales)}
 
 
+def string_spread(out, count):
+    """Sigma of one trim string unit, pooled over the six segments of each trim_step sample.
+
+    Segment k holds 2**k units, so its deviation from 2**k times the sample's mean unit has
+    the covariance of a DAC bit's and the DAC's unit fit applies. The fixed units are read
+    for their own mean deviation only.
+    """
+    print(f"records_spread: reading {count} trim_step samples", flush=True)
+    names = ["unit_ohm", "fixed_ohm", "step_max", "step_min"]
+    names += [f"segment{segment}_ohm" for segment in range(DAC_BITS)]
+    deviations = []
+    fixed = []
+    units = []
+    steps_max = []
+    steps_min = []
+    for folder in sample_folders(out, "trim_step", count):
+        figures = read_figures(folder, names)
+        segments = [figures[f"segment{segment}_ohm"] for segment in range(DAC_BITS)]
+        if min(segments) <= 0 or figures["fixed_ohm"] <= 0 or figures["unit_ohm"] <= 0:
+            fail(f"{folder}: a string resistance is not positive")
+        try:
+            deviations.append(bit_deviations(segments))
+        except ValueError as error:
+            fail(f"{folder}: {error}")
+        mean_unit = sum(segments) / (2 ** DAC_BITS - 1)
+        fixed.append(figures["fixed_ohm"] / (FIXED_UNITS * mean_unit) - 1)
+        units.append(figures["unit_ohm"])
+        steps_max.append(figures["step_max"])
+        steps_min.append(figures["step_min"])
+    try:
+        sigma, degrees = unit_sigma(deviations)
+    except ValueError as error:
+        fail(f"trim_step: {error}")
+    low, high = sigma_interval(sigma, degrees)
+    print(f"records_spread: string unit sigma {sigma * 100:.3f} % ({degrees} degrees of freedom)",
+          flush=True)
+    return {
+        "string_unit_sigma": sigma,
+        "string_unit_sigma_low": low,
+        "string_unit_sigma_high": high,
+        "string_unit_degrees": degrees,
+        "string_samples": count,
+        "string_unit_ohm_mean": mean(units),
+        "string_fixed_deviation_mean": mean(fixed),
+        "string_samples_step_max": max(steps_max),
+        "string_samples_step_min": min(steps_min),
+    }
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dac-inl", required=True)
     parser.add_argument("--rep-match", required=True)
     parser.add_argument("--cmp-offset", required=True)
     parser.add_argument("--trim-search", required=True)
+    parser.add_argument("--trim-step", required=True)
     parser.add_argument("--dac-samples", type=int, default=10)
     parser.add_argument("--rep-samples", type=int, default=10)
     parser.add_argument("--cmp-samples", type=int, default=10)
     parser.add_argument("--search-samples", type=int, default=5)
+    parser.add_argument("--step-samples", type=int, default=20)
     parser.add_argument("--out", required=True)
     args = parser.parse_args()
 
@@ -152,6 +204,7 @@ def main():
     values.update(rep_spread(args.rep_match, args.rep_samples))
     values.update(cmp_spread(args.cmp_offset, args.cmp_samples))
     values.update(vref_spread(args.trim_search, args.search_samples))
+    values.update(string_spread(args.trim_step, args.step_samples))
 
     # Write the spreads with the runs that gave them
     command = f"signoff sim signoff/niatrim.toml BENCH --corner {CORNER} --samples N -j 2"
@@ -162,8 +215,10 @@ def main():
         f"# with dac_inl and N = {args.dac_samples} in {args.dac_inl},",
         f"# rep_match and N = {args.rep_samples} in {args.rep_match},",
         f"# cmp_offset and N = {args.cmp_samples} in {args.cmp_offset},",
-        f"# trim_search and N = {args.search_samples} in {args.trim_search}.",
-        "# Ratios and sigmas are fractions, voltages in V, INL and DNL in LSB.",
+        f"# trim_search and N = {args.search_samples} in {args.trim_search},",
+        f"# trim_step and N = {args.step_samples} in {args.trim_step}.",
+        "# Ratios, deviations and sigmas are fractions, voltages in V, INL and DNL in LSB,",
+        "# and the trim steps as trim_step prints them.",
     ]
     for name, value in values.items():
         if isinstance(value, int) or name.endswith(("_samples", "_degrees")):

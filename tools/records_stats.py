@@ -10,10 +10,13 @@ import subprocess
 MODEL_PARAMS = [
     "ref_dvth_v", "ref_dvth_slope_v_per_c", "ref_dvth_curve_v_per_c2", "ref_eta",
     "ref_eta_slope_per_c", "ref_k_unit", "ref_line_per_v", "ref_vdd_v", "ota_offset_v",
-    "ru_ohm", "ru_tc_per_c", "rfix_ohm", "rsw5_ohm", "rsw4_ohm", "rsw3_ohm", "rsw2_ohm",
-    "rsw1_ohm", "rsw0_ohm", "mirror_dac_ratio", "mirror_rep_ratio", "dac_bias_units",
-    "dac_sigma", "dac_seed", "obs_ron_ohm", "cmp_offset_v",
+    "ota_drift_v", "ota_drift_slope_v_per_c", "ota_drift_curve_v_per_c2", "ru_ohm", "ru_tc_per_c",
+    "ru_tc2_per_c2", "rfix_ohm", "rsw5_ohm", "rsw4_ohm", "rsw3_ohm", "rsw2_ohm", "rsw1_ohm",
+    "rsw0_ohm", "string_sigma", "string_seed",
+    "mirror_dac_ratio", "mirror_rep_ratio", "dac_bias_units", "dac_sigma", "dac_seed",
+    "obs_ron_ohm", "cmp_offset_v",
 ]
+INTEGER_PARAMS = ["dac_seed", "string_seed"]
 
 # Terms of the reference that scale with its line factor
 REFERENCE_TERMS = ["ref_dvth_v", "ref_dvth_slope_v_per_c", "ref_dvth_curve_v_per_c2", "ref_eta",
@@ -21,10 +24,10 @@ REFERENCE_TERMS = ["ref_dvth_v", "ref_dvth_slope_v_per_c", "ref_dvth_curve_v_per
 
 # The kit gives the resistor corners apart from the MOS corners, so the trim string's own
 # terms follow a process variable of their own.
-RESISTOR_PARAMS = {"ru_ohm", "ru_tc_per_c", "rfix_ohm"}
+RESISTOR_PARAMS = {"ru_ohm", "ru_tc_per_c", "ru_tc2_per_c2", "rfix_ohm"}
 
 # Terms set by the mismatch draw, never interpolated
-DRAWN_PARAMS = {"dac_sigma", "dac_seed"}
+DRAWN_PARAMS = {"dac_sigma", "dac_seed", "string_sigma", "string_seed"}
 
 CORNER_SIGMA = 3.0
 DAC_BITS = 6
@@ -74,8 +77,9 @@ def read_values(path, names=None):
 
 def read_model_params(path):
     params = read_values(path, MODEL_PARAMS)
-    if params["dac_seed"] != int(params["dac_seed"]):
-        raise ValueError(f"{path}: dac_seed is not an integer")
+    for name in INTEGER_PARAMS:
+        if params[name] != int(params[name]):
+            raise ValueError(f"{path}: {name} is not an integer")
     return params
 
 

@@ -10,14 +10,15 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
-from records_stats import (CORNER_SIGMA, MODEL_PARAMS, fraction_within, interpolate,  # noqa: E402
-                           mean, percentile, read_model_params, read_values, run_icarus,
-                           sample_sigma, tool_versions)
+from records_stats import (CORNER_SIGMA, INTEGER_PARAMS, MODEL_PARAMS,  # noqa: E402
+                           fraction_within, interpolate, mean, percentile, read_model_params,
+                           read_values, run_icarus, sample_sigma, tool_versions)
 
 CORNER_FILES = {"tt": "tt_1v80_27C.txt", "ss": "ss_1v62_0C.txt", "ff": "ff_1v98_70C.txt"}
 SOURCES = ["model/records_yield_tb.sv", "model/niatrim_model.sv", "rtl/sar_trim.sv"]
 SPREAD_NAMES = ["dac_unit_sigma", "dac_samples", "rep_ratio_sigma", "rep_samples",
                 "cmp_offset_sigma_v", "cmp_samples", "vref_sigma_v", "vref_samples",
+                "string_unit_sigma", "string_samples",
                 "search_samples_code_min", "search_samples_code_max", "search_samples_fs_min_ua",
                 "search_samples_fs_max_ua"]
 LOW_UA = 96.0
@@ -25,6 +26,7 @@ HIGH_UA = 104.0
 FIELD_VDD = (1.62, 1.98)
 FIELD_TEMP = (0.0, 70.0)
 DAC_SEED_BASE = 100001
+STRING_SEED_BASE = 200001
 DAC_UNITS = 63
 
 
@@ -67,6 +69,8 @@ def draw_parts(corners, spread, count, seed):
         params["ref_dvth_v"] += draw["vref_error_v"]
         params["dac_sigma"] = spread["dac_unit_sigma"]
         params["dac_seed"] = DAC_SEED_BASE + part
+        params["string_sigma"] = spread["string_unit_sigma"]
+        params["string_seed"] = STRING_SEED_BASE + part
         parts.append((draw, params))
     return parts
 
@@ -78,7 +82,7 @@ def write_parts(path, parts, seed):
     for part, (draw, params) in enumerate(parts):
         values = [f"{part}", f"{draw['field_vdd']:.6f}", f"{draw['field_temp']:.4f}"]
         for name in MODEL_PARAMS:
-            if name == "dac_seed":
+            if name in INTEGER_PARAMS:
                 values.append(f"{int(params[name])}")
             else:
                 values.append(f"{params[name]:.12g}")
@@ -227,14 +231,15 @@ def main():
         "",
         "Setup",
         f"  parts             {args.parts}, generator seed {args.seed} (Python random), "
-        f"dac_seed {DAC_SEED_BASE} to {DAC_SEED_BASE + args.parts - 1}",
+        f"dac_seed {DAC_SEED_BASE} to {DAC_SEED_BASE + args.parts - 1}, "
+        f"string_seed {STRING_SEED_BASE} to {STRING_SEED_BASE + args.parts - 1}",
         f"  corner sets       {args.corners}/" + ", ".join(CORNER_FILES.values()),
         "                    from benches/model.py at each corner. The Vref terms are restated",
         "                    at 1.80 V. The other terms keep the corner's own supply and",
         "                    temperature, because the model gives them no supply term.",
         "  process           one normal draw for the MOS terms and one for the trim string's",
-        "                    ru_ohm, ru_tc_per_c and rfix_ohm, each taken linearly from tt",
-        f"                    towards ss (below 0) or ff (above 0), with a corner assumed at "
+        "                    ru_ohm, ru_tc_per_c, ru_tc2_per_c2 and rfix_ohm, each taken linearly",
+        f"                    from tt towards ss (below 0) or ff (above 0), with a corner assumed at "
         f"{CORNER_SIGMA:.0f} sigma.",
         f"                    {clipped} parts drawn past {CORNER_SIGMA:.0f} sigma are held at the "
         "corner.",
@@ -248,6 +253,10 @@ def main():
         f"({int(spread['cmp_samples'])} cmp_offset samples) about the corner's fitted offset",
         f"    Vref            sigma {spread['vref_sigma_v'] * 1e3:.3f} mV "
         f"({int(spread['vref_samples'])} trim_search samples), added to ref_dvth_v",
+        f"    trim string     sigma {spread['string_unit_sigma'] * 100:.3f} % a unit "
+        f"({int(spread['string_samples'])} trim_step samples), niatrim_model's own draw,",
+        "                    segment k at that sigma over sqrt(2**k) and the 86 fixed units",
+        "                    at that sigma over sqrt(86)",
         "  trim              TC code by V(rep) in obs mode at 0 and 70 C, then the search of",
         "                    rtl/sar_trim.sv at 27 C, 1.80 V, vtrimref 0.8 V, rext 32 kOhm",
         "  field             supply uniform over 1.62 to 1.98 V, temperature uniform over 0",
@@ -280,10 +289,12 @@ def main():
         f"{int(spread['search_samples_code_max'])}, full scale "
         f"{spread['search_samples_fs_min_ua']:.3f} to {spread['search_samples_fs_max_ua']:.3f} uA",
         "",
-        "Not drawn: the trim string's segment mismatch, the OTA input offset, the mismatch of the",
-        "reference's current ratio K, the tester's resistor and reference tolerance, and a",
-        "supply or temperature dependence of the mirror and DAC ratios, which the model does not",
-        "carry. No sample run gives the first three apart from the terms above.",
+        "Not drawn: the OTA's input offset mismatch (its base and drift offsets follow the",
+        "process draw alone), the on-resistance mismatch of the trim switches, the mismatch of",
+        "the reference's current ratio K, the tester's resistor and reference tolerance, a",
+        "supply dependence of the OTA offsets, and a supply or temperature dependence of the",
+        "mirror and DAC ratios, which the model does not carry. No sample run gives the first",
+        "three apart from the terms above.",
     ]
     pathlib.Path(args.record).parent.mkdir(parents=True, exist_ok=True)
     pathlib.Path(args.record).write_text("\n".join(text) + "\n")

@@ -291,6 +291,12 @@ module logic_bench;
             check("code", t === 6'(expected) && trim === 6'(expected),
                   $sformatf("t %0d, trim %0d, expected %0d", t, trim, expected));
 
+            // Release obs before the full-scale reading
+            // obs takes the drift finger's offset out of fb once rep_en falls, as on the chip,
+            // so the full scale is read with obs low, as the tester does.
+            obs = 1'b0;
+            #0.001;
+
             // Full scale within one trim step of the comparator's threshold
             // A part that sits exactly on a code ties the comparator, so a part-per-million
             // margin on the step keeps rounding from failing the check.

@@ -231,6 +231,25 @@ and not as a caught fault (`signoff run signoff/niatrim.toml --only faults`). Th
 judged on fs_trimmed_typ, where the search on the whole circuit ends at 74.79 uA at tt
 (`signoff sim ... trim_search` on a patched copy).
 
+**A straight drift term missed the full-scale drift.** With the drift finger's offset fitted as
+a line through 0, 27 and 70 C, the model left 0.22 to 0.25 mV at those temperatures, because
+the offset bows (21.35, 23.19 and 25.16 mV at tt). With the string's TC also taken as linear,
+model_agreement read 0.14 to 0.17% and the model's full-scale drift 0.08 to 0.14%, against
+0.45 to 0.47% in fs_drift (`signoff sim signoff/niatrim.toml model --corner
+tt_1v80_27C,ss_1v62_0C,ff_1v98_70C -j 2`). The form n VT ln(3/2) with a fitted n was worse, at
+0.8 to 1.0 mV. The drift offset and the string's TC are quadratics about 27 C now, fitted at
+TC code 3 over the eight sweep temperatures, with residuals of 16 uV and 5 ppm. The same run
+gives a model_agreement of 0.009 to 0.011% and a model full-scale drift of 0.45 to 0.46%.
+
+**Logic bench read the full scale with obs still high.** The obs_high cases kept obs high
+after done, and the model, which now takes the drift offset out of fb while obs_gated is
+high, read 86.2 to 86.5 uA (`make logic-bench`). The chip does the same, so the bench releases
+obs before it reads the full scale, as the transistor search bench does.
+
+**Verilator refused the shared Box-Muller task.** A task that stepped the generator through an
+inout argument left its last state unread, and Verilator's UNUSEDSIGNAL stopped
+`make model-check`. The normal value is now a function of two successive states.
+
 ## Logic and co-simulation
 
 **vlnggen names its library after a .v source.** With only .sv sources the library came out

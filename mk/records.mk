@@ -56,20 +56,20 @@ model-spread: layout
 		--step-samples $(RECORDS_STEP_SAMPLES) --out $(RECORDS_SPREAD)
 
 # DAC INL and DNL over 1000 unit mismatch draws
-model-inl:
+model-inl: $(PLOT_PYTHON)
 	@mkdir -p $(RECORDS_DIR) doc/records doc/img
-	$(PYTHON) tools/records_inl.py --params model/params/tt_1v80_27C.txt --spread $(RECORDS_SPREAD) \
+	$(PLOT_PYTHON) tools/records_inl.py --params model/params/tt_1v80_27C.txt --spread $(RECORDS_SPREAD) \
 		--draws 1000 --first-seed 1 --build $(RECORDS_DIR) --record doc/records/model_inl.txt \
 		--data $(RECORDS_DIR)/model_inl.csv
-	$(PYTHON) tools/records_plot.py inl $(RECORDS_DIR)/model_inl.csv doc/img/model_inl.png
+	$(PLOT_PYTHON) tools/records_plot.py inl $(RECORDS_DIR)/model_inl.csv doc/img/model_inl.png
 
 # Full scale after the trim search over 10000 drawn parts
-model-yield: records-check
+model-yield: records-check $(PLOT_PYTHON)
 	@mkdir -p $(RECORDS_DIR) doc/records doc/img
-	$(PYTHON) tools/records_yield.py --corners model/params --spread $(RECORDS_SPREAD) \
+	$(PLOT_PYTHON) tools/records_yield.py --corners model/params --spread $(RECORDS_SPREAD) \
 		--parts 10000 --seed 1 --build $(RECORDS_DIR) --record doc/records/model_yield.txt \
 		--data $(RECORDS_DIR)/model_yield.csv
-	$(PYTHON) tools/records_plot.py yield $(RECORDS_DIR)/model_yield.csv doc/img/model_yield.png
+	$(PLOT_PYTHON) tools/records_plot.py yield $(RECORDS_DIR)/model_yield.csv doc/img/model_yield.png
 
 # Check the yield testbench against the search testbench, and its refusals
 # Part 0 of records_parts_good.txt holds the parameters of model_check_params.txt with no

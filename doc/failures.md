@@ -118,6 +118,24 @@ cascode.
 **odac cascode margin at 1.7 uA.** At ss, 1.62 V, 0 C the odac cascode kept only 44 mV. The
 bias diode was widened from 1/4 to 2/4, which leaves at least 0.12 V over 0.9 to 1.7 uA.
 
+## Full-scale drift
+
+**Drift term moved the TC pick.** The first drift term was a fixed third fb finger in the OTA's
+input pair, three fingers against two on vref. Its offset, near n VT ln(3/2), lifts fb by
+about 23 mV at tt and rises about 54 uV/C, which is close to the string's 47 uV/C at
+0.145 V. With the finger always in, the tester's pick read the rising fb on rep and chose TC
+code 0 at every corner, where Vref sits near 140 ppm/C, and fs_drift read 0.81 to 1.00%
+(`signoff sim signoff/niatrim.toml fs_drift` at the three corners). The finger's gate is now
+switched to vdd while obs_gated is high, so fb equals vref in obs mode. The pick returns to
+code 3, ref_tc reads 18.4 to 21.4 ppm/C as before, and fs_drift reads 0.45 to 0.47%, where the
+rest is the bow of the string's TC and of the offset (`signoff sim` of fs_drift and ref_tc at
+the three corners, before the string was rescaled).
+
+**Search out of range with the drift term.** The offset raises the untrimmed full scale by
+about 16%, so the search ended at codes 47, 31 and 63 at tt, ss and ff, and at ff_1v98_70C
+the full scale stayed at 105.1 uA on code 63 (`signoff sim ... fs_drift`). The string was
+rescaled for the term (section V-to-I converter).
+
 ## Comparator
 
 **Runt on outp read as a decision.** Near balance both StrongARM nodes crossed a mid-rail
@@ -205,8 +223,8 @@ model/params/:
 
 Codes 6 and 7 meet the drift stretch row but put Vref above the 100 ppm/C stretch row, and
 code 5 meets neither with margin. The tester keeps picking the flattest Vref, so the binding
-ref_tc row keeps its margin under mismatch and the fs_drift stretch row stays unmet. Meeting
-both would need a string with a lower TC or finer TC steps, and neither was tried.
+ref_tc row keeps its margin under mismatch, so no TC code served the fs_drift stretch row.
+A drift term of its own in the V-to-I loop replaced this trade (section Full-scale drift).
 
 **Three reference terms missed the TC.** dVth with a linear slope, a constant eta and K from
 the geometry fitted fb within 0.07 mV but gave a box TC of 205 ppm/C at TC code 0 against

@@ -38,11 +38,11 @@ state and off in every running state over 1.62 to 1.98 V. It is kept (W=0.42, L=
 rule that off devices on vbp are NMOS, because its Vsg stays under 0.6 V when running and it
 leaks 23 pA at ff, 1.98 V, 70 C, 0.03% of the branch.
 
-**The start-up capacitor fault is not caught.** With the hold capacitor removed
-(tests/faults/no_startup_cap.patch) the detector alone starts the core from a 10 us ramp in
+**The start-up capacitor fault was not caught.** With the hold capacitor removed
+(tests/faults/no_startup_cap.patch) the detector alone started the core from a 10 us ramp in
 19 to 28 us at every corner and both temperature ends (`signoff sim ... startup` on a patched
-copy). The startup row cannot see the fault, so it stands on the pending list. The capacitor
-is kept for faster ramps than the bench's.
+copy), because it drove kick itself. The detector now drains to vss, and the fault is aimed
+at the startup_fast row (see the start-up section below).
 
 **Full scale moved 8%/V with the supply.** fs_line gave 7.98 %/V at tt with the first core.
 A run of the reference alone traced about 5 %/V to DIBL in M1, whose drain sat on vbp and so
@@ -76,6 +76,109 @@ than a code. M6 feeds the pair with a copy of the branch current, so M2's gate f
 current as the die warms, and a fixed bias made the current's fall with temperature too
 shallow. The script now sweeps the stack with its diode pair fed by a copy of its own current
 and takes M1 at its cascoded Vds of 0.17 V. It gives 5.60, 5.82 and 5.50 (`make size-ref`).
+
+## Start-up
+
+**The hold capacitor had no job that a row could see.** The start-up was run with and without
+the hold capacitor (a patched copy of netlist/vref_startup.spice) from 100 ns, 10 us and 1 ms
+supply ramps and after the power-on reset's two dips, at the three corners and at 0 and 70 C.
+Each figure is the settling time of vref and of iout to within 1% of the deck's own DC
+solution, as benches/startup_post.py measures it. Ramps are counted from the start of the
+ramp and dips from the supply's return, and every run lasts 300 us past that point. The decks
+were copies of benches/startup.sp with the supply ramp or the dip of benches/por_dip.spice,
+run through `signoff sim` at tt_1v80_27C, ss_1v62_0C and ff_1v98_70C with `--at temp=0,70`.
+The detector then drained into kick, where its few femtofarads charged within microseconds,
+so it fired the injector as fast as the capacitor did. The largest gap was a factor of 2.0
+after the 1 us dip to 0 V (23.5 against 11.7 us at ss_1v62_0C, 70 C), too small for a limit
+that the design meets with margin and the fault breaks.
+
+| Case | Corner | Temperature | With capacitor, vref / iout (us) | Without capacitor, vref / iout (us) |
+|---|---|---|---|---|
+| 100 ns ramp | tt_1v80_27C | 0 C | 7.1 / 12.8 | 7.9 / 12.5 |
+| 100 ns ramp | tt_1v80_27C | 70 C | 9.2 / 12.3 | 10.6 / 12.4 |
+| 100 ns ramp | ss_1v62_0C | 0 C | 10.5 / 14.6 | 11.6 / 14.5 |
+| 100 ns ramp | ss_1v62_0C | 70 C | 14.3 / 15.3 | 15.6 / 16.5 |
+| 100 ns ramp | ff_1v98_70C | 0 C | 4.4 / 11.4 | 5.2 / 11.0 |
+| 100 ns ramp | ff_1v98_70C | 70 C | 5.0 / 10.0 | 6.4 / 10.3 |
+| 10 us ramp | tt_1v80_27C | 0 C | 22.4 / 23.2 | 26.0 / 27.0 |
+| 10 us ramp | tt_1v80_27C | 70 C | 27.7 / 29.1 | 31.3 / 32.8 |
+| 10 us ramp | ss_1v62_0C | 0 C | 26.2 / 27.1 | 30.9 / 31.6 |
+| 10 us ramp | ss_1v62_0C | 70 C | 32.5 / 34.0 | 36.8 / 40.0 |
+| 10 us ramp | ff_1v98_70C | 0 C | 19.7 / 20.6 | 22.7 / 24.4 |
+| 10 us ramp | ff_1v98_70C | 70 C | 24.2 / 24.7 | 27.0 / 27.5 |
+| 1 ms ramp | tt_1v80_27C | 0 C | 767.3 / 755.6 | 807.3 / 808.1 |
+| 1 ms ramp | tt_1v80_27C | 70 C | 709.6 / 710.0 | 1010.7 / 1011.3 |
+| 1 ms ramp | ss_1v62_0C | 0 C | 865.1 / 851.2 | 944.7 / 945.1 |
+| 1 ms ramp | ss_1v62_0C | 70 C | 804.5 / 802.0 | 1139.4 / 1140.0 |
+| 1 ms ramp | ff_1v98_70C | 0 C | 685.4 / 674.6 | 707.2 / 708.0 |
+| 1 ms ramp | ff_1v98_70C | 70 C | 631.3 / 635.9 | 925.8 / 926.3 |
+| dip to 0 V, 1 us | tt_1v80_27C | 0 C | 1.8 / 10.9 | 11.9 / 13.3 |
+| dip to 0 V, 1 us | tt_1v80_27C | 70 C | 6.5 / 10.0 | 19.6 / 20.2 |
+| dip to 0 V, 1 us | ss_1v62_0C | 0 C | 2.0 / 12.5 | 13.6 / 14.9 |
+| dip to 0 V, 1 us | ss_1v62_0C | 70 C | 2.7 / 11.7 | 22.9 / 23.5 |
+| dip to 0 V, 1 us | ff_1v98_70C | 0 C | 3.0 / 9.4 | 10.5 / 11.8 |
+| dip to 0 V, 1 us | ff_1v98_70C | 70 C | 7.0 / 8.4 | 17.0 / 17.5 |
+| dip to 0.7 V, 20 us | tt_1v80_27C | 0 C | 8.2 / 9.7 | 16.6 / 17.1 |
+| dip to 0.7 V, 20 us | tt_1v80_27C | 70 C | 12.1 / 12.7 | 20.7 / 21.2 |
+| dip to 0.7 V, 20 us | ss_1v62_0C | 0 C | 12.1 / 12.9 | 20.3 / 20.8 |
+| dip to 0.7 V, 20 us | ss_1v62_0C | 70 C | 18.1 / 18.6 | 24.9 / 25.5 |
+| dip to 0.7 V, 20 us | ff_1v98_70C | 0 C | 6.5 / 8.2 | 13.7 / 14.2 |
+| dip to 0.7 V, 20 us | ff_1v98_70C | 70 C | 9.6 / 10.2 | 17.2 / 17.7 |
+
+**Detector moved from kick to vss.** The detector's drain now goes to vss, so in the dead state
+it only draws its own current from vbp through M5, which M4 copies into vg. That keeps the
+dead state from being a DC solution, but the loop then grows slowly from a seed of a few
+nanoamps, and the capacitor alone fires the injector on a ramp. With vbp pinned at vdd and vg
+and vref at 0 V the pin still supplies 1.6 uA (ss_1v62_0C, 0 C) to 4.7 uA (ff_1v98_70C, 0 C),
+all of it through the detector, from `.op` runs of the reference beside the live top with
+`--schematic` at the three corners and 0 and 70 C. In the same runs the running detector
+passes 11.6 pA and the injector 1.6 pA at ff_1v98_70C, 70 C, as before. With the capacitor
+no case below is more than 0.1 us slower than before. Without it the core no longer starts
+within the run at most cases, and where it does start it takes 17 to 243 us (980 to
+1115 us from the start of the 1 ms ramp). A 3 ms run from
+the 10 us ramp without the capacitor settled in 81 to 1542 us at five of the six cases and
+was still rising at ss_1v62_0C, 0 C, with iout at 53 uA, so the detector alone is slow but
+still starts the core. The table comes from the same decks and runs as the one above.
+
+| Case | Corner | Temperature | With capacitor, vref / iout (us) | Without capacitor, vref / iout (us) |
+|---|---|---|---|---|
+| 100 ns ramp | tt_1v80_27C | 0 C | 6.9 / 12.8 | did not start |
+| 100 ns ramp | tt_1v80_27C | 70 C | 8.7 / 12.2 | 182.1 / 182.6 |
+| 100 ns ramp | ss_1v62_0C | 0 C | 10.3 / 14.5 | did not start |
+| 100 ns ramp | ss_1v62_0C | 70 C | 13.8 / 15.1 | did not start |
+| 100 ns ramp | ff_1v98_70C | 0 C | 4.2 / 11.2 | did not start |
+| 100 ns ramp | ff_1v98_70C | 70 C | 4.7 / 10.0 | 70.5 / 71.7 |
+| 10 us ramp | tt_1v80_27C | 0 C | 22.2 / 23.2 | did not start |
+| 10 us ramp | tt_1v80_27C | 70 C | 27.3 / 28.5 | 192.0 / 192.5 |
+| 10 us ramp | ss_1v62_0C | 0 C | 25.9 / 26.5 | did not start |
+| 10 us ramp | ss_1v62_0C | 70 C | 31.9 / 33.0 | did not start |
+| 10 us ramp | ff_1v98_70C | 0 C | 19.5 / 20.1 | did not start |
+| 10 us ramp | ff_1v98_70C | 70 C | 23.8 / 24.3 | 80.2 / 81.1 |
+| 1 ms ramp | tt_1v80_27C | 0 C | 767.3 / 755.5 | did not start |
+| 1 ms ramp | tt_1v80_27C | 70 C | 709.6 / 710.0 | 1114.1 / 1114.7 |
+| 1 ms ramp | ss_1v62_0C | 0 C | 865.1 / 851.1 | did not start |
+| 1 ms ramp | ss_1v62_0C | 70 C | 804.3 / 801.7 | did not start |
+| 1 ms ramp | ff_1v98_70C | 0 C | 685.4 / 674.5 | did not start |
+| 1 ms ramp | ff_1v98_70C | 70 C | 631.3 / 635.9 | 979.3 / 979.8 |
+| dip to 0 V, 1 us | tt_1v80_27C | 0 C | 1.8 / 10.9 | did not start |
+| dip to 0 V, 1 us | tt_1v80_27C | 70 C | 6.5 / 10.0 | 51.4 / 52.0 |
+| dip to 0 V, 1 us | ss_1v62_0C | 0 C | 2.0 / 12.5 | did not start |
+| dip to 0 V, 1 us | ss_1v62_0C | 70 C | 2.7 / 11.6 | did not start |
+| dip to 0 V, 1 us | ff_1v98_70C | 0 C | 3.0 / 9.4 | 206.8 / 207.3 |
+| dip to 0 V, 1 us | ff_1v98_70C | 70 C | 7.0 / 8.4 | 17.0 / 17.5 |
+| dip to 0.7 V, 20 us | tt_1v80_27C | 0 C | 8.2 / 9.7 | did not start |
+| dip to 0.7 V, 20 us | tt_1v80_27C | 70 C | 12.1 / 12.7 | 34.8 / 35.3 |
+| dip to 0.7 V, 20 us | ss_1v62_0C | 0 C | 12.1 / 12.9 | did not start |
+| dip to 0.7 V, 20 us | ss_1v62_0C | 70 C | 18.1 / 18.6 | did not start |
+| dip to 0.7 V, 20 us | ff_1v98_70C | 0 C | 6.5 / 8.2 | 242.8 / 243.3 |
+| dip to 0.7 V, 20 us | ff_1v98_70C | 70 C | 9.6 / 10.2 | 17.2 / 17.7 |
+
+The fastest ramp shows the capacitor's job most clearly and runs in about 12 s of CPU, so it
+became the startup_fast row (100 ns ramp, 100 us run, at most 30 us at every corner and both
+temperature ends). `signoff sim signoff/niatrim.toml startup_fast` at the three corners gives
+10.0 to 15.2 us with the capacitor. On a copy patched with tests/faults/no_startup_cap.patch
+the core does not settle within the run at five of the six cases, and takes 72.2 us at
+ff_1v98_70C, 70 C.
 
 ## Layout
 

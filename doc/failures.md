@@ -40,9 +40,9 @@ leaks 23 pA at ff, 1.98 V, 70 C, 0.03% of the branch.
 
 **The start-up capacitor fault was not caught.** With the hold capacitor removed
 (tests/faults/no_startup_cap.patch) the detector alone started the core from a 10 us ramp in
-19 to 28 us at every corner and both temperature ends (`signoff sim ... startup` on a patched
-copy), because it drove kick itself. The detector now drains to vss, and the fault is aimed
-at the startup_fast row (see the start-up section below).
+24.4 to 40.0 us at every corner and both temperature ends (the runs of the start-up section
+below), because it drove kick itself. The detector now drains to vss, and the fault is aimed
+at the startup_fast row.
 
 **Full scale moved 8%/V with the supply.** fs_line gave 7.98 %/V at tt with the first core.
 A run of the reference alone traced about 5 %/V to DIBL in M1, whose drain sat on vbp and so

@@ -5,7 +5,8 @@ import sys
 
 FIXED_UNITS = 86
 BITS = 6
-RES = "sky130_fd_pr__res_high_po w=0.69 l=1.12"
+RES = "sky130_fd_pr__res_high_po w=2.5 l=8.13"
+SWITCH_WIDTH = 60
 
 
 def mos(name, kind, drain, gate, source, bulk, width, length):
@@ -37,9 +38,12 @@ def main():
         "* and 0 C the mirror input still leaves it 0.39 V of Vds.",
         mos("xfollow", "nfet_01v8", "drain", "gate", "fb", "vss", 4, 1),
         "",
-        "* fixed part, 86 units of 1.05 kOhm",
+        "* fixed part, 86 units of 1.22 kOhm",
         "* Unit resistors are identical, heads included, so a segment of 2^k units keeps its ratio",
-        "* over process and temperature.",
+        "* over process and temperature. At w=2.5, l=8.13 the head is 130 Ohm (11%) with 5.2 Ohm of",
+        "* mismatch and the body 1.09 kOhm with 5.0 Ohm, so a unit has 0.59% sigma and the 63-unit",
+        "* step at code 32 has 0.05 steps. The head has no TC and the body +514 ppm/C, so the string",
+        "* runs about +460 ppm/C.",
     ]
     lines += string("rfix", "fb", "seg5", FIXED_UNITS)
     for bit in reversed(range(BITS)):
@@ -47,8 +51,9 @@ def main():
         bottom = f"seg{bit - 1}" if bit > 0 else "vss"
         lines += ["", f"* segment {bit}, {2 ** bit} units"]
         lines += string(f"rseg{bit}", top, bottom, 2 ** bit)
-        lines.append("* Shorted while t%d is low. W/L of 133 gives 46 Ohm, 3.9%% of a unit, at ss, 1.62 V, 0 C." % bit)
-        lines.append(mos(f"xshort{bit}", "nfet_01v8", top, f"tb{bit}", bottom, "vss", 20, 0.15))
+        lines.append(f"* Shorted while t{bit} is low. W/L of 400 gives 15 Ohm, 1.2% of a unit, at ss, 1.62 V,")
+        lines.append("* 0 C, and leaks 9 pA at ff and 70 C when off.")
+        lines.append(mos(f"xshort{bit}", "nfet_01v8", top, f"tb{bit}", bottom, "vss", SWITCH_WIDTH, 0.15))
         lines.append(mos(f"xinvp{bit}", "pfet_01v8", f"tb{bit}", f"t{bit}", "vdd", "vdd", 0.84, 0.15))
         lines.append(mos(f"xinvn{bit}", "nfet_01v8", f"tb{bit}", f"t{bit}", "vss", "vss", 0.42, 0.15))
     lines += [
@@ -65,7 +70,8 @@ def main():
         "",
         "* wire estimates",
         "cw_gate gate vss 5f",
-        "cw_fb fb vss 30f",
+        "* fb runs beside the 5,300 um^2 string, about 73 um a side",
+        "cw_fb fb vss 80f",
         "cw_drain drain vss 10f",
         ".ends vtoi",
         "",

@@ -1,0 +1,77 @@
+"""Trim string steps and segments"""
+
+import math
+
+from meas.inl import dnl
+
+CODES = 64
+BITS = 6
+COLUMNS = ["code", "resistance", "fb", "seg5", "seg4", "seg3", "seg2", "seg1", "seg0",
+           "current", "reference"]
+
+
+def read_table(path):
+    """Columns of the trim_step table, one code a line under a header of names."""
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if not lines:
+        raise ValueError(f"{path}: empty table")
+
+    # check the header
+    header = lines[0]
+    if header != COLUMNS:
+        raise ValueError(f"{path}: expected columns {' '.join(COLUMNS)}, got {' '.join(header)}")
+
+    # parse the rows, codes in order
+    table = {name: [] for name in COLUMNS}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(COLUMNS):
+            raise ValueError(f"{path}:{number}: expected {len(COLUMNS)} fields, got {len(fields)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise ValueError(f"{path}:{number}: unparsed line {' '.join(fields)!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise ValueError(f"{path}:{number}: value not finite")
+        if values[0] != len(table["code"]):
+            raise ValueError(f"{path}:{number}: code {fields[0]} out of order")
+        for name, value in zip(COLUMNS, values):
+            table[name].append(value)
+    if len(table["code"]) != CODES:
+        raise ValueError(f"{path}: expected {CODES} codes, got {len(table['code'])}")
+    return table
+
+
+def steps(resistances):
+    """Each step R(t+1) - R(t) as a multiple of the mean step (R(63) - R(0)) / 63."""
+    return [1 + error for error in dnl(resistances, BITS)]
+
+
+def dead_codes(table, vref_window=(0.05, 0.35), current_window=(0.3e-6, 6e-6)):
+    """Codes where vref or the string current leaves its window."""
+    dead = []
+    for code in range(len(table["code"])):
+        vref = table["reference"][code]
+        current = table["current"][code]
+        if not (vref_window[0] <= vref <= vref_window[1]
+                and current_window[0] <= current <= current_window[1]):
+            dead.append(code)
+    return dead
+
+
+def segments(table, code=CODES - 1):
+    """Fixed part and each segment's resistance from the node voltages at one code."""
+    current = table["current"][code]
+    if not current > 0:
+        raise ValueError(f"string current at code {code} is not positive: {current}")
+    nodes = [table["fb"][code]] + [table[f"seg{bit}"][code] for bit in reversed(range(BITS))] + [0.0]
+    drops = [(upper - lower) / current for upper, lower in zip(nodes, nodes[1:])]
+    result = {"fixed": drops[0]}
+    for index, bit in enumerate(reversed(range(BITS))):
+        result[bit] = drops[index + 1]
+    return result
+
+
+def unit(segment_values):
+    """Mean unit of the six segments, 2^bit units each."""
+    return sum(segment_values[bit] for bit in range(BITS)) / (2 ** BITS - 1)

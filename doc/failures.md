@@ -104,6 +104,31 @@ resistor gave a worst margin of 69.7 deg at 20 kOhm and 76.7 deg at 50 kOhm. Aga
 the pick unchanged. The model bench fits it as part of obs_ron_ohm from the obs reading into
 32 kOhm.
 
+**Trim steps spread by unit mismatch.** The unit of res_high_po w=0.69, l=1.12 had a sigma
+near 3.3%, most of it from the head, which was 39% of the unit. The step into code 32 swaps 63
+units, so its random sigma was near 0.27 steps, and the 46 Ohm switches added up to four more
+switch resistances to that step. The unit is now w=2.5, l=8.13, identical in the fixed part and
+every segment. Its head is 11% of the unit, and the kit's numbers give 0.59% sigma, or 0.05
+steps at code 32. The switches are W=60, L=0.15, which gives 15 Ohm (1.2% of a unit) at ss,
+1.62 V, 0 C and 9 pA of leakage when off at ff and 70 C. Over 20 samples at tt_1v80_27C the
+largest step was 1.010 to 1.151 and the smallest 0.909 to 0.996 of each sample's mean step
+(`signoff sim signoff/niatrim.toml trim_step --samples 20`), against 1.3 and 0.7.
+
+**Full-scale drift doubled with the smaller head.** The head has no temperature coefficient
+and the body +514 ppm/C, so the string's TC rose from about 310 to 460 ppm/C when the head
+share fell. The OTA's offset was set to cancel the old string TC, and fs_drift went from 0.45
+to 0.47% up to 0.93 to 1.03% at the three corners (`signoff sim signoff/niatrim.toml fs_drift`).
+That is still inside the 1.5% stretch limit. A steeper offset slope in the OTA would bring it
+back, and is not done yet.
+
+**Search out of range after the third fb finger.** The OTA's offset lifted fb by about 23 mV,
+so the untrimmed full scale rose about 16%, the search codes moved from 29, 14 and 49 to about
+47, 31 and 63 (tt, ss, ff), and ff_1v98_70C ran out of range at code 63 (105 uA). The unit was
+raised to 1.218 kOhm at tt with the trim law kept at R = Ru (86 + t). The searches now end at
+code 29 (100.62 uA), 14 (99.85 uA) and 51 (100.59 uA) at 27 C, and the trim range gives
+116.0 uA at t = 0 and 91.7 uA at t = 63 at the worst cases of the seven corners and crossings
+(`signoff sim runs/crossings.toml trim_range`).
+
 ## Mirror and DAC
 
 **Replica ratio spread.** pmirror units of 10/2 gave I(rep)/IFS a sigma of 0.94% over ten

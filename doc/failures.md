@@ -221,10 +221,10 @@ largest step was 1.010 to 1.151 and the smallest 0.909 to 0.996 of each sample's
 and the body +514 ppm/C, so the string's TC rose from about 310 to 460 ppm/C when the head
 share fell. The OTA's offset was set to cancel the old string TC, and fs_drift went from 0.45
 to 0.47% up to 0.93 to 1.03% at the three corners (`signoff sim signoff/niatrim.toml fs_drift`).
-That is still inside the 1.5% stretch limit. A steeper offset slope in the OTA would bring it
-back, and is not done yet.
+That is still inside the 1.5% stretch limit. A steeper offset slope did not bring it back
+(section Full-scale drift).
 
-**Search out of range after the third fb finger.** The OTA's offset lifted fb by about 23 mV,
+**Search out of range with the drift term.** The OTA's offset lifted fb by about 23 mV,
 so the untrimmed full scale rose about 16%, the search codes moved from 29, 14 and 49 to about
 47, 31 and 63 (tt, ss, ff), and ff_1v98_70C ran out of range at code 63 (105 uA). The unit was
 raised to 1.218 kOhm at tt with the trim law kept at R = Ru (86 + t). The searches now end at
@@ -259,10 +259,14 @@ code 3, ref_tc reads 18.4 to 21.4 ppm/C as before, and fs_drift reads 0.45 to 0.
 rest is the bow of the string's TC and of the offset (`signoff sim` of fs_drift and ref_tc at
 the three corners, before the string was rescaled).
 
-**Search out of range with the drift term.** The offset raises the untrimmed full scale by
-about 16%, so the search ended at codes 47, 31 and 63 at tt, ss and ff, and at ff_1v98_70C
-the full scale stayed at 105.1 uA on code 63 (`signoff sim ... fs_drift`). The string was
-rescaled for the term (section V-to-I converter).
+**A wider finger ratio bowed more.** With the larger unit the string's TC rose to about
+460 ppm/C and fs_drift to 0.93 to 1.03% (section V-to-I converter). Five fb fingers against
+three on vref, two of them switched, gave 1.08, 1.18 and 0.99% at tt, ss and ff, worse than
+three against two (`signoff sim signoff/niatrim.toml fs_drift` at the three corners). At tt
+the offset read 27.1, 29.2 and 31.1 mV at 0, 27 and 70 C, so its slope fell from 79 uV/C
+below 27 C to 43 uV/C above, while the string's rose from 427 to 499 ppm/C. The full scale
+then bows about 1% between the middle and the hot end whatever the ratio, and a larger ratio
+only steepens the cold half. Three against two is kept.
 
 ## Comparator
 

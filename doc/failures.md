@@ -264,9 +264,9 @@ the three corners, before the string was rescaled).
 three on vref, two of them switched, gave 1.08, 1.18 and 0.99% at tt, ss and ff, worse than
 three against two (`signoff sim signoff/niatrim.toml fs_drift` at the three corners). At tt
 the offset read 27.1, 29.2 and 31.1 mV at 0, 27 and 70 C, so its slope fell from 79 uV/C
-below 27 C to 43 uV/C above, while the string's rose from 427 to 499 ppm/C. The full scale
-then bows about 1% between the middle and the hot end whatever the ratio, and a larger ratio
-only steepens the cold half. Three against two is kept.
+below 27 C to 43 uV/C above, while the string's rose from 427 to 499 ppm/C. With five
+against three the full scale still fell 1.06% from 27 to 70 C and rose 0.18% from 0 to 27 C,
+so the larger ratio mostly steepened the cold half. Three against two is kept.
 
 ## Comparator
 

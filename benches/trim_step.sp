@@ -1,18 +1,18 @@
 * Niatrim trim string steps over 64 codes
-.include netlist/vref.spice
 
 * supply behind the tester's 1 ohm
 vsupply supply 0 dc {vdd}
 rsupply supply vdd 1
 
-* static pins through 1 kOhm, TC code 3, obs low
-vtc2 tc2_src 0 0
-vtc1 tc1_src 0 {vdd}
-vtc0 tc0_src 0 {vdd}
+* follower gate through 1 kOhm
+* 0.78 V puts fb near 0.17 V, where the V-to-I loop holds it, so the switches see their
+* own gate drive. The string needs no loop around it, and each code solves in a fraction
+* of the loop's time.
+vgate gate_src 0 0.78
+rgate gate_src gate 1k
+
+* obs low through 1 kOhm
 vobs obs_src 0 0
-rtc2 tc2_src tc2 1k
-rtc1 tc1_src tc1 1k
-rtc0 tc0_src tc0 1k
 robs obs_src obs 1k
 
 * trim pins through 1 kOhm
@@ -29,25 +29,15 @@ rt2 t2_src t2 1k
 rt1 t1_src t1 1k
 rt0 t0_src t0 1k
 
-* blocks
-xvref vdd 0 vref vbp tc2 tc1 tc0 vref
-xota vdd 0 vref fb gate vbp obs ota
+* V-to-I converter, follower drain sensed at the supply
 xvtoi vdd 0 gate fb drain rep obs t5 t4 t3 t2 t1 t0 vtoi
-
-* mirror input, sensed
-* The mirror outputs are held near their voltages on the chip with the replica off,
-* because the cascoded outputs do not reach back to the input.
-vsense mirror_in drain 0
-xmirror vdd 0 mirror_in odac orep 0 pmirror
-vodac odac 0 0.9
-vorep orep 0 {vtrimref}
+vsense vdd drain 0
 
 * rep pad
 rext rep 0 {rext}
-cprobe rep 0 20p
 
 .control
-save v(vdd) v(vref) v(fb) i(vsense) v(xvtoi.seg5) v(xvtoi.seg4) v(xvtoi.seg3) v(xvtoi.seg2) v(xvtoi.seg1) v(xvtoi.seg0)
+save v(vdd) v(fb) i(vsense) v(xvtoi.seg5) v(xvtoi.seg4) v(xvtoi.seg3) v(xvtoi.seg2) v(xvtoi.seg1) v(xvtoi.seg0)
 
 * take the logic level from the supply
 op
@@ -67,7 +57,6 @@ let seg2 = vector(64)
 let seg1 = vector(64)
 let seg0 = vector(64)
 let current = vector(64)
-let reference = vector(64)
 setscale code
 
 * solve each trim code at its operating point
@@ -97,7 +86,6 @@ while trim < 64
   let seg1[trim] = {$solved}.v(xvtoi.seg1)
   let seg0[trim] = {$solved}.v(xvtoi.seg0)
   let current[trim] = {$solved}.vsense#branch
-  let reference[trim] = {$solved}.v(vref)
   let resistance[trim] = fb[trim]/current[trim]
   let trim = trim + 1
 end
@@ -107,6 +95,6 @@ echo "trim_step: writing trim_string.txt"
 set wr_singlescale
 set wr_vecnames
 set numdgt = 10
-wrdata trim_string.txt resistance fb seg5 seg4 seg3 seg2 seg1 seg0 current reference
+wrdata trim_string.txt resistance fb seg5 seg4 seg3 seg2 seg1 seg0 current
 .endc
 .end

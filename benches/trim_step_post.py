@@ -24,12 +24,12 @@ def main():
         return 1
     print(f"trim_step_post: read {len(table['code'])} codes from {path}", file=sys.stderr)
 
-    # refuse a dead loop at any code
+    # refuse a dead follower at any code
     dead = dead_codes(table)
     if dead:
         code = dead[0]
-        print(f"trim_step_post: dead loop at {len(dead)} codes, first at code {code} "
-              f"(vref {table['reference'][code]:.4f} V, "
+        print(f"trim_step_post: dead follower at {len(dead)} codes, first at code {code} "
+              f"(fb {table['fb'][code]:.4f} V, "
               f"string {table['current'][code] * 1e6:.3f} uA)", file=sys.stderr)
         return 1
 

@@ -7,7 +7,7 @@ from meas.inl import dnl
 CODES = 64
 BITS = 6
 COLUMNS = ["code", "resistance", "fb", "seg5", "seg4", "seg3", "seg2", "seg1", "seg0",
-           "current", "reference"]
+           "current"]
 
 
 def read_table(path):
@@ -47,13 +47,13 @@ def steps(resistances):
     return [1 + error for error in dnl(resistances, BITS)]
 
 
-def dead_codes(table, vref_window=(0.05, 0.35), current_window=(0.3e-6, 6e-6)):
-    """Codes where vref or the string current leaves its window."""
+def dead_codes(table, fb_window=(0.05, 0.35), current_window=(0.3e-6, 6e-6)):
+    """Codes where fb or the string current leaves its window."""
     dead = []
     for code in range(len(table["code"])):
-        vref = table["reference"][code]
+        fb = table["fb"][code]
         current = table["current"][code]
-        if not (vref_window[0] <= vref <= vref_window[1]
+        if not (fb_window[0] <= fb <= fb_window[1]
                 and current_window[0] <= current <= current_window[1]):
             dead.append(code)
     return dead

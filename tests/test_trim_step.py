@@ -135,7 +135,7 @@ class PostScript(unittest.TestCase):
         self.assertAlmostEqual(float(figures["unit_ohm"]), 1000, places=2)
         self.assertAlmostEqual(float(figures["segment5_ohm"]), 32000, places=2)
 
-    def test_dead_loop_prints_nothing(self):
+    def test_dead_follower_prints_nothing(self):
         result = run_post("trim_step_dead.txt")
         self.assertNotEqual(result.returncode, 0)
         self.assertEqual(result.stdout, "")

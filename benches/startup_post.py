@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Start-up settling against the DC solution."""
+import argparse
 import os
 import pathlib
 import re
@@ -41,10 +42,15 @@ def waveform(path):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Start-up settling against the DC solution.")
+    parser.add_argument("--start", metavar="NAME",
+                        help="count from the time in us that the deck printed as NAME")
+    arguments = parser.parse_args()
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     log = (folder / "run.log").read_text()
     vref_dc = expectation(log, "vref_dc_v")
     iout_dc = expectation(log, "iout_dc_ua")
+    start = expectation(log, arguments.start) * 1e-6 if arguments.start else 0.0
 
     # Untrimmed, the full scale lies within 0.7 to 1.4 of 100 uA, so that is the live window.
     print("checking the DC solution is live", flush=True)
@@ -53,6 +59,14 @@ def main():
 
     print("measuring settling to 1 %", flush=True)
     times, vrefs, currents = waveform(folder / "startup_wave.txt")
+
+    # keep the record from the start time on
+    if not times[0] <= start < times[-1]:
+        sys.exit(f"startup: start {start * 1e6:.3f} us lies outside the record")
+    kept = [index for index, time in enumerate(times) if time >= start]
+    times = [times[index] - start for index in kept]
+    vrefs = [vrefs[index] for index in kept]
+    currents = [currents[index] for index in kept]
     try:
         vref_settle = settle_time(times, vrefs, vref_dc, TOLERANCE)
         iout_settle = settle_time(times, currents, iout_dc, TOLERANCE)

@@ -41,8 +41,7 @@ leaks 23 pA at ff, 1.98 V, 70 C, 0.03% of the branch.
 **The start-up capacitor fault was not caught.** With the hold capacitor removed
 (tests/faults/no_startup_cap.patch) the detector alone started the core from a 10 us ramp in
 24.4 to 40.0 us at every corner and both temperature ends (the runs of the start-up section
-below), because it drove kick itself. The detector now drains to vss, and the fault is aimed
-at the startup_fast row.
+below), so the startup row could not see the fault. It is aimed at the startup_dip row now.
 
 **Full scale moved 8%/V with the supply.** fs_line gave 7.98 %/V at tt with the first core.
 A run of the reference alone traced about 5 %/V to DIBL in M1, whose drain sat on vbp and so
@@ -79,7 +78,7 @@ and takes M1 at its cascoded Vds of 0.17 V. It gives 5.60, 5.82 and 5.50 (`make 
 
 ## Start-up
 
-**The hold capacitor had no job that a row could see.** The start-up was run with and without
+**The start-up with and without the hold capacitor.** The start-up was run with and without
 the hold capacitor (a patched copy of netlist/vref_startup.spice) from 100 ns, 10 us and 1 ms
 supply ramps and after the power-on reset's two dips, at the three corners and at 0 and 70 C.
 Each figure is the settling time of vref and of iout to within 1% of the deck's own DC
@@ -87,10 +86,11 @@ solution, as benches/startup_post.py measures it. Ramps are counted from the sta
 ramp and dips from the supply's return, and every run lasts 300 us past that point. The decks
 were copies of benches/startup.sp with the supply ramp or the dip of benches/por_dip.spice,
 run through `signoff sim` at tt_1v80_27C, ss_1v62_0C and ff_1v98_70C with `--at temp=0,70`.
-The detector then drained into kick, where its few femtofarads charged within microseconds,
-so it fired the injector as fast as the capacitor did. The largest gap was a factor of 2.0
-after the 1 us dip to 0 V (23.5 against 11.7 us at ss_1v62_0C, 70 C), too small for a limit
-that the design meets with margin and the fault breaks.
+The detector drains into kick, where its few femtofarads charge within microseconds, so on a
+ramp it fires the injector about as fast as the capacitor does. Taken over vref and iout
+together the largest gap is a factor of 2.0, after the 1 us dip to 0 V (23.5 against 11.7 us
+at ss_1v62_0C, 70 C). On vref alone the same dip separates the two by 1.5 to 8 times, which
+the last note of this section turns into a row.
 
 | Case | Corner | Temperature | With capacitor, vref / iout (us) | Without capacitor, vref / iout (us) |
 |---|---|---|---|---|
@@ -125,20 +125,20 @@ that the design meets with margin and the fault breaks.
 | dip to 0.7 V, 20 us | ff_1v98_70C | 0 C | 6.5 / 8.2 | 13.7 / 14.2 |
 | dip to 0.7 V, 20 us | ff_1v98_70C | 70 C | 9.6 / 10.2 | 17.2 / 17.7 |
 
-**Detector moved from kick to vss.** The detector's drain now goes to vss, so in the dead state
-it only draws its own current from vbp through M5, which M4 copies into vg. That keeps the
-dead state from being a DC solution, but the loop then grows slowly from a seed of a few
-nanoamps, and the capacitor alone fires the injector on a ramp. With vbp pinned at vdd and vg
-and vref at 0 V the pin still supplies 1.6 uA (ss_1v62_0C, 0 C) to 4.7 uA (ff_1v98_70C, 0 C),
+**Detector moved from kick to vss.** In a first redesign the detector's drain went to vss, so
+in the dead state it drew only its own current from vbp through M5, which M4 copies into vg. That kept the
+dead state from being a DC solution, but the loop then grew slowly from a seed of a few
+nanoamps, and the capacitor alone fired the injector on a ramp. With vbp pinned at vdd and vg
+and vref at 0 V the pin still supplied 1.6 uA (ss_1v62_0C, 0 C) to 4.7 uA (ff_1v98_70C, 0 C),
 all of it through the detector, from `.op` runs of the reference beside the live top with
 `--schematic` at the three corners and 0 and 70 C. In the same runs the running detector
-passes 11.6 pA and the injector 1.6 pA at ff_1v98_70C, 70 C, as before. With the capacitor
-no case below is more than 0.1 us slower than before. Without it the core no longer starts
-within the run at most cases, and where it does start it takes 17 to 243 us (980 to
+passed 11.6 pA and the injector 1.6 pA at ff_1v98_70C, 70 C, as before. With the capacitor
+no case below was more than 0.1 us slower than before. Without it the core no longer started
+within the run at most cases, and where it did start it took 17 to 243 us (980 to
 1115 us from the start of the 1 ms ramp). A 3 ms run from
 the 10 us ramp without the capacitor settled in 81 to 1542 us at five of the six cases and
-was still rising at ss_1v62_0C, 0 C, with iout at 53 uA, so the detector alone is slow but
-still starts the core. The table comes from the same decks and runs as the one above.
+was still rising at ss_1v62_0C, 0 C, with iout at 53 uA, so the detector alone was slow but
+still started the core. The table comes from the same decks and runs as the one above.
 
 | Case | Corner | Temperature | With capacitor, vref / iout (us) | Without capacitor, vref / iout (us) |
 |---|---|---|---|---|
@@ -173,12 +173,25 @@ still starts the core. The table comes from the same decks and runs as the one a
 | dip to 0.7 V, 20 us | ff_1v98_70C | 0 C | 6.5 / 8.2 | 242.8 / 243.3 |
 | dip to 0.7 V, 20 us | ff_1v98_70C | 70 C | 9.6 / 10.2 | 17.2 / 17.7 |
 
-The fastest ramp shows the capacitor's job most clearly and runs in about 12 s of CPU, so it
-became the startup_fast row (100 ns ramp, 100 us run, at most 30 us at every corner and both
-temperature ends). `signoff sim signoff/niatrim.toml startup_fast` at the three corners gives
-10.0 to 15.2 us with the capacitor. On a copy patched with tests/faults/no_startup_cap.patch
-the core does not settle within the run at five of the six cases, and takes 72.2 us at
-ff_1v98_70C, 70 C.
+The same redesign made the operating point hard to find. Without the detector's pull on kick,
+gmin and source stepping failed at some mismatch samples and ngspice fell back to a 10 us
+transient from a supply step, which left the core dead. fs_line read a dead circuit (vref
+-0.21 V) at ss_1v62_0C sample 2 and ff_1v98_70C sample 3 (`signoff sim signoff/niatrim.toml
+fs_line` with five samples at the three corners), and on the patched copy the startup_fast
+deck's own operating point was dead at tt_1v80_27C, 0 C. Every bench that starts from an
+operating point would then depend on the solver's path, which is the failure that the
+detector exists to prevent, so the detector drains into kick again.
+
+**The capacitor's job is the restart after a short dip.** In the first table the widest gap is
+the 1 us dip to 0 V. Probes of vref, vbp, vg and kick at ss_1v62_0C, 70 C show why. Without
+the capacitor the core comes back at once on the charge that its nodes still hold, but below
+its operating point (vref at 0.13 V, 5 us after the return), and its nanoamp branch creeps back
+over tens of microseconds. With the capacitor kick jumps to 1.29 V on the supply's return,
+the injector pulls vbp to 0.31 V, and the burst brings vref back within 1% in 2.7 us. The
+startup_dip row holds this at 10 us from the supply's return at every corner and both
+temperature ends. `signoff sim signoff/niatrim.toml startup_dip` at the three corners gives
+1.80 to 6.96 us with the capacitor, and 10.49 to 22.95 us on a copy patched with
+tests/faults/no_startup_cap.patch, so the fault fails the row at all six cases.
 
 ## Layout
 

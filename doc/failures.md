@@ -89,7 +89,7 @@ run through `signoff sim` at tt_1v80_27C, ss_1v62_0C and ff_1v98_70C with `--at 
 The detector drains into kick, where its few femtofarads charge within microseconds, so on a
 ramp it fires the injector about as fast as the capacitor does. Taken over vref and iout
 together the largest gap is a factor of 2.0, after the 1 us dip to 0 V (23.5 against 11.7 us
-at ss_1v62_0C, 70 C). On vref alone the same dip separates the two by 1.5 to 8 times, which
+at ss_1v62_0C, 70 C). On vref alone the same dip separates the two by 2.4 to 8.5 times, which
 the last note of this section turns into a row.
 
 | Case | Corner | Temperature | With capacitor, vref / iout (us) | Without capacitor, vref / iout (us) |
@@ -498,3 +498,10 @@ time. The ten samples at tt_1v80_27C agree with the transient bench within 0.000
 **Start-up bench steps held at 20 ns.** The 300 us start-up transient ran with a 20 ns step
 limit, so each run took about a minute. The limit is 200 ns now, which moves settle_us by
 0.1 to 0.3 us at tt_1v80_27C (`signoff sim`) and takes a quarter of the time.
+
+**KLU returned wrong operating points.** With `klu` in the simulator options the whole-top
+operating points and the trim search ran about a quarter faster at tt_1v80_27C with the same
+figures, but the model bench's loop deck read a string current of -0.03 to 2.27 uA at 27 C
+over the TC codes, where the default solver reads 1.12 to 1.24 uA (`signoff sim
+signoff/niatrim.toml model` and a rerun of the same deck without `klu`). The configurations
+keep the default solver.

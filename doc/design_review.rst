@@ -357,3 +357,66 @@ switch open where it conducts. In the trim search, rep settles with a time const
 early steps and a few microvolts on the last bits, where the decisions are close. The strobe
 dips rep by 0.43 to 0.53 mV, as cmp_kickback gives. Neither was changed.
 
+
+String, drift term and start-up
+-------------------------------
+
+Three findings of the review of the complete circuit were closed together, because the string
+and the drift term share the V-to-I loop and the start-up shares the reference. The runs are
+named in each row, and every row under "Covered by" is judged in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P2
+     - The string's unit (res_high_po 0.69/1.12 um, 39% of it head) had about 3.3% random
+       sigma, so the 31 to 32 step, where 63 units change, had a sigma near 0.27 steps, and
+       the 46 Ohm switches added up to four more switch resistances to it.
+     - serious
+     - Units of 2.5/8.13 um, identical in the fixed part and every segment (head 11% of the
+       unit, about 0.59% sigma from the kit's terms), and switches of 60/0.15 um (15 Ohm,
+       1.2% of a unit, at ss, 1.62 V, 0 C). Over 20 samples at tt_1v80_27C the largest step
+       is 1.011 to 1.138 and the smallest 0.908 to 0.996 of each sample's mean step
+       (`signoff sim signoff/niatrim.toml trim_step --samples 20`).
+     - trim_step_max (at most 1.3) and trim_step_min (at least 0.7), 20 samples at tt. The
+       yield record draws the string's segments with the unit sigma of the same 20 samples
+   * - P6, Q1
+     - fs_drift read 2.09 to 2.15%, because a flat Vref leaves the string's TC in the full
+       scale. A drift term in series with Vref moves the tester's TC pick, which reads fb on
+       rep in obs mode: a fixed third fb finger in the OTA made every corner pick TC code 0
+       and fs_drift read 0.81 to 1.00% with Vref near 140 ppm/C.
+     - serious
+     - The OTA's input pair has three fb fingers against two on vref, and the third finger's
+       gate is tied to vdd while obs_gated is high, so fb equals vref in obs mode and rises
+       with temperature otherwise (about 23 mV at tt, 21.4 to 25.2 mV over 0 to 70 C). The
+       pick stays on code 3 and ref_tc on 18.4 to 21.4 ppm/C. Five fingers against three
+       bowed more and was not kept (doc/failures.md, Full-scale drift).
+     - fs_drift (stretch) and ref_tc at every corner, fs_trimmed_obs_high, model_agreement
+   * - R1 (again)
+     - The drift term raised the untrimmed full scale about 16%, so the search ended on
+       code 63 at 105.1 uA at ff_1v98_70C.
+     - serious
+     - Ru raised to 1.218 kOhm at tt with the law R = Ru(86 + t) kept. The trim range gives
+       at least 116.0 uA at t = 0 and at most 91.7 uA at t = 63 over the seven corners and
+       crossings (`signoff sim runs/crossings.toml trim_range`).
+     - fs_trimmed at every corner, ``make crossings``
+   * - P5
+     - On a first ramp the dead-state detector started the core about as fast as the hold
+       capacitor, so no_startup_cap could not be caught. Moving the detector's drain to vss
+       gave the capacitor the starting, but left the operating point hard to find, and
+       fs_line read dead circuits at two mismatch samples.
+     - serious
+     - The detector drains into kick again. The capacitor's job is the restart after a short
+       dip to 0 V, where the core comes back below its operating point on its nodes' own
+       charge and creeps back without the injector. With the capacitor vref is back within
+       1% in 1.80 to 6.96 us of the supply's return, and without it in 10.49 to 22.95 us
+       (`signoff sim signoff/niatrim.toml startup_dip` at the three corners, 0 and 70 C, on
+       the design and on a patched copy).
+     - startup_dip (at most 10 us) at every corner and both temperature ends, and the fault
+       no_startup_cap aimed at it

@@ -109,8 +109,9 @@ You need the machine's EDA tools on PATH (ngspice 45, Verilator, Icarus Verilog 
 OpenROAD, Magic, Netgen, KLayout), OpenROAD-flow-scripts under `$FLOW_HOME` (default
 /opt/orfs/flow), the sky130A PDK under `$PDK_ROOT`, Python 3.11, a Python with the klayout
 module in `$PYTHON_EXE` (default /opt/eda/bin/python3) and `signoff`, the project's sign-off
-command. tools/plot_datasheet.py and tools/records_plot.py also need matplotlib. Two commands
-cover normal use:
+command. The plotting targets (`make datasheet-plots`, `make model-inl`, `make model-yield`)
+install matplotlib from PyPI into build/plot-env themselves, because the machine lacks it. Two
+commands cover normal use:
 
 | Command | What it does |
 |---|---|
@@ -129,6 +130,7 @@ Other targets serve the parts one at a time.
 | `make size-ref` | the zero-TC sizing script at tt, ss and ff |
 | `make model-corners`, `make model-spread` | refit the model at the three corners and the mismatch spreads into model/params/ (about 16 minutes) |
 | `make model-inl`, `make model-yield` | the 1000-draw INL and 10,000-part yield records on the model, into doc/records/ and doc/img/ |
+| `make datasheet-plots` | simulates the datasheet's curves and redraws them into doc/img/ (about 10 minutes) |
 
 `make crossings` runs the shortest bench of each block, the trim range, the loop margins and
 the reset dips at the corners and at the crossings of process, supply and passives

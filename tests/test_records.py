@@ -321,7 +321,7 @@ def trim_step_runs(folder, cases):
         run = os.path.join(folder, "spec", "trim_step", f"tt_1v80_27C_sample_{index}")
         os.makedirs(run)
         shutil.copy(os.path.join(CASES, f"records_trim_step_{case}.txt"),
-                    os.path.join(run, "run.log"))
+                    os.path.join(run, "post.log"))
     return folder
 
 
@@ -363,6 +363,15 @@ class StringSpread(unittest.TestCase):
             with self.assertRaises(SystemExit):
                 records_spread.string_spread(trim_step_runs(folder, ["ideal", "heavy"]), 3)
         with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(SystemExit):
+                records_spread.string_spread(folder, 2)
+
+        # figures in the deck's log alone, where the post script never ran
+        print("checking that a trim_step sample without its post log fails", flush=True)
+        with tempfile.TemporaryDirectory() as folder:
+            trim_step_runs(folder, ["ideal", "heavy"])
+            run = os.path.join(folder, "spec", "trim_step", "tt_1v80_27C_sample_2")
+            os.rename(os.path.join(run, "post.log"), os.path.join(run, "run.log"))
             with self.assertRaises(SystemExit):
                 records_spread.string_spread(folder, 2)
 

@@ -41,11 +41,11 @@ def sample_folders(out, bench, count):
     return [samples[index] for index in sorted(samples)]
 
 
-def read_figures(folder, names):
+def read_figures(folder, names, log="run.log"):
     """Figures printed once each as `name = value` in a run's log."""
-    path = folder / "run.log"
+    path = folder / log
     if not path.is_file():
-        fail(f"no run.log in {folder}")
+        fail(f"no {log} in {folder}")
     found = {}
     for line in path.read_text(errors="replace").splitlines():
         match = FIGURE.match(line.strip())
@@ -150,8 +150,9 @@ def string_spread(out, count):
     units = []
     steps_max = []
     steps_min = []
+    # trim_step prints its figures from the post script
     for folder in sample_folders(out, "trim_step", count):
-        figures = read_figures(folder, names)
+        figures = read_figures(folder, names, log="post.log")
         segments = [figures[f"segment{segment}_ohm"] for segment in range(DAC_BITS)]
         if min(segments) <= 0 or figures["fixed_ohm"] <= 0 or figures["unit_ohm"] <= 0:
             fail(f"{folder}: a string resistance is not positive")

@@ -48,7 +48,7 @@ test: unit logic-check model-check signoff-run
 # shortest block benches at the corners and crossings, outside CI
 crossings: layout
 	@mkdir -p $(BUILD)
-	@for bench in trim_range loop_pm loop_pm_t0 loop_pm_t63 loop_pm_obs ref_tc ref_psrr startup dac_inl cmp_kickback por_dip_zero por_dip_low; do \
+	@for bench in trim_range loop_pm loop_pm_t0 loop_pm_t63 loop_pm_obs ref_tc ref_psrr startup startup_dip dac_inl cmp_kickback por_dip_zero por_dip_low; do \
 		echo "make: $$bench at the corners and crossings"; \
 		signoff sim runs/crossings.toml $$bench -j 2 --samples 0 --out $(BUILD)/crossings/$$bench \
 			> $(BUILD)/crossings_$$bench.log || exit 1; \

@@ -2,9 +2,12 @@
 
 Niatrim sinks a 6-bit programmable current of 100 uA full scale into a CML tail near 0.6 V. A
 two-threshold subthreshold reference (nfet_01v8_lvt against nfet_01v8) sets Vref, an OTA
-forces it across a res_high_po string R = Ru(86 + t) with Ru = 1.05 kOhm, and a cascoded
+forces it across a res_high_po string R = Ru(86 + t) with Ru = 1.218 kOhm, and a cascoded
 PMOS mirror copies the string current Iref into the DAC bias (12 Iref into a 9-unit diode)
-and into the replica (21 Iref). Full scale is 84 Iref and the replica a quarter of it.
+and into the replica (21 Iref). Full scale is 84 Iref and the replica a quarter of it. The
+OTA's input pair carries an offset that rises with temperature and cancels the string's
+temperature coefficient in the full scale, and obs mode switches it out, so the tester still
+reads Vref itself.
 
 The reference core (vref_core) is drawn, and every bench that includes it simulates its Magic
 extraction. The other blocks are simulated from their schematics with junction areas and
@@ -85,6 +88,14 @@ injects current into vbp until a copy of the branch current, sensed at vg, turns
 the dead state is not a DC solution. The new nets vcasc and vgate2 start with vbp, because M6
 shares its gate with M4 and M5.
 
+The start-up's MIM capacitor, from vdd to the injector's gate, lifts that gate with every rise
+of the supply. On a first ramp the dead-state detector starts the core about as fast, but
+after a short dip to 0 V the core comes back on the charge that its nodes still hold, below
+its operating point, and its nanoamp branch creeps back over tens of microseconds. The
+capacitor fires the injector on the supply's return, and vref is back within 1% in 1.80 to
+6.96 us at the three corners and both temperature ends, against 10.49 to 22.95 us without it
+(startup_dip, `signoff sim` of the design and of a copy without the capacitor).
+
 ### Sizing
 
 tools/size_ref.py extracts Vth(T), the current factor and eta of both flavours at the unit
@@ -147,21 +158,42 @@ The search keeps each bit while the replica across 32 kOhm is above 0.8 V, so it
 largest code whose full scale is still above 100 uA, within one step. The step is 1.16% of
 full scale at code 0 and 0.67% at code 63.
 
+The string has 149 identical res_high_po units of 2.5/8.13 um (1.218 kOhm at tt, heads
+included), 86 fixed and 63 in segments of 32, 16, 8, 4, 2 and 1, each segment shorted by an
+NMOS switch of 60/0.15 um (15 Ohm at ss, 1.62 V, 0 C) while its bit is low. The head is 11% of
+a unit, so a unit has about 0.59% random sigma from the kit's mismatch terms, and the 31 to 32
+step, where 63 units change, has about 0.05 steps. The trim_step row solves the 64 codes on
+the V-to-I converter alone at tt_1v80_27C, with its follower driven at the gate, and gives
+each step as a multiple of the sample's own mean step.
+
 | Corner | Full scale at t = 0 (at least 103 uA) | at t = 63 (at most 97 uA) | Trimmed code |
 |---|---|---|---|
-| tt_1v80_27C | 133.8 uA | 77.4 uA | 29 |
-| ss_1v62_0C | 117.4 uA | 67.9 uA | 14 |
-| ff_1v98_70C | 154.8 uA | 89.6 uA | 49 |
-| ss, 1.98 V, 0 C | 117.7 uA | 68.1 uA | |
-| ff, 1.62 V, 70 C | 154.5 uA | 89.5 uA | |
-| ss, 1.62 V, 0 C, resistors low | 154.4 uA | 89.4 uA | |
-| ff, 1.98 V, 70 C, resistors high | 117.7 uA | 68.1 uA | |
+| tt_1v80_27C | 134.5 uA | 77.7 uA | TRIM_TT |
+| ss_1v62_0C | 116.0 uA | 67.0 uA | TRIM_SS |
+| ff_1v98_70C | 158.7 uA | 91.7 uA | TRIM_FF |
+| ss, 1.98 V, 0 C | 116.2 uA | 67.1 uA | |
+| ff, 1.62 V, 70 C | 158.4 uA | 91.5 uA | |
+| ss, 1.62 V, 0 C, resistors low | 154.3 uA | 89.1 uA | |
+| ff, 1.98 V, 70 C, resistors high | 119.3 uA | 68.9 uA | |
 
 The trim range comes from `make crossings` (trim_range, operating points at each corner's own
 temperature with its chosen TC code), and the trimmed codes from the CI run at 27 C. The
-smallest margins are 14.4 uA at t = 0 (ss_1v62_0C) and 7.4 uA at t = 63 (ff_1v98_70C). The
-same run gives a loop phase margin of 74.1 to 77.3 deg over all seven cases at trim code 31,
-and 73.8 to 77.4 deg at codes 0 and 63 (loop_pm_t0 and loop_pm_t63).
+smallest margins are 13.0 uA at t = 0 (ss_1v62_0C) and 5.3 uA at t = 63 (ff_1v98_70C). The
+same run gives a loop phase margin of 69.9 to 73.7 deg over all seven cases at trim code 31,
+and 69.4 to 74.3 deg at codes 0 and 63 (loop_pm_t0 and loop_pm_t63).
+
+### Temperature term
+
+res_high_po's body has a temperature coefficient of +514 ppm/C and its head none in the kit's
+model, so the string rises about 450 ppm/C (the model bench's fit) and a flat Vref would leave
+the trimmed full scale falling with temperature (2.09 to 2.15% over 0 to 70 C before the term).
+The OTA's input pair has three fb fingers against two on vref. In weak inversion that gives an
+offset near n VT ln(3/2), which lifts fb by 21.4, 23.2 and 25.2 mV at 0, 27 and 70 C (the model
+bench's fit at tt), so fb rises with the string and the current stays nearly flat. The third
+finger's gate is tied to vdd while obs_gated is high, so in obs mode fb equals vref, the
+tester's TC pick still finds the flattest Vref (code 3 at every corner and crossing), and the
+reference rows are unchanged. The residue is a bow of about 1% between 27 and 70 C, where the
+offset's slope falls and the string's rises.
 
 ![Full scale against trim code at the three corners](img/fs_trim.png)
 
@@ -305,24 +337,23 @@ temperature coefficient, the same term that leaves the fs_drift stretch row unme
 corners and at four crossings, each at its own temperature, nominal with no mismatch. Its last
 run gave the figures below, and every one is inside its limit.
 
-| Case | ref_tc (ppm/C) | ref_psrr (dB) | startup (us) | loop_pm (deg) | loop_pm_obs (deg) | dac_inl (LSB) | kickback (mV) | por_dip_zero | por_dip_low |
-|---|---|---|---|---|---|---|---|---|---|
-| tt, 1.80 V, 27 C | 19.1 | 64.1 | 25.2 | 75.8 | 78.4 | 0.000 | 0.60 | 1.21 | 1.18 |
-| ss, 1.62 V, 0 C | 18.4 | 58.2 | 27.3 | 76.5 | 79.4 | 0.000 | 0.49 | 1.08 | 1.07 |
-| ff, 1.98 V, 70 C | 21.4 | 61.3 | 25.2 | 75.1 | 76.7 | 0.000 | 0.75 | 1.50 | 1.42 |
-| ss, 1.98 V, 0 C | 17.8 | 64.8 | 24.6 | 76.4 | 79.3 | 0.000 | 0.50 | 1.27 | 1.23 |
-| ff, 1.62 V, 70 C | 20.4 | 62.9 | 28.0 | 75.1 | 76.8 | 0.000 | 0.75 | 1.18 | 1.15 |
-| ss, 1.62 V, 0 C, resistors low | 18.4 | 58.2 | 28.4 | 74.0 | 77.2 | 0.000 | 0.61 | 1.09 | 1.07 |
-| ff, 1.98 V, 70 C, resistors high | 21.4 | 61.3 | 24.5 | 77.2 | 78.8 | 0.000 | 0.61 | 1.36 | 1.31 |
+| Case | ref_tc (ppm/C) | ref_psrr (dB) | startup (us) | startup_dip (us) | loop_pm (deg) | loop_pm_obs (deg) | dac_inl (LSB) | kickback (mV) | por_dip_zero | por_dip_low |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.80 V, 27 C | 19.1 | 64.1 | 25.1 | 3.6 | 72.0 | 76.9 | 0.000 | 0.60 | 1.21 | 1.18 |
+| ss, 1.62 V, 0 C | 18.4 | 58.2 | 27.3 | 2.0 | 72.7 | 78.0 | 0.000 | 0.49 | 1.08 | 1.07 |
+| ff, 1.98 V, 70 C | 21.4 | 61.3 | 25.2 | 7.0 | 71.2 | 75.1 | 0.000 | 0.75 | 1.50 | 1.42 |
+| ss, 1.98 V, 0 C | 17.8 | 64.8 | 24.5 | 2.1 | 72.6 | 77.9 | 0.000 | 0.50 | 1.27 | 1.23 |
+| ff, 1.62 V, 70 C | 20.4 | 62.9 | 28.3 | 5.9 | 71.2 | 75.2 | 0.000 | 0.75 | 1.18 | 1.15 |
+| ss, 1.62 V, 0 C, resistors low | 18.4 | 58.2 | 28.7 | 2.4 | 69.9 | 75.4 | 0.000 | 0.61 | 1.09 | 1.07 |
+| ff, 1.98 V, 70 C, resistors high | 21.4 | 61.3 | 24.2 | 7.2 | 73.7 | 77.6 | 0.000 | 0.61 | 1.36 | 1.31 |
 
 The TC code picked at every case is 3. The reference, start-up and loop figures come from the
 extracted vref_core with the other blocks on the schematic, and the DAC, comparator and reset
 figures from the schematic alone. The two reset columns are the hold after a dip as a multiple
-of the release time, each at the case's own temperature. The run took 30 minutes of wall time
-with two simulations at a time (54 CPU-minutes). The startup and dac_inl columns come from a
-later run of those two benches (`signoff sim runs/crossings.toml dac_inl startup`), after the
-INL bench moved to operating points and the start-up transient to 200 ns steps. Nominal INL
-with no mismatch is below 0.0001 LSB at every case.
+of the release time, each at the case's own temperature. The startup_dip column is the time
+for vref to come back within 1% after a 1 us dip to 0 V, from the supply's return. The run
+(`make crossings`, two simulations at a time) followed the string and drift changes, and
+nominal INL with no mismatch is below 0.0001 LSB at every case.
 
 ## Full-scale error budget
 

@@ -188,7 +188,7 @@ res_high_po's body has a temperature coefficient of +514 ppm/C and its head none
 model, so the string rises about 450 ppm/C (the model bench's fit) and a flat Vref would leave
 the trimmed full scale falling with temperature (2.09 to 2.15% over 0 to 70 C before the term).
 The OTA's input pair has three fb fingers against two on vref. In weak inversion that gives an
-offset near n VT ln(3/2), which lifts fb by 21.4, 23.2 and 25.2 mV at 0, 27 and 70 C (the model
+offset near n VT ln(3/2), which lifts fb by 21.3, 23.2 and 25.2 mV at 0, 27 and 70 C (the model
 bench's fit at tt), so fb rises with the string and the current stays nearly flat. The third
 finger's gate is tied to vdd while obs_gated is high, so in obs mode fb equals vref, the
 tester's TC pick still finds the flattest Vref (code 3 at every corner and crossing), and the
@@ -207,8 +207,8 @@ comparator by their equations, with every fitted quantity as a named real input.
 | Block | Equation |
 |---|---|
 | Reference | Vref = [dVth + s(T - 27) + c(T - 27)^2 + (eta + eta'(T - 27)) VT ln(K_unit (9 + tc))] (1 + line (vdd - Vfit)) |
-| Trim string | R(t) = (Ru (86 + t) + Rfix)(1 + tcR (T - 27)) + the on-resistance rsw_k of each switch whose bit is low |
-| V-to-I | Iref = (Vref + Vos,ota) / R(t) |
+| Trim string | R(t) = [Ru (86 (1 + e_fix) + the sum of 2^k (1 + e_k) over the set bits k) + Rfix](1 + tcR (T - 27) + tcR2 (T - 27)^2) + the on-resistance rsw_k of each switch whose bit is low |
+| V-to-I | Iref = (Vref + Vos,ota + Vdrift) / R(t), with Vdrift = d + d'(T - 27) + d''(T - 27)^2 while obs_gated is low and 0 while it is high |
 | Mirror and DAC | iout = Iref mirror_dac / dac_bias_units x the sum of (1 + e_u) over the units that code switches on |
 | Replica and obs | vrep = Iref mirror_rep rext while rep_en is high, Vfb rext / (rext + Ron,obs) in obs mode, otherwise 0 |
 | Comparator | cmp = (vrep + Vos,cmp > vtrimref), taken at the rising edge of cmp_clk and held |
@@ -217,16 +217,23 @@ Vfit is the supply of the corner that the parameters were fitted at. K_unit is 0
 geometry (one M1 unit against the two M3 units) and is not fitted,
 because a constant in ln K moves Vref exactly as the slope of dVth does. The unit errors e_u
 are zero unless a seeded draw of spread dac_sigma sets them, and a xorshift generator gives the
-same draw in Icarus and Verilator.
+same draw in Icarus and Verilator. The string's segment errors e_k and e_fix are drawn the
+same way from string_sigma, with a segment of n units taking string_sigma divided by the square
+root of n. Vdrift is a quadratic because n VT ln(3/2) with a fitted n missed the runs by up to
+1 mV and a straight line by 0.25 mV, and the string's TC has a quadratic term for the same
+reason.
 
 The model bench (benches/model.py, the command bench `model`) takes the parameters at each
 corner from block runs of its own, then compares the model with the whole analog top on
 transistors:
 
 1. The reference, OTA and V-to-I loop with the mirror input as load run at TC codes 0 to 7 at
-   0, 27 and 70 C, at 14 trim codes, at 1.62 and 1.98 V, and in obs mode into 32 kOhm. The
-   reference terms are fitted to fb, and Ru, Rfix and each switch are read from the string's
-   segment nodes at t = 0 and t = 63 and checked at the other trim codes.
+   0, 27 and 70 C, at 14 trim codes, at 1.62 and 1.98 V, over the eight bench temperatures at
+   TC code 3, in obs mode on the tester's meter at every TC code, and in obs mode into
+   32 kOhm. The reference terms are fitted to vref, the drift term and the string's TC to fb
+   and Iref over temperature with obs low, the base offset to fb with obs high, and Ru, Rfix
+   and each switch are read from the string's segment nodes at t = 0 and t = 63 and checked at
+   the other trim codes. The block TC code is picked from fb with obs high, as rep shows it.
 2. The mirror feeds the DAC at 0.6 V and the rep pad held at 0.8 V, which gives the mirror,
    replica and DAC ratios.
 3. The comparator is strobed 40 times while rep steps through vtrimref in 0.2 mV steps, which

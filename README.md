@@ -4,7 +4,9 @@ Niatrim is a trimmed bias-current DAC for SKY130. It sinks a 6-bit programmable 
 100 uA full scale (code 63) into a CML tail held near 0.6 V, from a 1.62 to 1.98 V supply over
 0 to 70 C. A two-threshold subthreshold MOS reference with a cascoded core sets about 0.145 V,
 an OTA forces it across a trimmed res_high_po string, and a cascoded PMOS mirror feeds a binary
-current-steering DAC of 63 cascoded units. At test, a successive-approximation search in
+current-steering DAC of 63 cascoded units. The OTA's input pair adds an offset that rises with
+temperature as the string does, so the trimmed full scale stays within about 1% over 0 to
+70 C, and obs mode switches it out. At test, a successive-approximation search in
 SystemVerilog sets the resistor trim by weighing a quarter-scale replica of the full scale,
 dropped across an off-chip 32 kOhm resistor, against a 0.8 V tester reference in a StrongARM
 comparator. In the field the trim codes come from static pins (fuses).

@@ -298,21 +298,18 @@ systematic offset is 4 to 5 uV, 0.003% of Vref.
 
 ### Records on the model
 
-The records below were made before the rep hold, the comparator's input pair and the obs
-resistor changed, and they were not rerun. Their comparator term (1.47 mV sigma) is larger
-than the 1.10 mV that the present pair gives over 10 samples at tt, and the obs resistor
-scales V(rep) alike at every TC code.
-
 `make model-corners` refits the model at the three corners into model/params/, and
 `make model-spread` fits the mismatch spreads from fixed-seed samples at tt_1v80_27C into
-model/params/spread.txt (about 16 minutes together). From those files `make model-inl` and
+model/params/spread.txt (about 20 minutes together). From those files `make model-inl` and
 `make model-yield` write doc/records/model_inl.txt and doc/records/model_yield.txt, which give
-every setting, seed and figure of their last run. None of these is part of CI.
+every setting, seed and figure of their last run. None of these is part of CI. The records
+below were made after the string, drift term and start-up changes, with the present
+comparator and obs resistor.
 
-The DAC unit sigma, 0.558% (95% interval 0.463 to 0.703%), is fitted to the bit weights of
+The DAC unit sigma, 0.559% (95% interval 0.463 to 0.704%), is fitted to the bit weights of
 10 dac_inl mismatch samples at tt. Over 1000 draws of the 63 units the worst endpoint INL of a
 draw has a mean of 0.032 LSB and a largest value of 0.080 LSB, and the worst DNL reaches
-0.134 LSB. At the upper end of the sigma interval the largest INL is 0.101 LSB. Every draw is
+0.135 LSB. At the upper end of the sigma interval the largest INL is 0.101 LSB. Every draw is
 within 0.7 LSB.
 
 ![Worst INL and DNL of 1000 DAC draws on the model](img/model_inl.png)
@@ -320,21 +317,22 @@ within 0.7 LSB.
 The yield run draws 10,000 parts. Process moves each parameter linearly from tt towards the
 ss or ff set, with a corner taken as 3 sigma and the resistor string drawn apart from the
 MOS terms. Mismatch adds the DAC units, the replica ratio (0.308%, 10 samples), the comparator
-offset (1.47 mV sigma, 10 samples) and Vref (2.39 mV sigma, 5 samples), each from fixed-seed
-transistor samples at tt. The
-string's segment mismatch, the OTA's offset spread, mismatch in K and the tester's tolerances
-are not drawn. Each part picks its TC code from V(rep) in obs mode and runs the search with
-rtl/sar_trim.sv at 27 C and 1.80 V.
+offset (1.10 mV sigma, 10 samples), Vref (2.39 mV sigma, 5 samples) and the trim string
+(0.608% a unit, 95% interval 0.533 to 0.709%, pooled from the segments of 20 trim_step
+samples), each from fixed-seed transistor samples at tt. The OTA's input offset mismatch, the
+trim switches' mismatch, mismatch in K and the tester's tolerances are not drawn. Each part
+picks its TC code from V(rep) in obs mode and runs the search with rtl/sar_trim.sv at 27 C
+and 1.80 V.
 
 | Full scale at code 63 | Yield, 96 to 104 uA | Mean | Sigma | Least | Greatest |
 |---|---|---|---|---|---|
-| Before trim, t = 31 | 60.0% | 98.84 uA | 4.44 uA | 85.14 uA | 118.62 uA |
-| After trim, 27 C, 1.80 V | 100% | 100.41 uA | 0.45 uA | 98.72 uA | 101.94 uA |
-| After trim, 0 to 70 C and 1.62 to 1.98 V, uniform | 100% | 100.15 uA | 0.77 uA | 97.71 uA | 102.53 uA |
+| Before trim, t = 31 | 57.6% | 99.23 uA | 4.85 uA | 84.70 uA | 120.39 uA |
+| After trim, 27 C, 1.80 V | 100% | 100.31 uA | 0.43 uA | 98.72 uA | 101.85 uA |
+| After trim, 0 to 70 C and 1.62 to 1.98 V, uniform | 100% | 100.09 uA | 0.52 uA | 97.98 uA | 101.85 uA |
 
 No part fails, so the failing fraction is below 0.03% at 95% confidence. The trim codes run
-from 13 to 53 and every part picks TC code 3. The spread in the field is mostly the string's
-temperature coefficient, the same term that leaves the fs_drift stretch row unmet.
+from 12 to 55 and every part picks TC code 3. With the drift term the field spread fell from
+0.77 to 0.52 uA sigma against the record made before it.
 
 ![Full scale after trim of 10,000 parts on the model](img/model_yield.png)
 

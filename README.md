@@ -46,16 +46,16 @@ occurred. The datasheet (doc/datasheet.md) gives every figure with its run.
 | ref_tc, core alone (signoff/vref_core.toml) | at most 200 ppm/C | 21.2 ppm/C | ff_1v98_70C | extracted core |
 | ref_tc_stretch | at most 100 ppm/C | 21.4 ppm/C | ff_1v98_70C | extracted core |
 | ref_psrr at 1 kHz | at least 20 dB | 58.2 dB | ss_1v62_0C | extracted core |
-| loop_pm | at least 55 deg | 75.1 deg | ff_1v98_70C | extracted core |
-| startup, 10 us ramp to within 1% | at most 100 us | 33.2 us | ss_1v62_0C, 70 C | extracted core |
+| loop_pm | at least 55 deg | 71.2 deg | ff_1v98_70C | extracted core |
+| startup, 10 us ramp to within 1% | at most 100 us | 33.8 us | ss_1v62_0C, 70 C | extracted core |
 | dac_inl, 10 samples a corner | at most 0.7 LSB | 0.054 LSB | ss_1v62_0C, sample 5 | schematic |
-| fs_trimmed_typ | 96 to 104 uA | 100.26 uA (code 29) | tt_1v80_27C | extracted core |
-| fs_trimmed | 96 to 104 uA | 100.24 to 100.42 uA | ss_1v62_0C (code 14) | extracted core |
-| fs_trimmed_mismatch, 5 samples | 96 to 104 uA | 99.75 to 100.63 uA | tt_1v80_27C, sample 2 | extracted core |
-| fs_drift (stretch) | at most 1.5% | 2.15%, not met | ss_1v62_0C | extracted core |
+| fs_trimmed_typ | 96 to 104 uA | 100.62 uA (code 29) | tt_1v80_27C | extracted core |
+| fs_trimmed | 96 to 104 uA | 99.85 to 100.62 uA | ss_1v62_0C (code 14) | extracted core |
+| fs_trimmed_mismatch, 5 samples | 96 to 104 uA | 99.72 to 100.53 uA | tt_1v80_27C, sample 1 | extracted core |
+| fs_drift (stretch) | at most 1.5% | 1.03% | ss_1v62_0C | extracted core |
 | supply_current, code 63, replica off | at most 300 uA | 18.7 uA | tt_1v80_27C | extracted core |
 | DRC (KLayout and Magic), LVS of vref_core | 0 errors, match | 0, match | | layout |
-| model_agreement, model against transistors | at most 2% | 0.0165% | ff_1v98_70C | model and extracted core |
+| model_agreement, model against transistors | at most 2% | 0.0103% | ff_1v98_70C | model and extracted core |
 | logic_bench, 63 cases around the model | 0 failures | 0 | | RTL and model |
 | logic_reset, outputs unknown after reset | 0 | 0 | | RTL and gates |
 | logic_route, routing violations | 0 | 0 | | routed |
@@ -66,18 +66,21 @@ The project adds rows of its own in signoff/niatrim.toml.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| fs_line_sensitivity, trimmed at 1.80 V, read at 1.62 and 1.98 V | at most 1 %/V | 0.544 %/V | ss_1v62_0C | extracted core |
-| fs_line_sensitivity_mismatch, 5 samples | at most 1 %/V | 0.531 %/V | tt_1v80_27C, sample 1 | extracted core |
-| fs_line_low, trimmed at 1.80 V, read at 1.62 V | 96 to 104 uA | 100.08 to 100.42 uA | ss_1v62_0C | extracted core |
-| fs_line_high, trimmed at 1.80 V, read at 1.98 V | 96 to 104 uA | 100.24 to 100.62 uA | ss_1v62_0C | extracted core |
-| fs_trimmed_obs_high, search with obs held high | 96 to 104 uA | 100.26 uA | tt_1v80_27C | extracted core |
+| fs_line_sensitivity, trimmed at 1.80 V, read at 1.62 and 1.98 V | at most 1 %/V | 0.440 %/V | ss_1v62_0C | extracted core |
+| fs_line_sensitivity_mismatch, 5 samples | at most 1 %/V | 0.418 %/V | tt_1v80_27C, sample 1 | extracted core |
+| fs_line_low, trimmed at 1.80 V, read at 1.62 V | 96 to 104 uA | 100.45 to 100.86 uA | ss_1v62_0C | extracted core |
+| fs_line_high, trimmed at 1.80 V, read at 1.98 V | 96 to 104 uA | 100.59 to 101.02 uA | ss_1v62_0C | extracted core |
+| fs_trimmed_obs_high, search with obs held high | 96 to 104 uA | 100.63 uA | tt_1v80_27C | extracted core |
 | trim_in_load, t follows trim_in before a search | 1 | 1 | tt_1v80_27C | extracted core |
+| trim_step_max, largest string step, 20 samples | at most 1.3 steps | 1.138 steps | tt_1v80_27C, sample 10 | schematic |
+| trim_step_min, smallest string step, 20 samples | at least 0.7 steps | 0.908 steps | tt_1v80_27C, sample 2 | schematic |
 | rep_match, replica against DAC, sigma of 10 samples | at most 1% | 0.32% | tt_1v80_27C | schematic |
 | cmp_offset, mean plus and minus 3 sigma of 10 samples | at most 6 mV | -3.19 to 3.39 mV | tt_1v80_27C | schematic |
 | cmp_kickback on rep, on-chip capacitance alone | at most 1 mV | 0.75 mV | ff_1v98_70C | schematic |
-| loop_pm_obs, obs high, 10 MOhm and 20 pF meter on rep | at least 55 deg | 76.7 deg | ff_1v98_70C | extracted core |
-| supply_current_code0, code 0, replica off | at most 300 uA | 117.3 uA | tt_1v80_27C | extracted core |
+| loop_pm_obs, obs high, 10 MOhm and 20 pF meter on rep | at least 55 deg | 75.1 deg | ff_1v98_70C | extracted core |
+| supply_current_code0, code 0, replica off | at most 300 uA | 117.7 uA | tt_1v80_27C | extracted core |
 | power_up_trim_in, rst_n tied high, logic started at ones | 1 | 1 | tt_1v80_27C | extracted core |
+| startup_dip, vref back within 1% after 1 us at 0 V, 0 and 70 C | at most 10 us | 6.96 us | ff_1v98_70C, 70 C | extracted core |
 | por_release, after a 10 us ramp, 0 and 70 C | at most 100 us | 15.07 us | ss_1v62_0C, 70 C | schematic |
 | por_steady, resets while the supply moves over 1.62 to 1.98 V | 0 | 0 | | schematic |
 | por_release_level, slow rise | at most 1.5 V | 1.370 V | ss_1v62_0C | schematic |
@@ -87,23 +90,26 @@ The project adds rows of its own in signoff/niatrim.toml.
 | por_dip_low, hold after 20 us at 0.7 V over the release time, 0 and 70 C | at least 1 | 1.068 | ss_1v62_0C, 0 C | schematic |
 | search_headroom, lowest mirror input during a search | at least 0.35 V | 0.478 V | ss_1v62_0C, 0 C | extracted core |
 
-Five planted faults are caught and one is not. ota_miller_to_vss (the OTA's Miller capacitor
-returned to vss) takes loop_pm to -32.6 to -42.1 deg, dac_bit5_half (DAC bit 5 typed out with
-16 units) takes fs_trimmed_typ to 74.79 uA and the model's full scale with it,
+The trim steps are the string's own, solved on the V-to-I converter alone, and each is given
+as a multiple of the sample's mean step (R(63) - R(0))/63. startup_dip shows the start-up
+capacitor's job: without it vref needs 10.5 to 22.9 us after the same dip.
+
+All six planted faults are caught. ota_miller_to_vss (the OTA's Miller capacitor returned to
+vss) takes loop_pm to -84.7 to -81.2 deg, dac_bit5_half (DAC bit 5 typed out with 16 units)
+takes fs_trimmed_typ to 75.07 uA and the model's full scale with it, no_startup_cap (the
+start-up's hold capacitor left out) takes startup_dip to 10.49 to 22.95 us,
 vref_core_fg0_no_lvtn (the lvtn implant left off one TC finger) fails LVS,
 sar_start_keeps_code (the search register not cleared at start) gives 656 logic bench
 failures, and por_stuck_released (the reset cell's output inverter driven from vss, so por_n
-never asserts) takes por_dip_zero to a hold ratio of 0.008 to 0.010. The start-up fault
-no_startup_cap is not caught, because the start-up still settles in 23.3 to 37.6 us without
-its hold capacitor. The verdicts of that run are SIGNOFF OPEN for niatrim, because that fault
-stands on the pending list (signoff/pending) beside the unmet fs_drift stretch row, and
-SIGNOFF PASS for vref_core.
+never asserts) takes por_dip_zero to a hold ratio of 0.008 to 0.010. The verdicts of that run
+are SIGNOFF PASS for niatrim and for vref_core, and the pending list (signoff/pending) is
+empty.
 
 Two records too long for CI run on the model and are committed with their run. Over 1000 DAC
 mismatch draws the worst INL is 0.080 LSB (doc/records/model_inl.txt). Over 10,000 parts drawn
-across process, supply, temperature and mismatch, every part trims to 96 to 104 uA, with
-98.72 to 101.94 uA at 27 C and 1.80 V and 97.71 to 102.53 uA over 0 to 70 C and 1.62 to
-1.98 V (doc/records/model_yield.txt).
+across process, supply, temperature and mismatch, the trim string's segments among them, every
+part trims to 96 to 104 uA, with 98.72 to 101.85 uA at 27 C and 1.80 V and 97.98 to 101.85 uA
+over 0 to 70 C and 1.62 to 1.98 V (doc/records/model_yield.txt).
 
 ## Getting started
 
@@ -134,8 +140,8 @@ Other targets serve the parts one at a time.
 | `make model-inl`, `make model-yield` | the 1000-draw INL and 10,000-part yield records on the model, into doc/records/ and doc/img/ |
 | `make datasheet-plots` | simulates the datasheet's curves and redraws them into doc/img/ (about 10 minutes) |
 
-`make crossings` runs the shortest bench of each block, the trim range, the loop margins and
-the reset dips at the corners and at the crossings of process, supply and passives
+`make crossings` runs the shortest bench of each block, the trim range, the loop margins, the
+start-up's restart after a dip and the reset dips at the corners and at the crossings of process, supply and passives
 (runs/crossings.toml). It takes about 30 minutes and is not part of CI. Its last results are in
 the datasheet. `make layout` writes build/gds/vref_core.gds, `make layout-image` redraws
 doc/img/vref_core_layout.png from it, and `make netlists` types out the DAC and V-to-I
@@ -161,7 +167,7 @@ row stands there.
 | c5..c0 | digital in | DAC code, static |
 | tc2..tc0 | digital in | reference TC code (fuses) |
 | trim_in[5:0] | digital in | magnitude code (fuses), used until a search has started since reset |
-| obs | digital in | test mode, joins fb to rep while rep_en is low |
+| obs | digital in | test mode, joins fb to rep and takes the OTA's drift offset out while rep_en is low |
 | rep | analog out | replica current, a quarter of full scale, into 32 kOhm while rep_en is high |
 | vtrimref | analog in | 0.8 V tester reference during the search |
 | clk, start | digital in | 1 MHz trim clock, search request |
@@ -198,19 +204,15 @@ power-up. The search ends about 270 us after power-up with done high, and trim[5
 
 `.ci/run` installs the Debian packages that it uses, checks the tools, and runs the README's
 two commands on its fresh clone, `make` and then `make test`. The last CI run, on an 8-core
-machine with a fresh clone of commit f0ad899 and an empty HOME, took 21.3 minutes of wall time
-(1277 s) and 133 CPU-minutes (7877 s of user and 79 s of system time). `make` took 162 s and
-`make test` 1111 s, of which `signoff run` spent 969 s on the rows of signoff/niatrim.toml,
-124 s on its planted faults and about 10 s on signoff/vref_core.toml. Its figures equal those
-of the runs on 02ff1be (24.1 minutes, 150 CPU-minutes) and 4f3bf29 (26.3 minutes,
-166 CPU-minutes), except por_trip_margin, which moved from 89.3 to 88.8 mV when por_steady
-stopped loading vbp with a copy of its own.
+machine with a fresh clone of commit 05eae72 beside a copy of shared/ and an empty HOME, took
+9.3 minutes of wall time (559 s) and 55 CPU-minutes (3205 s of user and 75 s of system time).
+`make` took 81 s and `make test` 476 s, of which `signoff run` spent 386 s on the rows of
+signoff/niatrim.toml, 74 s on its planted faults and about 9 s on signoff/vref_core.toml. The
+model records (`make model-yield`) ran on one core beside it for its first two minutes.
 
-The wall time is inside the 30 minutes that CI is held to, and the CPU time is not inside
-its 100 CPU-minutes. Part of the CPU time is contention, because a run slows down when eight
-run at once on this machine. The trim search at tt_1v80_27C takes about 122 s alone
-(`signoff sim` with one job), while the nine trim-search runs at the corners and samples took
-172 to 315 s each in the run on 4f3bf29. The whole-circuit transients dominate, with 2362 s
-of that run in the trim searches and 1544 s in fs_line. The run on cee4bf7, with the
-transient INL bench and 20 ns start-up steps, took 38.9 minutes and 209 CPU-minutes. CI has
-not been run on a 2-core machine.
+Both times are inside what CI is held to, 30 minutes of wall time and 100 CPU-minutes on
+8 cores. The run before it, on f0ad899, took 21.3 minutes and 133 CPU-minutes for less work,
+on a machine of the same kind, and the difference was not traced. Runs slow each other little
+here: eight copies of the fs_drift deck at once took 42 to 47 s each against 42 s for one
+alone. The trim searches and the model bench are the longest runs (about 70 s for one search
+at tt_1v80_27C with one job). CI has not been run on a 2-core machine.

@@ -48,8 +48,8 @@ First review
      - serious
      - The injector is held on until the sensed branch current turns it off, so the dead
        state is not a DC solution.
-     - liveness figures in every bench. The start-up capacitor fault patch is not caught
-       by the startup row yet and stands on the pending list
+     - liveness figures in every bench, and the start-up capacitor fault, which startup_dip
+       catches (P5 below)
    * - R6
      - Settling judged against the run's own final value passes a dead reference.
      - serious
@@ -232,8 +232,9 @@ with a loop gain of 0.16 to 0.21, and starts from 10 us, 100 ns and 1 ms ramps.
      - Vref rose about 5 % with the change, so code 63 gave 94.2 uA at ff_1v98_70C and up
        to 99.6 uA over five mismatch samples, against at most 97 uA.
      - minor
-     - Ru is 1.05 kOhm (res_high_po l = 1.12 um), which puts code 63 at 89.6 uA at
-       ff_1v98_70C and code 0 at 117.4 uA at ss_1v62_0C.
+     - Ru went to 1.05 kOhm (res_high_po l = 1.12 um), which put code 63 at 89.6 uA at
+       ff_1v98_70C and code 0 at 117.4 uA at ss_1v62_0C. It is 1.218 kOhm since the drift
+       term (R1 again, below).
      - trim_range in ``make crossings``, and fs_trimmed at ff_1v98_70C
    * - C2
      - The planned schematic had no wire loads while the core was still undrawn.

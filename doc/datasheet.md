@@ -25,29 +25,31 @@ last CI run of `signoff run signoff/niatrim.toml` and `signoff run signoff/vref_
 
 | Parameter | Conditions | Limit | Value | Source, run |
 |---|---|---|---|---|
-| Full scale after trim | 27 C, each corner | 96 to 104 uA | 100.24 to 100.42 uA | extracted core, CI |
-| Full scale after trim, mismatch | tt, 5 samples | 96 to 104 uA | 99.75 to 100.63 uA | extracted core, CI |
-| Full scale, trimmed at 1.80 V | 1.62 V and 1.98 V, 27 C | 96 to 104 uA | 100.08 to 100.62 uA | extracted core, CI |
-| Full-scale line sensitivity | 1.62 to 1.98 V, 27 C | at most 1 %/V | 0.44 to 0.54 %/V | extracted core, CI |
-| Full-scale line sensitivity, mismatch | tt, 5 samples | at most 1 %/V | 0.50 to 0.53 %/V | extracted core, CI |
-| Full-scale drift after trim | 0 to 70 C | at most 1.5% (stretch) | 2.09 to 2.15% | extracted core, CI |
+| Full scale after trim | 27 C, each corner | 96 to 104 uA | 99.85 to 100.62 uA | extracted core, CI |
+| Full scale after trim, mismatch | tt, 5 samples | 96 to 104 uA | 99.72 to 100.53 uA | extracted core, CI |
+| Full scale, trimmed at 1.80 V | 1.62 V and 1.98 V, 27 C | 96 to 104 uA | 100.45 to 101.02 uA | extracted core, CI |
+| Full-scale line sensitivity | 1.62 to 1.98 V, 27 C | at most 1 %/V | 0.38 to 0.44 %/V | extracted core, CI |
+| Full-scale line sensitivity, mismatch | tt, 5 samples | at most 1 %/V | 0.39 to 0.42 %/V | extracted core, CI |
+| Full-scale drift after trim | 0 to 70 C | at most 1.5% (stretch) | 0.93 to 1.03% | extracted core, CI |
 | Reference voltage | 27 C, chosen TC code | 0.12 to 0.20 V | 0.141 to 0.148 V | extracted core, CI |
 | Reference TC, box method | whole top, code picked from rep | at most 200 ppm/C | 18.4 to 21.4 ppm/C | extracted core, CI |
 | Reference TC, box method | core alone, code picked from vref | at most 200 ppm/C | 18.3 to 21.2 ppm/C | extracted core, CI |
 | Reference supply rejection | 1 kHz | at least 20 dB | 58.2 dB | extracted core, CI |
-| V-to-I loop phase margin | with mirror and DAC load | at least 55 deg | 75.1 deg | extracted core, CI |
-| V-to-I loop phase margin, obs mode | obs high, rep_en low, 10 MOhm and 20 pF meter on rep | at least 55 deg | 76.7 deg | extracted core, CI |
-| Start-up time to 1% | 10 us ramp, 0 and 70 C | at most 100 us | 20.8 to 33.2 us | extracted core, CI |
+| V-to-I loop phase margin | with mirror and DAC load | at least 55 deg | 71.2 deg | extracted core, CI |
+| V-to-I loop phase margin, obs mode | obs high, rep_en low, 10 MOhm and 20 pF meter on rep | at least 55 deg | 75.1 deg | extracted core, CI |
+| Start-up time to 1% | 10 us ramp, 0 and 70 C | at most 100 us | 20.8 to 33.8 us | extracted core, CI |
+| Reference restart to 1% | 1 us dip to 0 V, 100 ns edges, from the supply's return, 0 and 70 C | at most 10 us | 1.80 to 6.96 us | extracted core, CI |
+| Trim string steps | tt, 20 samples, in each sample's mean step | 0.7 to 1.3 | 0.908 to 1.138 | schematic, CI |
 | DAC INL | 10 samples a corner | at most 0.7 LSB | 0.054 LSB | schematic, CI |
 | Supply current | tt, code 63, replica off | at most 300 uA | 18.7 uA | extracted core, CI |
-| Supply current | tt, code 0, replica off | at most 300 uA | 117.3 uA | extracted core, CI |
+| Supply current | tt, code 0, replica off | at most 300 uA | 117.7 uA | extracted core, CI |
 | Replica against DAC | tt, 10 samples, sigma | at most 1% | 0.32% | schematic, CI |
 | Comparator offset | tt, 10 samples, mean and 3 sigma | at most 6 mV | -3.19 to 3.39 mV | schematic, CI |
 | Comparator kickback on rep | on-chip hold alone (49 pF at the low capacitor corner), no probe | at most 1 mV | 0.49 to 0.75 mV | schematic, CI |
 | Mirror input during a search | ss, 1.62 V, 0 C | at least 0.35 V | 0.478 V | extracted core, CI |
 | Core area | vref_core | | 2138 um2 | layout, `make layout` |
 | DRC (KLayout and Magic), LVS | vref_core | 0 errors, match | 0 errors, match | layout, CI |
-| Model against transistors | full scale at the model's codes, 27 C | at most 2% | 0.014 to 0.016% | model and extracted core, CI |
+| Model against transistors | full scale at the model's codes, 27 C | at most 2% | 0.0099 to 0.0103% | model and extracted core, CI |
 | Logic bench failures | 63 cases around the model | 0 | 0 | RTL and model, CI |
 | Power-up with rst_n tied high, logic started at ones | t against trim_in | equal | equal (21) | extracted core and RTL, CI |
 | Power-on reset release | 10 us ramp, 0 and 70 C | at most 100 us | 3.57 to 15.07 us | schematic, CI |
@@ -56,9 +58,9 @@ last CI run of `signoff run signoff/niatrim.toml` and `signoff run signoff/vref_
 | Routing violations | sky130hd, stock flow | 0 | 0 | routed, CI |
 | Worst setup slack | slow and fast, 5% derate | at least 0 | 4.28 ns | routed, CI |
 | Worst hold slack | slow and fast, 5% derate | at least 0 | 0.112 ns | routed, CI |
-| DAC INL, 1000 mismatch draws | tt, unit sigma 0.558% from 10 samples | at most 0.7 LSB | 0.080 LSB worst, 100% within | model, `make model-inl` |
-| Full scale after trim, 10,000 parts | 27 C, 1.80 V | 96 to 104 uA | 98.72 to 101.94 uA, yield 100% | model, `make model-yield` |
-| Full scale after trim, 10,000 parts | 0 to 70 C, 1.62 to 1.98 V | 96 to 104 uA | 97.71 to 102.53 uA, yield 100% | model, `make model-yield` |
+| DAC INL, 1000 mismatch draws | tt, unit sigma 0.559% from 10 samples | at most 0.7 LSB | 0.080 LSB worst, 100% within | model, `make model-inl` |
+| Full scale after trim, 10,000 parts | 27 C, 1.80 V | 96 to 104 uA | 98.72 to 101.85 uA, yield 100% | model, `make model-yield` |
+| Full scale after trim, 10,000 parts | 0 to 70 C, 1.62 to 1.98 V | 96 to 104 uA | 97.98 to 101.85 uA, yield 100% | model, `make model-yield` |
 
 ## Reference core
 
@@ -168,9 +170,9 @@ each step as a multiple of the sample's own mean step.
 
 | Corner | Full scale at t = 0 (at least 103 uA) | at t = 63 (at most 97 uA) | Trimmed code |
 |---|---|---|---|
-| tt_1v80_27C | 134.5 uA | 77.7 uA | TRIM_TT |
-| ss_1v62_0C | 116.0 uA | 67.0 uA | TRIM_SS |
-| ff_1v98_70C | 158.7 uA | 91.7 uA | TRIM_FF |
+| tt_1v80_27C | 134.5 uA | 77.7 uA | 29 |
+| ss_1v62_0C | 116.0 uA | 67.0 uA | 14 |
+| ff_1v98_70C | 158.7 uA | 91.7 uA | 51 |
 | ss, 1.98 V, 0 C | 116.2 uA | 67.1 uA | |
 | ff, 1.62 V, 70 C | 158.4 uA | 91.5 uA | |
 | ss, 1.62 V, 0 C, resistors low | 154.3 uA | 89.1 uA | |
@@ -258,12 +260,14 @@ and model/params/ from `make model-corners`).
 | dVth slope | -139.2 uV/C | -142.0 uV/C | -136.4 uV/C |
 | eta at 27 C | 1.196 | 1.191 | 1.200 |
 | Line term | 0.43 %/V | 0.46 %/V | 0.40 %/V |
-| Ru | 1053.2 Ohm | 1176.1 Ohm | 920.6 Ohm |
-| String TC | 323 ppm/C | 324 ppm/C | 321 ppm/C |
-| Switch on-resistance, t5 to t0 | 37.6 to 36.4 Ohm | 45.2 to 43.5 Ohm | 33.6 to 32.5 Ohm |
+| Ru | 1218.0 Ohm | 1378.9 Ohm | 1045.7 Ohm |
+| String TC, linear and quadratic | 453.5 ppm/C, 1.08 ppm/C2 | 454.1 ppm/C, 1.09 ppm/C2 | 452.3 ppm/C, 1.08 ppm/C2 |
+| Switch on-resistance, t5 to t0 | 12.5 to 12.4 Ohm | 15.0 to 14.8 Ohm | 11.2 to 11.1 Ohm |
 | odac and orep against the mirror input | 11.997, 20.996 | 11.996, 20.995 | 11.998, 20.996 |
 | DAC bias diode | 9.0005 units | 9.0004 units | 9.0005 units |
-| OTA offset | -4 uV | -4 uV | -5 uV |
+| OTA base offset, obs high | -4 uV | -4 uV | -5 uV |
+| Drift offset at 27 C | 23.19 mV | 23.22 mV | 23.17 mV |
+| Drift offset slope and curvature | 60.0 uV/C, -323 nV/C2 | 58.3 uV/C, -344 nV/C2 | 61.2 uV/C, -302 nV/C2 |
 | Comparator offset, no mismatch | 0.93 mV | 0.99 mV | 0.88 mV |
 | Obs path, switch and isolation resistor | 42.9 kOhm | 48.7 kOhm | 37.0 kOhm |
 
@@ -275,17 +279,18 @@ transistor TC is the reference and V-to-I loop over the eight bench temperatures
 
 | Figure | Source | tt_1v80_27C | ss_1v62_0C | ff_1v98_70C |
 |---|---|---|---|---|
-| Full scale before trim (t = 31) | model | 98.56 uA (-1.44%) | 85.89 uA (-14.11%) | 115.70 uA (+15.70%) |
-| Full scale before trim (t = 31) | transistors | 98.57 uA (-1.43%) | 85.90 uA (-14.10%) | 115.72 uA (+15.72%) |
-| Trim code | model, transistors | 29, 29 | 14, 14 | 49, 49 |
-| Full scale after trim | model | 100.24 uA (+0.24%) | 100.41 uA (+0.41%) | 100.22 uA (+0.22%) |
-| Full scale after trim | transistors | 100.26 uA (+0.26%) | 100.42 uA (+0.42%) | 100.24 uA (+0.24%) |
+| Full scale before trim (t = 31) | model | 98.90 uA (-1.10%) | 85.35 uA (-14.65%) | 117.78 uA (+17.78%) |
+| Full scale before trim (t = 31) | transistors | 98.91 uA (-1.09%) | 85.36 uA (-14.64%) | 117.79 uA (+17.79%) |
+| Trim code | model, transistors | 29, 29 | 13, 13 | 51, 51 |
+| Full scale after trim | model | 100.61 uA (+0.61%) | 100.85 uA (+0.84%) | 100.58 uA (+0.58%) |
+| Full scale after trim | transistors | 100.62 uA (+0.62%) | 100.86 uA (+0.86%) | 100.59 uA (+0.59%) |
 | Vref TC before TC trim (code 0) | model | 148.7 ppm/C | 158.1 ppm/C | 137.5 ppm/C |
 | Vref TC before TC trim (code 0) | transistors | 147.0 ppm/C | 156.4 ppm/C | 135.7 ppm/C |
 | Vref TC after TC trim (code 3) | model | 19.6 ppm/C | 19.1 ppm/C | 22.2 ppm/C |
 | Vref TC after TC trim (code 3) | transistors | 19.1 ppm/C | 18.4 ppm/C | 21.4 ppm/C |
-| Full-scale drift after trim, 0 to 70 C | model | 2.13% | 2.14% | 2.09% |
-| Model against transistors at the model's codes | fs_error_pct | 0.015% | 0.014% | 0.016% |
+| Full-scale drift after trim, 0 to 70 C | model | 0.98% | 1.03% | 0.93% |
+| Full-scale drift after trim, 0 to 70 C | transistors (fs_drift) | 0.97% | 1.03% | 0.93% |
+| Model against transistors at the model's codes | fs_error_pct | 0.0099% | 0.0100% | 0.0103% |
 
 Offsets before and after trim are the same, because the trim moves only the string. The
 comparator's offset is 0.88 to 0.99 mV without mismatch (model bench) and -3.19 to +3.39 mV
@@ -293,8 +298,9 @@ as mean and 3 sigma of 10 mismatch samples (cmp_offset), 0.42% of full scale. Th
 without mismatch was 0.10 to 0.15 mV with the earlier 5/1.5 um pair and 11.6 pF hold. The
 model bench reads both inputs at each strobe's edge, so rep's lag behind the hold does not
 enter it, and the runs did not separate the rise between the pair's dummies and the kickback
-on rep during the decision. The OTA's
-systematic offset is 4 to 5 uV, 0.003% of Vref.
+on rep during the decision. With obs high the OTA's
+systematic offset is 4 to 5 uV, 0.003% of Vref, and in normal operation the drift offset of
+about 23 mV adds to it on purpose (section Magnitude trim).
 
 ### Records on the model
 
@@ -367,18 +373,19 @@ because the code is fused at one supply and must serve the whole range.
 
 | Term | Budget | Measured | Run |
 |---|---|---|---|
-| Quantisation and the random terms together | | -0.25 to +1.22% from 100 uA | CI, fs_trimmed and fs_trimmed_mismatch |
+| Quantisation and the random terms together | | -0.28 to +0.62% from 100 uA | CI, fs_trimmed and fs_trimmed_mismatch |
 | Quantisation | one step, 0.67 to 1.16% | | |
 | Comparator offset, 3 sigma | 0.75% | 0.42% (3.39 mV of 800 mV, 10 samples) | CI, cmp_offset |
 | Kickback | 0.13% | 0.09% (0.75 mV) | CI, cmp_kickback |
+| Trim string steps, near mid-code | 0.3% | at most 0.14 of a step from the mean step (about 0.12% at code 32), 20 samples | CI, trim_step |
 | Replica against DAC | 1% | 0.32% sigma, mean -0.04% (tt, 10 samples) | `signoff sim`, rep_match bench and row |
-| Line sensitivity, 1.62 to 1.98 V | 0.18% (1 %/V over 0.18 V) | -0.11% to +0.09% | CI, fs_line |
+| Line sensitivity, 1.62 to 1.98 V | 0.18% (1 %/V over 0.18 V) | -0.08% to +0.08% | CI, fs_line |
 
 With the line term at its 0.18% the linear sum of the budget is 4.0%, at the limit, and
 3.3% with the random terms in quadrature and the line term added linearly. Before the
 reference was cascoded the line term alone was -1.6% to +1.4%. The rows that hold full scale
 at 1.62 and 1.98 V with the code trimmed at 1.80 V are met at every corner, with the largest
-error from 100 uA of 0.62% at ss, 1.98 V.
+error from 100 uA of 1.02% at ss, 1.98 V.
 
 ## DAC
 
@@ -512,16 +519,17 @@ each must fail its row. The faults run in CI after every row.
 
 | Fault | Slip | Row | Result in CI |
 |---|---|---|---|
-| ota_miller_to_vss | the OTA's Miller capacitor returned to vss | loop_pm | caught, -32.6 to -42.1 deg |
-| no_startup_cap | the start-up's hold capacitor left out | startup | not caught, settle_us 23.3 to 37.6 us |
-| dac_bit5_half | DAC bit 5 typed out with 16 units instead of 32 | fs_trimmed_typ | caught, 74.79 uA |
+| ota_miller_to_vss | the OTA's Miller capacitor returned to vss | loop_pm | caught, -84.7 to -81.2 deg |
+| no_startup_cap | the start-up's hold capacitor left out | startup_dip | caught, 10.49 to 22.95 us |
+| dac_bit5_half | DAC bit 5 typed out with 16 units instead of 32 | fs_trimmed_typ | caught, 75.07 uA |
 | vref_core_fg0_no_lvtn | the lvtn implant left off TC finger fg0 | LVS of vref_core | caught, LVS fails |
 | sar_start_keeps_code | the search register not cleared at start | logic_bench | caught, 656 failures |
 | por_stuck_released | the reset cell's output inverter driven from vss, so por_n never asserts | por_dip_zero | caught, hold ratio 0.008 to 0.010 |
 
 The DAC fault also moves the model. With it, the model bench fits a DAC bias diode of 12.06
-units against 9.00, and the model's trimmed full scale falls from 100.24 to 74.78 uA at tt
-while it still agrees with the transistors within 0.015% (`signoff sim ... model` on a
-patched copy). no_startup_cap is not caught, because the dead-state detector alone starts the
-core well inside the 100 us limit, and it stands on the pending list.
+units against 9.00, and the model's trimmed full scale falls from 100.61 to 75.06 uA at tt
+while it still agrees with the transistors within 0.0096% (`signoff sim ... model` on a
+patched copy, after the string and drift changes). no_startup_cap leaves the first start to the dead-state detector, which is
+about as fast, but after a short dip to 0 V vref then needs 10.49 to 22.95 us instead of
+1.80 to 6.96 us, so startup_dip fails at every corner and temperature end.
 

@@ -63,7 +63,7 @@ DC operating points of the reference alone at the three corners (line sensitivit
 
 **Untrimmed full scale 5% higher after the line fix.** Vref at the zero-TC point rose from
 0.137 to 0.145 V at tt, and code 63 reached 94.2 uA at ff_1v98_70C against at most 97 uA. Five
-mismatch samples took it to 99.6 uA. Ru is 1.05 kOhm now (res_high_po w=0.69, l=1.12), which
+mismatch samples took it to 99.6 uA. Ru went to 1.05 kOhm (res_high_po w=0.69, l=1.12), which
 gives 89.6 uA at code 63 (ff_1v98_70C) and 117.4 uA at code 0 (ss_1v62_0C) with the trim law
 unchanged (`signoff sim runs/crossings.toml trim_range`).
 
@@ -177,7 +177,7 @@ The same redesign made the operating point hard to find. Without the detector's 
 gmin and source stepping failed at some mismatch samples and ngspice fell back to a 10 us
 transient from a supply step, which left the core dead. fs_line read a dead circuit (vref
 -0.21 V) at ss_1v62_0C sample 2 and ff_1v98_70C sample 3 (`signoff sim signoff/niatrim.toml
-fs_line` with five samples at the three corners), and on the patched copy the startup_fast
+fs_line` with five samples at the three corners), and on the patched copy a 100 ns ramp
 deck's own operating point was dead at tt_1v80_27C, 0 C. Every bench that starts from an
 operating point would then depend on the solver's path, which is the failure that the
 detector exists to prevent, so the detector drains into kick again.

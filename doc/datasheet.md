@@ -509,7 +509,9 @@ loop's phase margin to 37 to 39 deg, and it drops about 0.4% of fb into a 10 MOh
 same at every TC code. You must disconnect the 32 kOhm resistor and read rep with a
 high-impedance meter in this mode, because 32 kOhm on rep would draw several microamps through
 the follower and the switch. The obs switch is driven by obs and not rep_en in the top, so a
-search started with obs still high runs normally (100.26 uA at tt in CI). Release obs before
+search started with obs still high runs normally (100.63 uA at tt in CI). The same gated
+signal ties the OTA's drift finger off, so the reading on rep is Vref itself and not the
+temperature-lifted fb of normal operation. Release obs before
 reading the full scale, because obs mode puts fb on the loaded pad.
 
 ## Planted faults

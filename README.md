@@ -208,7 +208,8 @@ machine with a fresh clone of commit 05eae72 beside a copy of shared/ and an emp
 9.3 minutes of wall time (559 s) and 55 CPU-minutes (3205 s of user and 75 s of system time).
 `make` took 81 s and `make test` 476 s, of which `signoff run` spent 386 s on the rows of
 signoff/niatrim.toml, 74 s on its planted faults and about 9 s on signoff/vref_core.toml. The
-model records (`make model-yield`) ran on one core beside it for its first two minutes.
+model records (`make model-yield`) ran on one core beside it for its first two minutes. The
+commits after 05eae72 change only the documents and the model records.
 
 Both times are inside what CI is held to, 30 minutes of wall time and 100 CPU-minutes on
 8 cores. The run before it, on f0ad899, took 21.3 minutes and 133 CPU-minutes for less work,

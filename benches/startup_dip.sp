@@ -2,7 +2,7 @@
 .param trim_code=31 dac_code=63 dip_at_us=80 dip_us=1 edge_us=0.1
 .include netlist/vref.spice
 .include netlist/niatrim.spice
-.include benches/startup_board.spice
+.include benches/board_loads.spice
 .include benches/rep_pad.spice
 .include benches/field_pins.spice
 

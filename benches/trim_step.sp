@@ -5,9 +5,9 @@ vsupply supply 0 dc {vdd}
 rsupply supply vdd 1
 
 * follower gate through 1 kOhm
-* 0.78 V puts fb near 0.17 V, where the V-to-I loop holds it, so the switches see their
-* own gate drive. The string needs no loop around it, and each code solves in a fraction
-* of the loop's time.
+* 0.78 V puts fb at 0.15 to 0.17 V over the codes at tt, near the 0.168 V where the V-to-I
+* loop holds it, so the switches see their own gate drive. The string needs no loop around
+* it, and each code solves in a fraction of the loop's time.
 vgate gate_src 0 0.78
 rgate gate_src gate 1k
 

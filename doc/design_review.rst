@@ -421,3 +421,22 @@ named in each row, and every row under "Covered by" is judged in CI.
        the design and on a patched copy).
      - startup_dip (at most 10 us) at every corner and both temperature ends, and the fault
        no_startup_cap aimed at it
+
+The change was then read once more: netlist/ota.spice, netlist/vref_startup.spice and the
+niatrim.spice hunk against their comments, tools/gen_vtoi.py with netlist/vtoi.spice, the
+benches trim_step.sp, startup_dip.sp and startup_post.py with the board files, the new rows
+and fault in signoff/niatrim.toml, the obs release in the logic bench, and the five pairs of
+like code that the change added. The model and the record scripts were read only where those
+pairs fall. Two waveforms were looked at: the trim search at tt_1v80_27C (the datasheet's
+plot) and vref, vbp, vg and kick around the 1 us dip at ss_1v62_0C, 70 C, with and without
+the hold capacitor. No layout changed. Three things were changed. startup_dip had its own
+copy of the tester board without the supply, and now both boards include one file of the
+board's loads (benches/board_loads.spice), which gives the same figures (`signoff sim` of
+startup and startup_dip at tt_1v80_27C). Four comments gave figures that the runs do not: the
+string's TC (450 and not 460 ppm/C, the model bench's fit), the switch's share of a unit at ss
+(1.1%, not 1.2%), the drift offset's slope (54 uV/C is the average over 0 to 70 C), and fb in
+the trim_step bench (0.15 to 0.17 V over the codes). In the search waveform iout swings to
+about 190 and 35 uA for about 1 us when the search starts, and dips to about 70 uA for a few
+microseconds when rep_en falls at its end. Both are at test, before the code is read, and
+were not traced or changed. The model bench's drift sweep repeats three operating points of
+its TC sweep, and the like pairs are parallel code for parallel quantities, so they were left.

@@ -11,8 +11,9 @@ xtail4 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 
 * input pair, three fb fingers against two on vref
 * The pair bulk is tied to the tail in its own n-well, so Vsg drops by the body effect and
 * the tail keeps headroom with the input near 0.16 V at ss and 0 C. The third fb finger
-* gives the weak-inversion pair an offset near n VT ln(3/2), about 23 mV rising 54 uV/C at
-* tt, so fb rises with temperature and cancels the string's TC in the full scale.
+* gives the weak-inversion pair an offset near n VT ln(3/2), 23 mV at tt and 27 C rising
+* 54 uV/C on average over 0 to 70 C, so fb rises with temperature and cancels most of the
+* string's TC in the full scale.
 xinpa d2 inp tail tail sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinpb d2 inp tail tail sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinna d1 inn tail tail sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -43,7 +43,7 @@ def main():
         "* over process and temperature. At w=2.5, l=8.13 the head is 130 Ohm (11%) with 5.2 Ohm of",
         "* mismatch and the body 1.09 kOhm with 5.0 Ohm, so a unit has 0.59% sigma and the 63-unit",
         "* step at code 32 has 0.05 steps. The head has no TC and the body +514 ppm/C, so the string",
-        "* runs about +460 ppm/C.",
+        "* runs about +450 ppm/C.",
     ]
     lines += string("rfix", "fb", "seg5", FIXED_UNITS)
     for bit in reversed(range(BITS)):
@@ -51,7 +51,7 @@ def main():
         bottom = f"seg{bit - 1}" if bit > 0 else "vss"
         lines += ["", f"* segment {bit}, {2 ** bit} units"]
         lines += string(f"rseg{bit}", top, bottom, 2 ** bit)
-        lines.append(f"* Shorted while t{bit} is low. W/L of 400 gives 15 Ohm, 1.2% of a unit, at ss, 1.62 V,")
+        lines.append(f"* Shorted while t{bit} is low. W/L of 400 gives 15 Ohm, 1.1% of a unit, at ss, 1.62 V,")
         lines.append("* 0 C, and leaks 9 pA at ff and 70 C when off.")
         lines.append(mos(f"xshort{bit}", "nfet_01v8", top, f"tb{bit}", bottom, "vss", SWITCH_WIDTH, 0.15))
         lines.append(mos(f"xinvp{bit}", "pfet_01v8", f"tb{bit}", f"t{bit}", "vdd", "vdd", 0.84, 0.15))

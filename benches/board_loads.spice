@@ -1,4 +1,4 @@
-* Tester board without its supply
+* Tester board loads
 
 * CML tail held at vout
 vload load 0 {vout}

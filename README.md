@@ -204,12 +204,12 @@ power-up. The search ends about 270 us after power-up with done high, and trim[5
 
 `.ci/run` installs the Debian packages that it uses, checks the tools, and runs the README's
 two commands on its fresh clone, `make` and then `make test`. The last CI run, on an 8-core
-machine with a fresh clone of commit 05eae72 beside a copy of shared/ and an empty HOME, took
-9.3 minutes of wall time (559 s) and 55 CPU-minutes (3205 s of user and 75 s of system time).
-`make` took 81 s and `make test` 476 s, of which `signoff run` spent 386 s on the rows of
-signoff/niatrim.toml, 74 s on its planted faults and about 9 s on signoff/vref_core.toml. The
-model records (`make model-yield`) ran on one core beside it for its first two minutes. The
-commits after 05eae72 change only the documents and the model records.
+machine with a fresh clone of commit 732d45c beside a copy of shared/ and an empty HOME, took
+8.6 minutes of wall time (516 s) and 51 CPU-minutes (2990 s of user and 69 s of system time).
+`make` took 84 s and `make test` 430 s, of which `signoff run` spent 356 s on the rows of
+signoff/niatrim.toml, 58 s on its planted faults and about 7 s on signoff/vref_core.toml.
+Every figure equals that of the run on 05eae72 (9.3 minutes, 55 CPU-minutes, with a model
+record running beside it). The commits after 732d45c change only the documents.
 
 Both times are inside what CI is held to, 30 minutes of wall time and 100 CPU-minutes on
 8 cores. The run before it, on f0ad899, took 21.3 minutes and 133 CPU-minutes for less work,

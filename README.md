@@ -211,10 +211,10 @@ signoff/niatrim.toml, 58 s on its planted faults and about 7 s on signoff/vref_c
 Every figure equals that of the run on 05eae72 (9.3 minutes, 55 CPU-minutes, with a model
 record running beside it). The commits after 732d45c change only the documents.
 
-Both times are inside what CI is held to, 30 minutes of wall time and 100 CPU-minutes on
-8 cores. The last run before the string and start-up changes, on f0ad899, took 21.3 minutes and
-133 CPU-minutes for less work,
-on a machine of the same kind, and the difference was not traced. Runs slow each other little
-here: eight copies of the fs_drift deck at once took 42 to 47 s each against 42 s for one
-alone. The trim searches and the model bench are the longest runs (about 70 s for one search
-at tt_1v80_27C with one job). CI has not been run on a 2-core machine.
+Both times are inside what CI is held to, 30 minutes of wall time and 100 CPU-minutes on 8
+cores. The last run before the string and start-up changes, on f0ad899, took 21.3 minutes and
+133 CPU-minutes for less work, on a machine of the same kind, and the difference was not
+traced. Runs slow each other little here: eight copies of the fs_drift deck at once took 42 to
+47 s each against 42 s for one alone. The trim searches and the model bench are the longest
+runs (about 70 s for one search at tt_1v80_27C with one job). CI has not been run on a 2-core
+machine.

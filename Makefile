@@ -5,11 +5,12 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-VREF_GDS := $(BUILD)/gds/vref_core.gds
+DRAWN := $(sort $(basename $(notdir $(filter-out layout/draw.py layout/plot_layout.py,$(wildcard layout/*.py)))))
+GDS := $(DRAWN:%=$(BUILD)/gds/%.gds)
 
 .PHONY: all netlists test unit layout layout-image signoff-run crossings size-ref clean
 
-all: cosim $(VREF_GDS)
+all: cosim $(GDS)
 	@echo "make: trim search at tt_1v80_27C"
 	@mkdir -p $(BUILD)
 	signoff sim signoff/niatrim.toml trim_search --corner tt_1v80_27C --samples 0 -j 2 > $(BUILD)/trim_search_tt.log
@@ -23,15 +24,17 @@ netlists:
 	$(PYTHON) tools/gen_vtoi.py netlist/vtoi.spice
 	$(PYTHON) tools/gen_dac.py netlist/dac.spice
 
-# draw the reference core
-layout: $(VREF_GDS)
+# draw every drawn block
+layout: $(GDS)
 
-$(VREF_GDS): layout/vref_core.py
-	@echo "make: drawing vref_core"
-	$(PYTHON_EXE) layout/vref_core.py $@
+$(BUILD)/gds/%.gds: layout/%.py layout/draw.py
+	@echo "make: drawing $*"
+	$(PYTHON_EXE) layout/$*.py $@
 
-layout-image: $(VREF_GDS)
-	$(PYTHON_EXE) layout/plot_layout.py $(VREF_GDS) doc/img/vref_core_layout.png 1600
+layout-image: $(GDS)
+	@for cell in $(DRAWN); do \
+		$(PYTHON_EXE) layout/plot_layout.py $(BUILD)/gds/$$cell.gds doc/img/$${cell}_layout.png 1600 || exit 1; \
+	done
 
 unit:
 	@echo "make: measurement tests"

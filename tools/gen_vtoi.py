@@ -67,12 +67,6 @@ def main():
         "* fall inside the loop's crossover. Into the 10 MOhm meter it drops 0.4% of fb, which",
         "* does not move the TC pick.",
         "xiso rep rep_iso vss sky130_fd_pr__res_high_po w=0.69 l=80",
-        "",
-        "* wire estimates",
-        "cw_gate gate vss 5f",
-        "* fb runs beside the 5,300 um^2 string, about 73 um a side",
-        "cw_fb fb vss 80f",
-        "cw_drain drain vss 10f",
         ".ends vtoi",
         "",
     ]

@@ -1,0 +1,311 @@
+# V-to-I converter layout
+import sys
+
+from draw import CUT, STUB, Drawing
+
+# Floor plan, with y in um from the string's lower body edge
+#
+# | band             | y             | holds                                           |
+# |------------------|---------------|-------------------------------------------------|
+# | string row       | -2.1 to 10.2  | dummy, 149 units of 2.5 x 8.13, dummy           |
+# | node tracks      | -6.1 to -2.7  | two met2 levels, the segment nodes and fb       |
+# | switches         | -12.3 to -6.6 | follower, obs switch, six segment switches      |
+# | isolation        | -14.2 to -13.1| 0.69 x 80 resistor under the fixed part         |
+# | inverters        | -17.5 to -12.6| n-tap well, PMOS and NMOS of each trim bit      |
+# | ground rail      | -18.4 to -17.8| p-tap strip under a met1 rail                   |
+#
+# Unit 0 starts at fb on its lower head. Units alternate, so every segment node falls on a
+# lower strap and the string ends on the upper head of unit 148.
+FIXED_UNITS = 86
+BITS = 6
+UNITS = FIXED_UNITS + 2 ** BITS - 1
+UNIT_W, UNIT_L = 2.5, 8.13
+HEAD = 2.08
+GAP = 0.5
+PITCH = UNIT_W + GAP
+
+LAYERS = {"rpm": (86, 20), "polyres": (66, 13)}
+
+TRACK_A, TRACK_B = -3.5, -5.3
+TRACK_HALF = 0.75
+SWITCH_FINGERS, SWITCH_FINGER_W = 12, 5.0
+SWITCH_TOP = -6.6
+SWITCH_X = {5: 262.0, 4: 358.0, 3: 404.0, 2: 413.5, 1: 427.5, 0: 452.0}
+TAP_A = (-13.2, -12.79)
+INV_N_Y, INV_P_Y = -14.2, -15.86
+WELL = (-17.5, -14.6)
+TAP_N = (-17.2, -16.79)
+RAIL = (-18.3, -17.89)
+
+
+def layer(d, name):
+    if name not in d.index:
+        d.index[name] = d.layout.layer(*LAYERS[name])
+
+
+def slot_mcons(d, x1, y1, x2, y2):
+    """Fill a contact slot with a line of mcons along its long side."""
+    d.cuts("mcon", x1 + 0.01, y1, x2 - 0.01, y2, CUT, 0.19)
+
+
+def implants(d, x1, y1, x2, y2):
+    """Cover poly resistor poly with its implant, select and nitride cut layers."""
+    layer(d, "rpm")
+    grow = max(0.2, (1.27 - min(x2 - x1, y2 - y1)) / 2)
+    d.box("rpm", x1 - grow, y1 - grow, x2 + grow, y2 + grow)
+    d.box("psdm", x1 - 0.11, y1 - 0.11, x2 + 0.11, y2 + 0.11)
+    d.box("npc", x1 - 0.095, y1 - 0.095, x2 + 0.095, y2 + 0.095)
+
+
+def resistor(d, x, y, width, length, vertical=True):
+    """Draw a res_high_po as the kit does and return its two head boxes (low end first).
+
+    The body runs from (x, y) for length along the resistor, the heads reach HEAD beyond it
+    and hold 0.19 x 2.0 licon slots on a 0.71 pitch, with an mcon line on each slot. A
+    vertical unit leaves its implants to the row.
+    """
+    layer(d, "rpm")
+    layer(d, "polyres")
+    slots = max(1, int((width - 0.18 + 0.52) / 0.71 + 1e-6))
+    offset = (width - slots * 0.19 - (slots - 1) * 0.52) / 2
+    heads = []
+    if vertical:
+        d.box("poly", x, y - HEAD, x + width, y + length + HEAD)
+        d.box("polyres", x, y, x + width, y + length)
+        for low, high in ((y - 2.0, y), (y + length, y + length + 2.0)):
+            for index in range(slots):
+                left = x + offset + index * 0.71
+                d.box("licon", left, low, left + 0.19, high)
+                slot_mcons(d, left, low, left + 0.19, high)
+            head = (x, low - 0.08, x + width, high + 0.08)
+            d.box("li1", *head)
+            d.box("met1", *head)
+            heads.append(head)
+    else:
+        d.box("poly", x - HEAD, y, x + length + HEAD, y + width)
+        d.box("polyres", x, y, x + length, y + width)
+        implants(d, x - HEAD, y, x + length + HEAD, y + width)
+        for low, high in ((x - 2.0, x), (x + length, x + length + 2.0)):
+            for index in range(slots):
+                bottom = y + offset + index * 0.71
+                d.box("licon", low, bottom, high, bottom + 0.19)
+                d.cuts("mcon", low, bottom + 0.01, high, bottom + 0.18, CUT, 0.19)
+            head = (low - 0.08, y, high + 0.08, y + width)
+            d.box("li1", *head)
+            d.box("met1", *head)
+            heads.append(head)
+    return heads
+
+
+def via_array(d, x1, y1, x2, y2):
+    """Fill a met1/met2 overlap with vias, the pads enclosing them."""
+    d.box("met1", x1, y1, x2, y2)
+    d.box("met2", x1, y1, x2, y2)
+    d.cuts("via", x1 + 0.085, y1 + 0.085, x2 - 0.085, y2 - 0.085, 0.15, 0.17)
+
+
+def track(d, level, x1, x2):
+    d.box("met2", x1, level - TRACK_HALF, x2, level + TRACK_HALF)
+
+
+def column_to(d, x, top, level):
+    """Run a column's met1 up to a track and land it on two vias."""
+    d.box("met1", x - STUB / 2, top, x + STUB / 2, level + 0.33)
+    for y in (level - 0.17, level + 0.17):
+        d.box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+
+
+def poly_contact(d, x, y):
+    """Poly pad with one licon, li, mcon and met1, centred on (x, y)."""
+    d.box("poly", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+    d.box("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    d.box("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    d.box("li1", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
+    d.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    d.box("met1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+
+def draw_string(d):
+    """Draw the unit row and its straps, and return the segment nodes' strap centres."""
+    # Junction between two units: 24 mcons a head at 9.3 Ohm each is 0.39 Ohm, and the met1
+    # strap, 3.0 um between head centres over 2.16 um at 0.125 Ohm/sq, is 0.17 Ohm, so a
+    # junction costs 0.95 Ohm. Segment 5 then carries 30 Ohm of wiring (0.025 unit) and the
+    # fixed part 82 Ohm, both in proportion to their units. The li under the mcons sits on the
+    # licon slots, so no current runs along it.
+    heads = []
+    for unit in range(-1, UNITS + 1):
+        heads.append(resistor(d, unit * PITCH, 0.0, UNIT_W, UNIT_L))
+    implants(d, -PITCH, -HEAD, (UNITS + 1) * PITCH + UNIT_W, UNIT_L + HEAD)
+    lower = {}
+    for node in range(1, UNITS):
+        side = 0 if node % 2 == 0 else 1
+        left, right = heads[node][side], heads[node + 1][side]
+        d.box("met1", left[0], left[1], right[2], right[3])
+        if side == 0:
+            lower[node] = node * PITCH - GAP / 2
+
+    # dummies tied to ground on their outer sides, the last unit's upper head through the
+    # right dummy's upper head
+    last, right_dummy = heads[UNITS], heads[UNITS + 1]
+    d.box("met1", last[1][0], last[1][1], right_dummy[1][2], right_dummy[1][3])
+    ground_x = {"left": -PITCH - 1.0, "right": (UNITS + 1) * PITCH + 1.0}
+    for dummy, x in ((heads[0], ground_x["left"]), (right_dummy, ground_x["right"])):
+        for head in dummy:
+            d.box("met1", min(head[0], x - 0.5), head[1], max(head[2], x + 0.5), head[3])
+    d.box("met1", ground_x["left"] - 0.5, RAIL[0] - 0.1, ground_x["left"] + 0.5, heads[0][1][3])
+    d.box("met1", ground_x["right"] - 0.5, TRACK_B - 0.5, ground_x["right"] + 0.5, right_dummy[1][3])
+    via_array(d, ground_x["right"] - 0.5, TRACK_B - 0.5, ground_x["right"] + 0.5, TRACK_B + 0.5)
+    d.label("vss", ground_x["right"], 4.0)
+    return lower, heads[1][0], ground_x
+
+
+def drop(d, x, level):
+    """Drop a node from its lower strap to a track on a 1 um met1 wire and a via array."""
+    d.box("met1", x - 0.5, level - 0.5, x + 0.5, -2.0)
+    via_array(d, x - 0.5, level - 0.5, x + 0.5, level + 0.5)
+
+
+def draw_switch(d, bit, x0, drain_level, source_level):
+    """Draw a segment switch as 12 fingers of 5 um, and return its gate bar's x range."""
+    # 0.6 um pitch columns of 0.26 um met1 with two vias each into 1.5 um met2 tracks
+    low = SWITCH_TOP - SWITCH_FINGER_W
+    device = d.mos(x0, low, SWITCH_FINGER_W, 0.15, fingers=SWITCH_FINGERS, pad=None)
+    for index, x in enumerate(device["columns"]):
+        d.column_met1(device, index)
+        column_to(d, x, SWITCH_TOP, drain_level if index % 2 == 0 else source_level)
+
+    # gates joined by a poly bar under the diffusion
+    bar = (low - 0.6, low - 0.27)
+    for left, right in device["gates"]:
+        d.box("poly", left, bar[0], right, low)
+    first, last = device["gates"][0][0], device["gates"][-1][1]
+    d.box("poly", first, bar[0], last, bar[1])
+    middle = sum(bar) / 2
+    d.cuts("licon", first + 0.05, middle - 0.085, last - 0.05, middle + 0.085, CUT, 0.17)
+    d.box("npc", first - 0.05, middle - 0.185, last + 0.05, middle + 0.185)
+    d.box("li1", first, middle - 0.165, last, middle + 0.165)
+    return first, last, middle
+
+
+def draw_inverter(d, bit, x, gate_y):
+    """Draw the inverter of one trim bit under its switch, centred on gate x."""
+    nmos = d.mos(x - 0.525, INV_N_Y, 0.42, 0.15, pad=None)
+    pmos = d.mos(x - 0.525, INV_P_Y, 0.84, 0.15, pad=None, implant="psdm")
+    left, right = nmos["gates"][0]
+    d.box("poly", left, INV_P_Y - 0.64, right, INV_N_Y + 0.42)
+    poly_contact(d, x + 0.15, INV_P_Y - 0.475)
+    d.box("poly", left, INV_P_Y - 0.64, x + 0.315, INV_P_Y - 0.31)
+    d.label(f"t{bit}", x + 0.15, INV_P_Y - 0.475)
+
+    # sources to the taps on li, drains up to the switch gate on met1
+    source = nmos["columns"][0]
+    d.box("li1", source - 0.085, INV_N_Y, source + 0.085, TAP_A[1] - 0.04)
+    d.box("li1", source - 0.085, TAP_N[0] + 0.04, source + 0.085, INV_P_Y + 0.84)
+    drain = nmos["columns"][1]
+    d.column_met1(nmos, 1)
+    d.column_met1(pmos, 1)
+    d.box("met1", drain - STUB / 2, INV_P_Y, drain + STUB / 2, gate_y + 0.145)
+    d.box("mcon", drain - 0.085, gate_y - 0.085, drain + 0.085, gate_y + 0.085)
+
+    # tap strip tied down to the ground rail
+    tie = x - 1.2
+    d.box("mcon", tie - 0.085, sum(TAP_A) / 2 - 0.085, tie + 0.085, sum(TAP_A) / 2 + 0.085)
+    d.box("met1", tie - 0.15, RAIL[0], tie + 0.15, TAP_A[1])
+
+
+def draw_switches(d, lower, ground_x):
+    """Draw the six segment switches, their inverters, the node tracks and the n-well."""
+    nodes = {bit: lower[FIXED_UNITS + sum(2 ** k for k in range(bit + 1, BITS))] for bit in range(BITS)}
+    level = {bit: TRACK_A if bit % 2 == 0 else TRACK_B for bit in range(BITS)}
+    level[-1] = TRACK_B
+    spans = {bit: [nodes[bit] - 0.5, nodes[bit] + 0.5] for bit in range(BITS)}
+    spans[-1] = [ground_x["right"] - 0.5, ground_x["right"] + 0.5]
+    width = 0.45 * (SWITCH_FINGERS + 1) + 0.15 * SWITCH_FINGERS
+    for bit in range(BITS):
+        drop(d, nodes[bit], level[bit])
+        x0 = SWITCH_X[bit]
+        first, last, bar_y = draw_switch(d, bit, x0, level[bit], level[bit - 1])
+        for net in (bit, bit - 1):
+            spans[net][0] = min(spans[net][0], x0)
+            spans[net][1] = max(spans[net][1], x0 + width)
+        draw_inverter(d, bit, (first + last) / 2, bar_y)
+    for net, (x1, x2) in spans.items():
+        track(d, level[net], x1, x2)
+
+    # ground track down to the rail past switch 0
+    end = spans[-1][1] + 0.3
+    track(d, TRACK_B, spans[-1][0], end + 1.0)
+    via_array(d, end, TRACK_B - 0.5, end + 1.0, TRACK_B + 0.5)
+    d.box("met1", end, RAIL[0], end + 1.0, TRACK_B + 0.5)
+
+    # well, taps and the vdd pin
+    x1, x2 = SWITCH_X[5] - 1.5, end - 0.5
+    d.box("nwell", x1, WELL[0], x2, WELL[1])
+    d.tap(x1 + 0.4, TAP_N[0], x2 - 0.4, TAP_N[1], kind="n")
+    d.tap(x1 + 0.4, TAP_A[0], x2 - 0.4, TAP_A[1])
+    middle = sum(TAP_N) / 2
+    d.mcons(x1 + 0.5, middle - 0.085, x1 + 1.5, middle + 0.085)
+    d.box("met1", x1 + 0.45, middle - 0.145, x1 + 1.55, middle + 0.145)
+    d.label("vdd", x1 + 1.0, middle)
+    return end + 1.0
+
+
+def draw_follower(d, fb_head):
+    """Draw the follower, the obs switch, the isolation resistor and the fb track."""
+    # fb from the first unit's lower head to the follower and obs sources
+    fb_x = (fb_head[0] + fb_head[2]) / 2
+    d.box("met1", fb_x - 0.5, TRACK_A - 0.5, fb_x + 0.5, fb_head[1] + 0.5)
+    via_array(d, fb_x - 0.5, TRACK_A - 0.5, fb_x + 0.5, TRACK_A + 0.5)
+    d.label("fb", fb_x, TRACK_A)
+
+    follower = d.mos(6.0, -10.6, 4.0, 1.0, pad="bottom")
+    d.column_met1(follower, 0)
+    column_to(d, follower["columns"][0], -6.6, TRACK_A)
+    d.column_met1(follower, 1)
+    drain_x = follower["columns"][1]
+    d.box("met1", drain_x - STUB / 2, -6.6, drain_x + STUB / 2, TRACK_B)
+    d.label("drain", drain_x, TRACK_B)
+    gate_x = sum(follower["gates"][0]) / 2
+    d.gate_met1(follower, gate_x)
+    d.box("met1", gate_x - STUB / 2, follower["pad"] - 0.2, gate_x + STUB / 2, follower["pad"] + 0.2)
+    d.label("gate", gate_x, follower["pad"])
+
+    obs = d.mos(10.5, -7.6, 1.0, 1.0, pad="bottom")
+    d.column_met1(obs, 0)
+    column_to(d, obs["columns"][0], -6.6, TRACK_A)
+    gate_x = sum(obs["gates"][0]) / 2
+    d.gate_met1(obs, gate_x)
+    d.box("met1", gate_x - STUB / 2, obs["pad"] - 0.2, gate_x + STUB / 2, obs["pad"] + 0.2)
+    d.label("obs", gate_x, obs["pad"])
+    track(d, TRACK_A, fb_x - 0.5, obs["columns"][0] + 0.3)
+
+    # isolation resistor along the fixed part, rep_iso at its left head
+    iso = resistor(d, 14.5, -14.0, 0.69, 80.0, vertical=False)
+    d.column_met1(obs, 1)
+    iso_x = obs["columns"][1]
+    head = iso[0]
+    d.box("met1", iso_x - STUB / 2, head[1], iso_x + STUB / 2, -7.6)
+    d.box("met1", iso_x - STUB / 2, head[1], head[2], head[3])
+    d.label("rep", (iso[1][0] + iso[1][2]) / 2, (iso[1][1] + iso[1][3]) / 2)
+
+
+def main():
+    path = sys.argv[1] if len(sys.argv) > 1 else "build/gds/vtoi.gds"
+    d = Drawing("vtoi")
+    print("vtoi: drawing the string row", flush=True)
+    lower, fb_head, ground_x = draw_string(d)
+    print("vtoi: drawing the switches, inverters and follower", flush=True)
+    right = draw_switches(d, lower, ground_x)
+    draw_follower(d, fb_head)
+
+    # ground rail over a p-tap strip
+    left = ground_x["left"] - 0.5
+    d.tap(left, RAIL[0], right, RAIL[1])
+    d.mcons(left + 0.2, sum(RAIL) / 2 - 0.085, right - 0.2, sum(RAIL) / 2 + 0.085)
+    d.box("met1", left, RAIL[0] - 0.1, right, RAIL[1] + 0.1)
+    d.save(path)
+    print(f"vtoi: wrote {path}", flush=True)
+
+
+if __name__ == "__main__":
+    main()

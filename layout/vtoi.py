@@ -3,16 +3,17 @@ import sys
 
 from draw import CUT, STUB, Drawing
 
-# Floor plan, with y in um from the string's lower body edge
+# Floor plan, in um from the lower edge of the first unit's body
 #
-# | band             | y             | holds                                           |
-# |------------------|---------------|-------------------------------------------------|
-# | string row       | -2.1 to 10.2  | dummy, 149 units of 2.5 x 8.13, dummy           |
-# | node tracks      | -6.1 to -2.7  | two met2 levels, the segment nodes and fb       |
-# | switches         | -12.3 to -6.6 | follower, obs switch, six segment switches      |
-# | isolation        | -14.2 to -13.1| 0.69 x 80 resistor under the fixed part         |
-# | inverters        | -17.5 to -12.6| n-tap well, PMOS and NMOS of each trim bit      |
-# | ground rail      | -18.4 to -17.8| p-tap strip under a met1 rail                   |
+# | part                 | x              | y              | holds                                   |
+# |----------------------|----------------|----------------|-----------------------------------------|
+# | string row           | -3.0 to 449.5  | -2.3 to 10.4   | dummy, 149 units on a 3.0 pitch, dummy  |
+# | node tracks          | 0.8 to 461.0   | -6.1 to -2.8   | fb and segment nodes on two met2 levels |
+# | follower, obs switch | 6.0 to 12.4    | -11.3 to -6.6  | gate, drain and obs pins                |
+# | isolation resistor   | 12.1 to 96.9   | -14.3 to -13.0 | 0.69 x 80, rep_iso on its left head     |
+# | segment switches     | 262.0 to 459.7 | -12.2 to -6.6  | 12 fingers of 5 um each                 |
+# | inverters            | 260.5 to 459.0 | -17.5 to -12.8 | p-tap, NMOS, PMOS and n-tap in one well |
+# | ground rail          | -4.5 to 462.0  | -18.4 to -17.8 | p-tap strip under met1                  |
 #
 # Unit 0 starts at fb on its lower head. Units alternate, so every segment node falls on a
 # lower strap and the string ends on the upper head of unit 148.
@@ -30,6 +31,8 @@ TRACK_A, TRACK_B = -3.5, -5.3
 TRACK_HALF = 0.75
 SWITCH_FINGERS, SWITCH_FINGER_W = 12, 5.0
 SWITCH_TOP = -6.6
+# Switches 2, 1 and 0 are wider than their segments, so they sit in order to the right, which
+# keeps every node track on one of two met2 levels.
 SWITCH_X = {5: 262.0, 4: 358.0, 3: 404.0, 2: 413.5, 1: 427.5, 0: 452.0}
 TAP_A = (-13.2, -12.79)
 INV_N_Y, INV_P_Y = -14.2, -15.86
@@ -215,6 +218,11 @@ def draw_inverter(d, bit, x, gate_y):
 
 def draw_switches(d, lower, ground_x):
     """Draw the six segment switches, their inverters, the node tracks and the n-well."""
+    # Bypass wiring of a closed switch: two drops of 0.4 Ohm with nine vias (0.5 Ohm) each, the
+    # 1.5 um met2 tracks at 0.083 Ohm/um (1.4 Ohm at bit 0 up to 8.0 Ohm over the 96 um of bit
+    # 5), the columns' met1 and vias (1.6 Ohm both sides) and the diffusion licons at 185 Ohm
+    # each (4.1 Ohm both sides). The worst, bit 5, is 16 Ohm, 1.3% of a unit, beside the 15 Ohm
+    # of the switch itself.
     nodes = {bit: lower[FIXED_UNITS + sum(2 ** k for k in range(bit + 1, BITS))] for bit in range(BITS)}
     level = {bit: TRACK_A if bit % 2 == 0 else TRACK_B for bit in range(BITS)}
     level[-1] = TRACK_B

@@ -72,13 +72,6 @@ def build():
             add(mos(f"xsd{cell}", "vdd", f"n{bit}", f"d{cell}", "vss", "nfet", SWITCH))
         add("")
 
-    add("* wire estimates")
-    add("cw_odac odac vss 60f")
-    add("cw_vbn vbn vss 80f")
-    add("cw_iout iout vss 150f")
-    for bit in range(BITS - 1, -1, -1):
-        add(f"cw_p{bit} p{bit} vss {5 + 2 ** bit}f")
-        add(f"cw_n{bit} n{bit} vss {5 + 2 ** bit}f")
     add(".ends dac")
     return "\n".join(lines) + "\n"
 

@@ -181,6 +181,11 @@ def draw_array(d):
             lanes[(column, row)] = (kind, lane_x, y0 + JOG_Y)
 
     # vss tracks, 0.8 um of met2 with via2s into the plane beside every unit source
+    # A unit runs at gm/Id of 13.7 /V at ss and 0 C, so 0.1% of Iu allows 73 uV between two
+    # sources. Each source has its own 13 Ohm down to the met3 plane (19 licons at 185 Ohm, 18
+    # mcons at 9.3 Ohm, two vias at 4.5 Ohm, 1 um of track, eight via2s at 3.41 Ohm), alike in
+    # every unit. The plane (47 mOhm/sq, 190 by 88 um) carries the 114 uA of all 72 units to
+    # the pin with 5.2 uV between any two units, 0.007% of Iu.
     for row in range(ROWS):
         y = row * PITCH_Y + VSS_Y
         d.box("met2", left + 0.045, y - 0.4, right + 0.365, y + 0.4)
@@ -297,6 +302,9 @@ def draw_tracks(d, straps):
                 d.htrack(y, VBN_STRAP_X, (COLUMNS - 2) * PITCH_X)
                 d.via(VBN_STRAP_X, y)
             elif net == "iout":
+                # The 0.3 um met2 track is 156 um long, 65 Ohm end to end and 3.3 mV at full
+                # scale. That moves a unit by about 2 ppm, because 10 mV on iout moves full
+                # scale by 7 ppm.
                 d.htrack(y, start, IOUT_PIN_X)
                 d.via(IOUT_PIN_X, y)
                 d.box("met1", IOUT_PIN_X - STUB / 2, y - 0.3, IOUT_PIN_X + STUB / 2, y + 0.3)
@@ -350,13 +358,11 @@ def main():
     d.vstub(ODAC_STRAP_X, PITCH_Y + ODAC_Y, top_odac)
     d.label("odac", ODAC_STRAP_X, 40.0)
 
-    # met3 plane and the vss pin
+    # met3 plane, and the vss pin on the ring end of the middle vss track
     d.box("met3", RING[0], -18.5, RING[2] + 0.41 + 6.0, RING[3] + 0.41)
     for x in (12.6, 90.0, 166.9):
         vss_stack(d, x, -18.095)
-    d.mcons(RING[0] + 0.12, 30.0, RING[0] + 0.29, 32.0)
-    d.box("met1", RING[0] + 0.075, 29.9, RING[0] + 0.335, 32.1)
-    d.label("vss", RING[0] + 0.205, 31.0)
+    d.label("vss", RING[0] + 0.205, 4 * PITCH_Y + VSS_Y)
     d.save(path)
     print(f"dac: wrote {path}", flush=True)
 

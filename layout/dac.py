@@ -1,7 +1,7 @@
 # DAC layout
 import sys
 
-from draw import STUB, Drawing, snap
+from draw import STUB, Drawing
 
 # Array plan, top row first, for the six active rows and twelve active columns inside the
 # dummy ring. Digits are the bit that a unit serves and b marks the bias diode. Every group is
@@ -20,6 +20,9 @@ PITCH_X, PITCH_Y = 13.0, 8.8
 UNIT_W, UNIT_L = 6.5, 10.0
 CASCODE_W, CASCODE_L = 4.0, 0.5
 CASCODE_X = 11.2
+
+# The 0.7 um source/drain columns of the switches and drivers let every gate stub run on met1
+# beside the column straps, 0.165 um apart.
 SWITCH_SD = 0.7
 
 # places inside a cell, relative to its lower left corner
@@ -38,8 +41,7 @@ DRIVER_X = 171.0
 VDD_STRAP_X, IOUT_PIN_X = 168.0, 168.6
 VBN_STRAP_X, ODAC_STRAP_X = -2.0, -2.6
 RING = (-1.0, -1.0, 182.2, 69.3)
-EXTRA = {"met2_label": (69, 5), "via2": (69, 44), "met3": (70, 20), "poly_res": (66, 13),
-         "rpm": (86, 20)}
+EXTRA = {"via2": (69, 44), "met3": (70, 20), "poly_res": (66, 13), "rpm": (86, 20)}
 
 
 def add_layers(d):
@@ -175,6 +177,9 @@ def draw_array(d):
             if not active:
                 continue
             kind = PLAN[ROWS - 2 - row][column - 1]
+
+            # Active row r takes lane r - 1. Even lanes end on switch row A and odd lanes pass
+            # between its pairs down to row B.
             lane_x = x0 + LANES[row - 1]
             d.htrack(y0 + JOG_Y, lane_x, drain)
             d.via(lane_x, y0 + JOG_Y)
@@ -316,6 +321,8 @@ def draw_tracks(d, straps):
 
 def draw_resistor(d):
     """Draw the res_high_po cascode bias resistor beside the array, odac at the top."""
+    # The poly_res marker is exactly l long, which Magic extracts as l=42. Each head holds one
+    # 0.19 by 2.0 um licon slot, the only contact size the kit allows on this resistor.
     x, width, length, head = -9.0, 0.69, 42.0, 2.16
     low, high = 12.0, 12.0 + length
     d.box("poly_res", x, low, x + width, high)
@@ -352,6 +359,9 @@ def main():
     draw_resistor(d)
 
     # vbn and odac straps
+    # Only the resistor current flows on these straps. The unit gates tap vbn above the
+    # resistor head, where the strap carries none, so every unit sees the same vbn. The 14 uA
+    # on the odac strap moves the cascode gates by 0.1 mV at most, which the cascodes reject.
     top_vbn = (ROWS - 2) * PITCH_Y + VBN_Y
     top_odac = (ROWS - 2) * PITCH_Y + ODAC_Y
     d.vstub(VBN_STRAP_X, MIDDLE_ZONE["vbn"], top_vbn)

@@ -200,6 +200,32 @@ KLayout's nsdm.1, because separate n-implant boxes on units 0.5 to 0.6 um apart 
 under 0.38 um. One nsdm sheet covers each NMOS array and the M2 chain, and one psdm sheet the
 PMOS row.
 
+**Latch-up spacing in the wide arrays.** The first DRC runs of the mirror and the DAC failed
+Magic's LU.2 and LU.3 at 125 and 253 places, because the 134 and 180 um wide arrays left
+diffusion more than 15 um from a tap when only their rings carried taps. Both arrays have a
+tap strip in every row gap now, stopped short of the ring's side taps and joined to them on
+li1, after a first try that overlapped the ring failed licon.1 to licon.3 and one that left
+0.08 um between the two li1 shapes failed li.3 (`signoff run signoff/pmirror.toml --only
+drawn` and `signoff run signoff/dac.toml --only drawn`).
+
+**Minimum shapes in the V-to-I.** The first DRC run of vtoi failed rpm.1a on the isolation
+resistor (1.09 um of implant against 1.27 um), li.5 on the switches' gate bars (li1 short of
+the licons' 0.08 um overhang) and met1.6 on the follower and obs gate pads (under 0.083 um2).
+The script grows the implant to 1.27 um, widens the gate bar li1 and lengthens the pads
+(`signoff run signoff/vtoi.toml --only drawn`).
+
+**An undrawn mirror voided the DAC's row.** With pmirror listed in signoff/dac.toml as a cell
+with no layout, signoff judged dac_inl on schematics only ("pmirror has no layout yet"). The
+DAC's configuration lists the DAC alone, and the deck's own include brings in the mirror's
+schematic.
+
+**The DAC fault left the drawn DAC as it was.** Once the whole circuit simulated the DAC's
+extraction, the planted fault that typed bit 5 out with 16 units in netlist/dac.spice no
+longer reached any simulation, and dac_inl went from pass to pass on a scratch configuration.
+The fault is planted in the layout now (16 of bit 5's on switches land on the vdd track),
+redrawn by `make layout` in the fault's copy, and `signoff extract` on the patched layout
+reports exactly those 16 switches moved from iout to vdd.
+
 ## V-to-I converter
 
 **Trim switches twice their allowed resistance.** The segment switches were sized at W/L of 67

@@ -11,12 +11,15 @@ rpad orep 0 {rext}
 cpad orep 0 10p
 
 * code inputs, each held by a source behind 500 Ohm, about a kit buffer's drive
-vbit0 drive0 0 0
-vbit1 drive1 0 0
-vbit2 drive2 0 0
-vbit3 drive3 0 0
-vbit4 drive4 0 0
-vbit5 drive5 0 0
+* Each bit follows the swept code, so one DC sweep solves every code from its neighbour's
+* operating point instead of stepping gmin from nothing 64 times.
+vcode code 0 0
+bbit0 drive0 0 v = {vdd}*(floor((v(code) + 0.5)/1) - 2*floor((v(code) + 0.5)/2))
+bbit1 drive1 0 v = {vdd}*(floor((v(code) + 0.5)/2) - 2*floor((v(code) + 0.5)/4))
+bbit2 drive2 0 v = {vdd}*(floor((v(code) + 0.5)/4) - 2*floor((v(code) + 0.5)/8))
+bbit3 drive3 0 v = {vdd}*(floor((v(code) + 0.5)/8) - 2*floor((v(code) + 0.5)/16))
+bbit4 drive4 0 v = {vdd}*(floor((v(code) + 0.5)/16) - 2*floor((v(code) + 0.5)/32))
+bbit5 drive5 0 v = {vdd}*(floor((v(code) + 0.5)/32) - 2*floor((v(code) + 0.5)/64))
 rbit0 drive0 c0 500
 rbit1 drive1 c1 500
 rbit2 drive2 c2 500
@@ -25,52 +28,25 @@ rbit4 drive4 c4 500
 rbit5 drive5 c5 500
 
 .control
-save v(vdd) i(vhold) i(vsupply) v(in)
+save v(in) v(c5) v(c0) i(vhold) i(vsupply)
 
-* take the logic level from the supply at code 0
-op
-set first = $curplot
-
-* solve each of the 64 codes at its operating point
-* The currents gather in a plot of their own, because each op makes a new one.
-setplot new
-set results = $curplot
-let currents = vector(64)
-let code = 0
-let level = {$first}.vdd
-while code < 64
-  let b0 = level*(code - 2*floor(code/2))
-  let b1 = level*(floor(code/2) - 2*floor(code/4))
-  let b2 = level*(floor(code/4) - 2*floor(code/8))
-  let b3 = level*(floor(code/8) - 2*floor(code/16))
-  let b4 = level*(floor(code/16) - 2*floor(code/32))
-  let b5 = level*(floor(code/32) - 2*floor(code/64))
-  alter vbit0 = $&b0
-  alter vbit1 = $&b1
-  alter vbit2 = $&b2
-  alter vbit3 = $&b3
-  alter vbit4 = $&b4
-  alter vbit5 = $&b5
-  op
-  set solved = $curplot
-  setplot $results
-  let currents[code] = -{$solved}.vhold#branch
-  let code = code + 1
-end
+* solve the 64 codes in one sweep
+dc vcode 0 63 1
+let currents = -vhold#branch
 let ifs_ua = currents[63] * 1e6
-let vin_v = {$solved}.v(in)
-let idd_fs_ua = -{$solved}.vsupply#branch * 1e6
+let vin_v = v(in)[63]
+let idd_fs_ua = -vsupply#branch[63] * 1e6
+let c5_low = v(c5)[31]
+let c5_high = v(c5)[32]
 
 * report liveness
 echo "ifs_ua = $&ifs_ua"
 echo "vin_v = $&vin_v"
 echo "idd_fs_ua = $&idd_fs_ua"
+echo "c5_low_v = $&c5_low"
+echo "c5_high_v = $&c5_high"
 
 * write code and current, one code a line
-setplot new
-let codes = vector(64)
-setscale codes
-let currents = {$results}.currents
 wrdata dac_currents.txt currents
 .endc
 .end

@@ -8,12 +8,12 @@ from draw import CUT, STUB, Drawing
 # | part                 | x              | y              | holds                                   |
 # |----------------------|----------------|----------------|-----------------------------------------|
 # | string row           | -3.0 to 449.5  | -2.3 to 10.4   | dummy, 149 units on a 3.0 pitch, dummy  |
-# | node tracks          | 0.8 to 461.0   | -6.1 to -2.8   | fb and segment nodes on two met2 levels |
-# | follower, obs switch | 6.0 to 12.4    | -11.3 to -6.6  | gate, drain and obs pins                |
+# | node tracks          | 0.8 to 456.2   | -6.1 to -2.8   | fb and segment nodes on two met2 levels |
+# | follower, obs switch | 4.6 to 12.4    | -11.3 to -6.6  | gate, drain and obs pins, p-tap         |
 # | isolation resistor   | 12.1 to 96.9   | -14.3 to -13.0 | 0.69 x 80, rep_iso on its left head     |
-# | segment switches     | 262.0 to 459.7 | -12.2 to -6.6  | 12 fingers of 5 um each                 |
-# | inverters            | 260.5 to 459.0 | -17.5 to -12.8 | p-tap, NMOS, PMOS and n-tap in one well |
-# | ground rail          | -4.5 to 462.0  | -18.4 to -17.8 | p-tap strip under met1                  |
+# | segment switches     | 261.1 to 454.9 | -22.2 to -6.6  | 4 fingers of 15 um each, p-tap beside   |
+# | inverters            | 259.0 to 454.7 | -27.5 to -22.8 | p-tap, NMOS, PMOS and n-tap in one well |
+# | ground rail          | -4.5 to 456.2  | -28.4 to -27.8 | p-tap strip under met1                  |
 #
 # Unit 0 starts at fb on its lower head. Units alternate, so every segment node falls on a
 # lower strap and the string ends on the upper head of unit 148.
@@ -29,16 +29,17 @@ LAYERS = {"rpm": (86, 20), "polyres": (66, 13)}
 
 TRACK_A, TRACK_B = -3.5, -5.3
 TRACK_HALF = 0.75
-SWITCH_FINGERS, SWITCH_FINGER_W = 12, 5.0
+SWITCH_FINGERS, SWITCH_FINGER_W = 4, 15.0
+COLUMN_W = 0.4
 SWITCH_TOP = -6.6
-# Switches 2, 1 and 0 are wider than their segments, so they sit in order to the right, which
-# keeps every node track on one of two met2 levels.
+# Switches 2, 1 and 0 sit in order to the right of their nodes, which keeps every node track on
+# one of two met2 levels.
 SWITCH_X = {5: 262.0, 4: 358.0, 3: 404.0, 2: 413.5, 1: 427.5, 0: 452.0}
-TAP_A = (-13.2, -12.79)
-INV_N_Y, INV_P_Y = -14.2, -15.86
-WELL = (-17.5, -14.6)
-TAP_N = (-17.2, -16.79)
-RAIL = (-18.3, -17.89)
+TAP_A = (-23.2, -22.79)
+INV_N_Y, INV_P_Y = -24.2, -25.86
+WELL = (-27.5, -24.6)
+TAP_N = (-27.2, -26.79)
+RAIL = (-28.3, -27.89)
 
 
 def layer(d, name):
@@ -168,14 +169,22 @@ def drop(d, x, level):
     via_array(d, x - 0.5, level - 0.5, x + 0.5, level + 0.5)
 
 
+def switch_column(d, device, index, level):
+    """Strap a switch column on 0.4 um met1 up to its track and land it on four vias."""
+    x = device["columns"][index]
+    d.column_met1(device, index)
+    d.box("met1", x - COLUMN_W / 2, device["y"][0] - 0.04, x + COLUMN_W / 2, level + 0.67)
+    for y in (level - 0.51, level - 0.17, level + 0.17, level + 0.51):
+        d.box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+
+
 def draw_switch(d, bit, x0, drain_level, source_level):
-    """Draw a segment switch as 12 fingers of 5 um, and return its gate bar's x range."""
-    # 0.6 um pitch columns of 0.26 um met1 with two vias each into 1.5 um met2 tracks
+    """Draw a segment switch as four fingers of 15 um, and return its gate bar's x range."""
+    # 0.6 um pitch columns, drains on the outer and middle ones
     low = SWITCH_TOP - SWITCH_FINGER_W
     device = d.mos(x0, low, SWITCH_FINGER_W, 0.15, fingers=SWITCH_FINGERS, pad=None)
-    for index, x in enumerate(device["columns"]):
-        d.column_met1(device, index)
-        column_to(d, x, SWITCH_TOP, drain_level if index % 2 == 0 else source_level)
+    for index in range(len(device["columns"])):
+        switch_column(d, device, index, drain_level if index % 2 == 0 else source_level)
 
     # gates joined by a poly bar under the diffusion
     bar = (low - 0.6, low - 0.27)
@@ -187,6 +196,10 @@ def draw_switch(d, bit, x0, drain_level, source_level):
     d.cuts("licon", first + 0.05, middle - 0.085, last - 0.05, middle + 0.085, CUT, 0.17)
     d.box("npc", first - 0.05, middle - 0.185, last + 0.05, middle + 0.185)
     d.box("li1", first, middle - 0.165, last, middle + 0.165)
+
+    # Place a p-tap beside the diffusion, because the inverters' tap strip is beyond the
+    # 15 um latch-up reach of the upper half of each finger.
+    d.tap(x0 - 0.92, low, x0 - 0.5, SWITCH_TOP)
     return first, last, middle
 
 
@@ -219,10 +232,13 @@ def draw_inverter(d, bit, x, gate_y):
 def draw_switches(d, lower, ground_x):
     """Draw the six segment switches, their inverters, the node tracks and the n-well."""
     # Bypass wiring of a closed switch: two drops of 0.4 Ohm with nine vias (0.5 Ohm) each, the
-    # 1.5 um met2 tracks at 0.083 Ohm/um (1.4 Ohm at bit 0 up to 8.0 Ohm over the 96 um of bit
-    # 5), the columns' met1 and vias (1.6 Ohm both sides) and the diffusion licons at 185 Ohm
-    # each (4.1 Ohm both sides). The worst, bit 5, is 16 Ohm, 1.3% of a unit, beside the 15 Ohm
-    # of the switch itself.
+    # 1.5 um met2 tracks at 0.083 Ohm/um (1.0 Ohm at bit 0 up to 8.0 Ohm over the 96 um of bit
+    # 5), and the switch columns. A column holds 44 licons at 185 Ohm (4.2 Ohm), 42 mcons
+    # (0.2 Ohm), 15 um of 0.4 um met1 fed along its length (1.6 Ohm), a riser of up to 1.0 Ohm
+    # and four vias (1.1 Ohm). The outer drain columns carry a quarter of the current and the
+    # others half, so both sides weigh 0.875 of one column: 3.7 Ohm of licons and 3.2 Ohm of
+    # metal. The worst, bit 5, is 17 Ohm, 1.4% of a unit, beside the 15 Ohm of the switch
+    # itself.
     nodes = {bit: lower[FIXED_UNITS + sum(2 ** k for k in range(bit + 1, BITS))] for bit in range(BITS)}
     level = {bit: TRACK_A if bit % 2 == 0 else TRACK_B for bit in range(BITS)}
     level[-1] = TRACK_B
@@ -246,8 +262,9 @@ def draw_switches(d, lower, ground_x):
     via_array(d, end, TRACK_B - 0.5, end + 1.0, TRACK_B + 0.5)
     d.box("met1", end, RAIL[0], end + 1.0, TRACK_B + 0.5)
 
-    # well, taps and the vdd pin
-    x1, x2 = SWITCH_X[5] - 1.5, end - 0.5
+    # Well, taps and the vdd pin. The well starts 3 um left of switch 5 so that the vdd pad
+    # clears the bit 5 tap tie.
+    x1, x2 = SWITCH_X[5] - 3.0, end - 0.5
     d.box("nwell", x1, WELL[0], x2, WELL[1])
     d.tap(x1 + 0.4, TAP_N[0], x2 - 0.4, TAP_N[1], kind="n")
     d.tap(x1 + 0.4, TAP_A[0], x2 - 0.4, TAP_A[1])
@@ -265,6 +282,9 @@ def draw_follower(d, fb_head):
     d.box("met1", fb_x - 0.5, TRACK_A - 0.5, fb_x + 0.5, fb_head[1] + 0.5)
     via_array(d, fb_x - 0.5, TRACK_A - 0.5, fb_x + 0.5, TRACK_A + 0.5)
     d.label("fb", fb_x, TRACK_A)
+
+    # p-tap within latch-up reach of the follower and the obs switch
+    d.tap(4.6, -10.6, 5.02, -6.6)
 
     follower = d.mos(6.0, -10.6, 4.0, 1.0, pad="bottom")
     d.column_met1(follower, 0)

@@ -1,11 +1,13 @@
 # Cascoded PMOS mirror layout
 import sys
 
-from draw import Drawing
+from draw import PAD, PAD_GAP, Drawing
 
 # Unit array plan, rows from the bottom, one letter a half unit (one 20/4 finger): I input,
 # B cascode bias, D odac, R orep. Rows 4 and 5 repeat rows 2 and 1 turned end for end, and
 # row 3 reads the same both ways, so every group is point-symmetric about the array centre.
+# A dummy row below row 1 and another above row 5 give the edge rows the same neighbours as
+# the inner rows.
 UNIT_ROWS = [
     "RDRRDRDRRDRRDR",
     "RDRDRRDRRDRRDR",
@@ -45,12 +47,19 @@ ISLAND_PITCH = 1.67
 ROW_VDD = (0.4, 4.6)
 ROW_TRACKS = {"sdac": 5.2, "srep": 5.9, "sin": 6.6, "nb": 7.3, "in": 8.0}
 
+# dummy rows
+# Each is one horizontal 4 um finger the row's length, 2 um from the edge row as the rows are
+# from each other, so it adds one shorted device.
+ROW_GAP = ROW_PITCH - FINGER_W
+DUMMY_ROWS = (-ROW_GAP - DUMMY, 4 * ROW_PITCH + FINGER_W + ROW_GAP)
+
 # ring taps
-# Each row gap holds an n-tap strip at the same height above every row, and the bottom ring tap
-# sits as far below the first row, so every row sees the same taps and no dummy rows are drawn.
+# Each row gap holds an n-tap strip at the same height above every row, the gaps to the dummy
+# rows included, so every unit row sees the same taps. The ring taps sit beyond the dummy rows.
 GAP_TAP = 0.8
-MIDDLE_TAP = 4 * ROW_PITCH + FINGER_W + GAP_TAP
-BOTTOM_TAP = FINGER_W + GAP_TAP - ROW_PITCH
+EDGE_TAPS = (FINGER_W + GAP_TAP - ROW_PITCH, 4 * ROW_PITCH + FINGER_W + GAP_TAP)
+MIDDLE_TAP = DUMMY_ROWS[1] + DUMMY + GAP_TAP
+BOTTOM_TAP = DUMMY_ROWS[0] - GAP_TAP - 0.41
 
 # cascode row and bias block heights
 CASCODE_Y = MIDDLE_TAP + 2.8
@@ -113,7 +122,8 @@ def draw_ring(d):
     """Draw the n-tap ring round the array and cascode row, with met1 on both sides."""
     left, bottom, right, top = RING
     d.box("nwell", left - 0.3, bottom - 0.3, right + 0.3, BIAS + 99.6)
-    for y in (bottom, MIDDLE_TAP, TOP_TAP):
+    full = (bottom,) + EDGE_TAPS + (MIDDLE_TAP, TOP_TAP)
+    for y in full:
         d.tap(left, y, right, y + 0.41, kind="n")
 
     # n-taps between the rows
@@ -123,9 +133,11 @@ def draw_ring(d):
         y = row * ROW_PITCH + FINGER_W + GAP_TAP
         d.tap(DUMMY + 0.4, y, ROW_LENGTH - DUMMY - 0.4, y + 0.41, kind="n")
         d.box("li1", left + 0.04, y + 0.04, right - 0.04, y + 0.37)
+
+    # side columns, split at every full-width tap so that their licon grids never overlap
     for x in (left, right - 0.41):
-        for low, high in ((bottom + 0.41, MIDDLE_TAP), (MIDDLE_TAP + 0.41, TOP_TAP)):
-            d.tap(x, low, x + 0.41, high, kind="n")
+        for low, high in zip(full, full[1:]):
+            d.tap(x, low + 0.41, x + 0.41, high, kind="n")
         d.box("li1", x + 0.04, bottom + 0.04, x + 0.37, top - 0.04)
         d.mcons(x + 0.12, bottom + 0.12, x + 0.29, top - 0.12)
         d.box("met1", x + 0.055, bottom + 0.055, x + 0.355, top - 0.055)
@@ -186,6 +198,25 @@ def draw_units(d):
     for x1, x2 in STRAPS:
         d.box("met3", x1, BUS[0], x2, 4 * ROW_PITCH + ROW_VDD[1])
     d.box("met3", STRAPS[0][0], BUS[0], STRAPS[-1][1], BUS[1])
+
+
+def draw_dummy_row(d, y, reach):
+    """Draw one shorted horizontal finger along the array, tied on li1 to the tap at reach."""
+    top = y + DUMMY
+    d.box("diff", 0.0, y, ROW_LENGTH, top)
+    d.box("psdm", -0.125, y - 0.125, ROW_LENGTH + 0.125, top + 0.125)
+    d.box("poly", -PAD_GAP - PAD, y + COLUMN, ROW_LENGTH + PAD_GAP + PAD, top - COLUMN)
+
+    # source and drain strips
+    for centre in (y + COLUMN / 2, top - COLUMN / 2):
+        d.licons(0.06, centre - 0.085, ROW_LENGTH - 0.06, centre + 0.085)
+        d.box("li1", -PAD_GAP - PAD + 0.08, centre - 0.085, ROW_LENGTH + PAD_GAP + PAD - 0.08, centre + 0.085)
+
+    # gate pads at both ends, joined to the strips and the tap
+    for bar in (-PAD_GAP - PAD / 2, ROW_LENGTH + PAD_GAP + PAD / 2):
+        d.licons(bar - 0.085, y + COLUMN + 0.08, bar + 0.085, top - COLUMN - 0.08)
+        d.box("npc", bar - 0.185, y + COLUMN - 0.02, bar + 0.185, top - COLUMN + 0.02)
+        d.box("li1", bar - 0.085, min(y + 0.14, reach), bar + 0.085, max(top - 0.14, reach))
 
 
 def draw_cascodes(d):
@@ -342,6 +373,8 @@ def main():
     print("pmirror: drawing the unit array and its vdd rail", flush=True)
     draw_ring(d)
     draw_units(d)
+    draw_dummy_row(d, DUMMY_ROWS[0], EDGE_TAPS[0] + 0.2)
+    draw_dummy_row(d, DUMMY_ROWS[1], EDGE_TAPS[1] + 0.2)
     print("pmirror: drawing the cascode row and the bias block", flush=True)
     draw_cascodes(d)
     draw_bias(d)

@@ -8,7 +8,7 @@ PROPERTIES = "/opt/pdk/sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
 def main():
     gds, png = sys.argv[1], sys.argv[2]
-    width = int(sys.argv[3]) if len(sys.argv) > 3 else 1600
+    size = int(sys.argv[3]) if len(sys.argv) > 3 else 1600
 
     # load the GDS with the kit's layer colours
     print(f"plot_layout: drawing {gds}", flush=True)
@@ -20,9 +20,10 @@ def main():
     view.max_hier()
     view.zoom_fit()
 
-    # write the picture at the cell's aspect ratio
+    # write the picture at the cell's aspect ratio, size pixels on its longer side
     box = view.active_cellview().cell.dbbox()
-    height = int(width * box.height() / box.width())
+    scale = size / max(box.width(), box.height())
+    width, height = int(box.width() * scale), int(box.height() * scale)
     view.zoom_box(box.enlarged(1.0, 1.0))
     view.save_image(png, width, height)
     print(f"plot_layout: wrote {png} ({width} x {height})", flush=True)

@@ -118,7 +118,19 @@ def strap(d, device, index):
     d.box("met1", x - STUB / 2, low - 0.04, x + STUB / 2, high + 0.04)
 
 
-def draw_cell(d, x0, y0, dummy):
+def draw_dummy(d, x0, y0, part):
+    """Draw one shorted dummy, the unit or the cascode of a cell, tied to its vss track."""
+    if part == "unit":
+        device = d.mos(x0, y0, UNIT_W, UNIT_L, pad="top", implant=None)
+    else:
+        device = d.mos(x0 + CASCODE_X, y0, CASCODE_W, CASCODE_L, pad="top", implant=None)
+    d.column_met1(device, 0)
+    for offset in (-0.2, 0.2):
+        d.via(device["columns"][0], y0 + VSS_Y + offset)
+    d.short(device)
+
+
+def draw_cell(d, x0, y0):
     """Draw one unit with its cascode, and return the cascode drain place."""
     unit = d.mos(x0, y0, UNIT_W, UNIT_L, pad="top", implant=None)
     cascode = d.mos(x0 + CASCODE_X, y0, CASCODE_W, CASCODE_L, pad="top", implant=None)
@@ -130,10 +142,6 @@ def draw_cell(d, x0, y0, dummy):
     d.column_met1(unit, 0)
     for offset in (-0.2, 0.2):
         d.via(unit["columns"][0], y0 + VSS_Y + offset)
-    if dummy:
-        d.short(unit)
-        d.short(cascode)
-        return None
 
     # gates up to the vbn and odac tracks
     d.gate_met1(unit, x0 + VBN_GATE_X)
@@ -167,15 +175,22 @@ def draw_array(d):
             d.tap(left + 0.41, y0 + TAP_Y, right, y0 + TAP_Y + 0.41)
             d.box("li1", left + 0.04, y0 + TAP_Y + 0.04, right + 0.37, y0 + TAP_Y + 0.37)
 
-    # cells, dummies on the outer ring
+    # Draw each ring dummy as the one device that faces an active unit. The left column
+    # keeps the cascode, 0.4 um from the first unit of its row, and the other sides keep the
+    # unit. A corner only meets a unit diagonally, 3.1 um away past the edge dummies, so the
+    # corners stay empty to save a device in every transient step of the whole-circuit benches.
     lanes = {}
     for row in range(ROWS):
         for column in range(COLUMNS):
             x0, y0 = cell_origin(column, row)
-            active = 0 < row < ROWS - 1 and 0 < column < COLUMNS - 1
-            drain = draw_cell(d, x0, y0, not active)
-            if not active:
+            edge_row = row in (0, ROWS - 1)
+            edge_column = column in (0, COLUMNS - 1)
+            if edge_row and edge_column:
                 continue
+            if edge_row or edge_column:
+                draw_dummy(d, x0, y0, "cascode" if column == 0 else "unit")
+                continue
+            drain = draw_cell(d, x0, y0)
             kind = PLAN[ROWS - 2 - row][column - 1]
 
             # Active row r takes lane r - 1. Even lanes end on switch row A and odd lanes pass

@@ -13,7 +13,7 @@ GDS := $(DRAWN:%=$(BUILD)/gds/%.gds)
 all: cosim $(GDS)
 	@echo "make: trim search at tt_1v80_27C"
 	@mkdir -p $(BUILD)
-	signoff sim signoff/niatrim.toml trim_search --corner tt_1v80_27C --samples 0 -j 2 > $(BUILD)/trim_search_tt.log
+	signoff sim signoff/niatrim.toml trim_search --corner tt_1v80_27C --at temp=27 --samples 0 -j 1 > $(BUILD)/trim_search_tt.log
 	@grep -m1 -oE "trim_code=[0-9]+, fs_ua=[0-9.]+" $(BUILD)/trim_search_tt.log \
 		|| { cat $(BUILD)/trim_search_tt.log; echo "make: no trimmed full scale printed"; exit 1; }
 

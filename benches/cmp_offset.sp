@@ -34,7 +34,8 @@ vsample sample 0 pulse(0 {vdd} 1.25u 1n 1n 199n 1u)
 xsbuf sample 0 0 vdd vdd sample_clk sky130_fd_sc_hd__buf_2
 xflop sample_clk outp 0 0 vdd vdd decision sky130_fd_sc_hd__dfxtp_1
 
-.tran 2n 106u
+* Steps of up to 20 ns between strobes read the same offset as 2 ns steps in a third less time.
+.tran 2n 106u 0 20n
 .save v(ramp) v(rep) v(cmp_clk) v(outp) v(decision) v(xdut.xp)
 
 * find the first strobe that reads the replica above vtrimref

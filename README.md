@@ -30,32 +30,33 @@ comparator. In the field the trim codes come from static pins (fuses).
 
 ## Results
 
-Every figure below comes from CI (`.ci/run` on a fresh clone), which runs
-`signoff run signoff/niatrim.toml` and `signoff run signoff/vref_core.toml`. The reference core
-vref_core is drawn (layout/vref_core.py) and every bench that includes it simulates its Magic
-extraction, with the other blocks on the schematic with junction areas and estimated wire
-loads ("extracted core" below). signoff labels those rows "on the schematic", because the
-other blocks are not drawn. "model" is the real-number model (model/niatrim_model.sv), "RTL"
+Every figure below comes from CI (`.ci/run` on a fresh clone), which runs `signoff run` on
+signoff/niatrim.toml and on the four drawn blocks' configurations. The reference core, the
+DAC, the mirror and the V-to-I converter are drawn (layout/), and every bench that includes
+them simulates their Magic extractions, capacitance only, with the other five blocks on the
+schematic with junction areas and estimated wire loads ("extracted" below). No figure
+carries wiring resistance. signoff labels the whole-circuit rows "on the schematic", because
+five blocks are not drawn. "model" is the real-number model (model/niatrim_model.sv), "RTL"
 the trim logic in simulation and "routed" the logic after the stock OpenROAD flow. The worst
 value over the corners, temperatures and samples of each row is given, with where it
 occurred. The datasheet (doc/datasheet.md) gives every figure with its run.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| ref_tc, box TC after TC trim, whole top | at most 200 ppm/C | 21.4 ppm/C | ff_1v98_70C | extracted core |
-| ref_tc, core alone (signoff/vref_core.toml) | at most 200 ppm/C | 21.2 ppm/C | ff_1v98_70C | extracted core |
-| ref_tc_stretch | at most 100 ppm/C | 21.4 ppm/C | ff_1v98_70C | extracted core |
-| ref_psrr at 1 kHz | at least 20 dB | 58.2 dB | ss_1v62_0C | extracted core |
-| loop_pm | at least 55 deg | 71.2 deg | ff_1v98_70C | extracted core |
-| startup, 10 us ramp to within 1% | at most 100 us | 33.8 us | ss_1v62_0C, 70 C | extracted core |
-| dac_inl, 10 samples a corner | at most 0.7 LSB | 0.054 LSB | ss_1v62_0C, sample 5 | schematic |
-| fs_trimmed_typ | 96 to 104 uA | 100.62 uA (code 29) | tt_1v80_27C | extracted core |
-| fs_trimmed | 96 to 104 uA | 99.85 to 100.62 uA | ss_1v62_0C (code 14) | extracted core |
-| fs_trimmed_mismatch, 5 samples | 96 to 104 uA | 99.72 to 100.53 uA | tt_1v80_27C, sample 1 | extracted core |
-| fs_drift (stretch) | at most 1.5% | 1.03% | ss_1v62_0C | extracted core |
-| supply_current, code 63, replica off | at most 300 uA | 18.7 uA | tt_1v80_27C | extracted core |
+| ref_tc, box TC after TC trim, whole top | at most 200 ppm/C | 21.4 ppm/C | ff_1v98_70C | extracted |
+| ref_tc, core alone (signoff/vref_core.toml) | at most 200 ppm/C | 21.3 ppm/C | ff_1v98_70C | extracted core |
+| ref_tc_stretch | at most 100 ppm/C | 21.4 ppm/C | ff_1v98_70C | extracted |
+| ref_psrr at 1 kHz | at least 20 dB | 58.2 dB | ss_1v62_0C | extracted |
+| loop_pm | at least 55 deg | 71.1 deg | ff_1v98_70C | extracted |
+| startup, 10 us ramp to within 1% | at most 100 us | 33.3 us | ss_1v62_0C, 70 C | extracted |
+| dac_inl, 10 samples a corner | at most 0.7 LSB | 0.057 LSB | ss_1v62_0C, sample 6 | extracted |
+| fs_trimmed_typ | 96 to 104 uA | 100.64 uA (code 29) | tt_1v80_27C | extracted |
+| fs_trimmed | 96 to 104 uA | 99.86 to 100.64 uA | ss_1v62_0C (code 14) | extracted |
+| fs_trimmed_mismatch, 5 samples | 96 to 104 uA | 99.97 to 100.61 uA | tt_1v80_27C, sample 3 | extracted |
+| fs_drift (stretch) | at most 1.5% | 1.03% | ss_1v62_0C | extracted |
+| supply_current, code 63, replica off | at most 300 uA | 18.7 uA | tt_1v80_27C | extracted |
 | DRC (KLayout and Magic), LVS of vref_core | 0 errors, match | 0, match | | layout |
-| model_agreement, model against transistors | at most 2% | 0.0103% | ff_1v98_70C | model and extracted core |
+| model_agreement, model against transistors | at most 2% | 0.0104% | ff_1v98_70C | model and extracted |
 | logic_bench, 63 cases around the model | 0 failures | 0 | | RTL and model |
 | logic_reset, outputs unknown after reset | 0 | 0 | | RTL and gates |
 | logic_route, routing violations | 0 | 0 | | routed |
@@ -66,44 +67,58 @@ The project adds rows of its own in signoff/niatrim.toml.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| fs_line_sensitivity, trimmed at 1.80 V, read at 1.62 and 1.98 V | at most 1 %/V | 0.440 %/V | ss_1v62_0C | extracted core |
-| fs_line_sensitivity_mismatch, 5 samples | at most 1 %/V | 0.418 %/V | tt_1v80_27C, sample 1 | extracted core |
-| fs_line_low, trimmed at 1.80 V, read at 1.62 V | 96 to 104 uA | 100.45 to 100.86 uA | ss_1v62_0C | extracted core |
-| fs_line_high, trimmed at 1.80 V, read at 1.98 V | 96 to 104 uA | 100.59 to 101.02 uA | ss_1v62_0C | extracted core |
-| fs_trimmed_obs_high, search with obs held high | 96 to 104 uA | 100.63 uA | tt_1v80_27C | extracted core |
-| trim_in_load, t follows trim_in before a search | 1 | 1 | tt_1v80_27C | extracted core |
-| trim_step_max, largest string step, 20 samples | at most 1.3 steps | 1.138 steps | tt_1v80_27C, sample 10 | schematic |
-| trim_step_min, smallest string step, 20 samples | at least 0.7 steps | 0.908 steps | tt_1v80_27C, sample 2 | schematic |
-| rep_match, replica against DAC, sigma of 10 samples | at most 1% | 0.32% | tt_1v80_27C | schematic |
+| fs_line_sensitivity, trimmed at 1.80 V, read at 1.62 and 1.98 V | at most 1 %/V | 0.437 %/V | ss_1v62_0C | extracted |
+| fs_line_sensitivity_mismatch, 5 samples | at most 1 %/V | 0.421 %/V | tt_1v80_27C, sample 1 | extracted |
+| fs_line_low, trimmed at 1.80 V, read at 1.62 V | 96 to 104 uA | 100.47 to 100.87 uA | ss_1v62_0C | extracted |
+| fs_line_high, trimmed at 1.80 V, read at 1.98 V | 96 to 104 uA | 100.61 to 101.03 uA | ss_1v62_0C | extracted |
+| fs_trimmed_obs_high, search with obs held high | 96 to 104 uA | 100.65 uA | tt_1v80_27C | extracted |
+| trim_in_load, t follows trim_in before a search | 1 | 1 | tt_1v80_27C | extracted |
+| trim_step_max, largest string step, 20 samples | at most 1.3 steps | 1.144 steps | tt_1v80_27C, sample 17 | extracted |
+| trim_step_min, smallest string step, 20 samples | at least 0.7 steps | 0.935 steps | tt_1v80_27C, sample 10 | extracted |
+| rep_match, replica against DAC, sigma of 10 samples | at most 1% | 0.42% | tt_1v80_27C | extracted |
 | cmp_offset, mean plus and minus 3 sigma of 10 samples | at most 6 mV | -3.19 to 3.39 mV | tt_1v80_27C | schematic |
 | cmp_kickback on rep, on-chip capacitance alone | at most 1 mV | 0.75 mV | ff_1v98_70C | schematic |
-| loop_pm_obs, obs high, 10 MOhm and 20 pF meter on rep | at least 55 deg | 75.1 deg | ff_1v98_70C | extracted core |
-| supply_current_code0, code 0, replica off | at most 300 uA | 117.7 uA | tt_1v80_27C | extracted core |
-| power_up_trim_in, rst_n tied high, logic started at ones | 1 | 1 | tt_1v80_27C | extracted core |
-| startup_dip, vref back within 1% after 1 us at 0 V, 0 and 70 C | at most 10 us | 6.96 us | ff_1v98_70C, 70 C | extracted core |
-| por_release, after a 10 us ramp, 0 and 70 C | at most 100 us | 15.07 us | ss_1v62_0C, 70 C | schematic |
-| por_steady, resets while the supply moves over 1.62 to 1.98 V | 0 | 0 | | schematic |
-| por_release_level, slow rise | at most 1.5 V | 1.370 V | ss_1v62_0C | schematic |
-| por_trip_margin, falling trip above the reference's stop | at least 50 mV | 88.8 mV | ss_1v62_0C | schematic |
-| por_hysteresis | at least 50 mV | 89.0 mV | ss_1v62_0C | schematic |
-| por_dip_zero, hold after 1 us at 0 V over the release time, 0 and 70 C | at least 1 | 1.083 | ss_1v62_0C, 0 C | schematic |
-| por_dip_low, hold after 20 us at 0.7 V over the release time, 0 and 70 C | at least 1 | 1.068 | ss_1v62_0C, 0 C | schematic |
-| search_headroom, lowest mirror input during a search | at least 0.35 V | 0.478 V | ss_1v62_0C, 0 C | extracted core |
+| loop_pm_obs, obs high, 10 MOhm and 20 pF meter on rep | at least 55 deg | 75.1 deg | ff_1v98_70C | extracted |
+| supply_current_code0, code 0, replica off | at most 300 uA | 117.7 uA | tt_1v80_27C | extracted |
+| power_up_trim_in, rst_n tied high, logic started at ones | 1 | 1 | tt_1v80_27C | extracted |
+| startup_dip, vref back within 1% after 1 us at 0 V, 0 and 70 C | at most 10 us | 6.96 us | ff_1v98_70C, 70 C | extracted |
+| por_release, after a 10 us ramp, 0 and 70 C | at most 100 us | 15.07 us | ss_1v62_0C, 70 C | extracted core |
+| por_steady, resets while the supply moves over 1.62 to 1.98 V | 0 | 0 | | extracted core |
+| por_release_level, slow rise | at most 1.5 V | 1.370 V | ss_1v62_0C | extracted core |
+| por_trip_margin, falling trip above the reference's stop | at least 50 mV | 88.8 mV | ss_1v62_0C | extracted core |
+| por_hysteresis | at least 50 mV | 89.0 mV | ss_1v62_0C | extracted core |
+| por_dip_zero, hold after 1 us at 0 V over the release time, 0 and 70 C | at least 1 | 1.083 | ss_1v62_0C, 0 C | extracted core |
+| por_dip_low, hold after 20 us at 0.7 V over the release time, 0 and 70 C | at least 1 | 1.068 | ss_1v62_0C, 0 C | extracted core |
+| search_headroom, lowest mirror input during a search | at least 0.35 V | 0.479 V | ss_1v62_0C, 0 C | extracted |
+
+The drawn blocks add rows of their own, each on its extracted block alone at the three
+corners (signoff/dac.toml, signoff/pmirror.toml and signoff/vtoi.toml).
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| dac_inl, DAC alone fed from the mirror's schematic, 10 samples a corner | at most 0.7 LSB | 0.073 LSB | ss_1v62_0C, sample 6 | extracted DAC |
+| mirror_dac_ratio, odac at 0.95 V against 12 input units | -0.25 to 0.25% | -0.015 to 0.001% | ss_1v62_0C | extracted mirror |
+| mirror_rep_ratio, orep at 0.8 V against 21 input units | -0.25 to 0.25% | -0.009 to 0.004% | ss_1v62_0C | extracted mirror |
+| mirror_rep_dac_mismatch, sigma of 10 samples | at most 0.4% | 0.31% | tt_1v80_27C | extracted mirror |
+| trim_step_max, largest string step | at most 1.3 steps | 1.051 steps | ff_1v98_70C | extracted V-to-I |
+| trim_step_max_mismatch, 20 samples | at most 1.3 steps | 1.144 steps | tt_1v80_27C, sample 17 | extracted V-to-I |
+| DRC (KLayout and Magic), LVS of dac, pmirror and vtoi | 0 errors, match | 0, match | | layout |
 
 The trim steps are the string's own, solved on the V-to-I converter alone, and each is given
 as a multiple of the sample's mean step (R(63) - R(0))/63. startup_dip shows the start-up
 capacitor's job: without it vref needs 10.5 to 22.9 us after the same dip.
 
-All six planted faults are caught. ota_miller_to_vss (the OTA's Miller capacitor returned to
-vss) takes loop_pm to -84.7 to -81.2 deg, dac_bit5_half (DAC bit 5 typed out with 16 units)
-takes fs_trimmed_typ to 75.07 uA and the model's full scale with it, no_startup_cap (the
-start-up's hold capacitor left out) takes startup_dip to 10.49 to 22.95 us,
-vref_core_fg0_no_lvtn (the lvtn implant left off one TC finger) fails LVS,
-sar_start_keeps_code (the search register not cleared at start) gives 656 logic bench
-failures, and por_stuck_released (the reset cell's output inverter driven from vss, so por_n
-never asserts) takes por_dip_zero to a hold ratio of 0.008 to 0.010. The verdicts of that run
-are SIGNOFF PASS for niatrim and for vref_core, and the pending list (signoff/pending) is
-empty.
+All seven planted faults are caught. ota_miller_to_vss (the OTA's Miller capacitor returned
+to vss) takes loop_pm to -81.4 to -78.2 deg, dac_bit5_half (16 of bit 5's on switches landed on
+the vdd track in the DAC's layout) takes fs_trimmed_typ to 75.08 uA and the model's full scale
+with it, no_startup_cap (the start-up's hold capacitor left out) takes startup_dip to 10.50 to
+22.95 us, vref_core_fg0_no_lvtn (the lvtn implant left off one TC finger) fails LVS of
+vref_core, dac_bit4_switch_on_bit5 (one bit-4 unit's on switch driven from bit 5's line) fails
+LVS of dac, sar_start_keeps_code (the search register not cleared at start) gives 656 logic
+bench failures, and por_stuck_released (the reset cell's output inverter driven from vss, so
+por_n never asserts) takes por_dip_zero to a hold ratio of 0.008 to 0.010. The verdicts of
+that run are SIGNOFF PASS for all five configurations, and the pending list (signoff/pending)
+is empty.
 
 Two records too long for CI run on the model and are committed with their run. Over 1000 DAC
 mismatch draws the worst INL is 0.080 LSB (doc/records/model_inl.txt). Over 10,000 parts drawn
@@ -143,17 +158,20 @@ Other targets serve the parts one at a time.
 `make crossings` runs the shortest bench of each block, the trim range, the loop margins, the
 start-up's restart after a dip and the reset dips at the corners and at the crossings of process, supply and passives
 (runs/crossings.toml). It takes about 30 minutes and is not part of CI. Its last results are in
-the datasheet. `make layout` writes build/gds/vref_core.gds, `make layout-image` redraws
-doc/img/vref_core_layout.png from it, and `make netlists` types out the DAC and V-to-I
-netlists again from their scripts.
+the datasheet. `make layout` runs the four drawing scripts in layout/ and writes
+build/gds/CELL.gds for vref_core, dac, pmirror and vtoi, `make layout-image` redraws
+doc/img/CELL_layout.png from them, and `make netlists` types out the DAC and V-to-I netlists
+again from their scripts.
 
 ## Sign-off
 
 The project needs `signoff`. `signoff run signoff/niatrim.toml` simulates every bench at the
 corners and mismatch samples of the locked limits and judges every row, the model bench, the
 logic bench, the reset test and the flow among them, and then plants each fault in a copy.
-`signoff run signoff/vref_core.toml` judges the drawn core: DRC in KLayout's deck and Magic's
-full rules, LVS, extraction and its TC on the extracted core alone. Each run's last line is the
+signoff/vref_core.toml, signoff/dac.toml, signoff/pmirror.toml and signoff/vtoi.toml judge the
+four drawn blocks one at a time: DRC in KLayout's deck and Magic's full rules, LVS, extraction
+and rows on the extracted block alone (the reference TC, the DAC's INL, the mirror's ratios and
+the string's largest trim step). `make test` runs every configuration in signoff/. Each run's last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is
 on the pending list, signoff/pending, which CI prints. The design is not signed off while a
 row stands there.
@@ -190,7 +208,7 @@ power-up. The search ends about 270 us after power-up with done high, and trim[5
 | Folder | Contents |
 |---|---|
 | netlist/ | one SPICE subcircuit a block, and the parents vref and niatrim |
-| layout/ | klayout.db script of vref_core and its picture script |
+| layout/ | klayout.db scripts of vref_core, dac, pmirror and vtoi, their shared drawing primitives (draw.py) and the picture script |
 | rtl/ | sar_trim.sv and its d_cosim wrapper |
 | model/ | the real-number model, its reader, search and record testbenches, and fitted parameters |
 | flow/ | the stock-flow script, its config and SDC, and the final timing |
@@ -204,17 +222,20 @@ power-up. The search ends about 270 us after power-up with done high, and trim[5
 
 `.ci/run` installs the Debian packages that it uses, checks the tools, and runs the README's
 two commands on its fresh clone, `make` and then `make test`. The last CI run, on an 8-core
-machine with a fresh clone of commit 732d45c beside a copy of shared/ and an empty HOME, took
-8.6 minutes of wall time (516 s) and 51 CPU-minutes (2990 s of user and 69 s of system time).
-`make` took 84 s and `make test` 430 s, of which `signoff run` spent 356 s on the rows of
-signoff/niatrim.toml, 58 s on its planted faults and about 7 s on signoff/vref_core.toml.
-Every figure equals that of the run on 05eae72 (9.3 minutes, 55 CPU-minutes, with a model
-record running beside it). The commits after 732d45c change only the documents.
+machine with a fresh clone of commit e435af8 beside a copy of shared/ and an empty HOME, took
+16.0 minutes of wall time (963 s) and 89 CPU-minutes (5242 s of user and 111 s of system
+time). `make` took 141 s and `make test` 818 s, of which `signoff run` spent 587 s on the rows
+of signoff/niatrim.toml, 125 s on its planted faults, about 80 s on signoff/dac.toml (its 30
+INL runs) and a few seconds on each of the other three drawn blocks. The commits after e435af8
+change only the documents.
 
 Both times are inside what CI is held to, 30 minutes of wall time and 100 CPU-minutes on 8
-cores. The last run before the string and start-up changes, on f0ad899, took 21.3 minutes and
-133 CPU-minutes for less work, on a machine of the same kind, and the difference was not
-traced. Runs slow each other little here: eight copies of the fs_drift deck at once took 42 to
-47 s each against 42 s for one alone. The trim searches and the model bench are the longest
-runs (about 70 s for one search at tt_1v80_27C with one job). CI has not been run on a 2-core
-machine.
+cores, but the CPU time has less margin than before. With the DAC, the mirror and the V-to-I
+simulated from their extractions, every whole-circuit transient costs about 1.7 times as much
+as with vref_core alone extracted, because every extracted device, shorted dummies and
+parallel fingers among them, is evaluated at every time step. The run on 2bcfff5, before the
+comparator bench's step limit, the main job's single temperature and the operating points'
+direct start to gmin stepping, took 17.6 minutes and 102 CPU-minutes. The run on 732d45c,
+before the blocks were drawn, took 8.6 minutes and 51 CPU-minutes. The trim searches, the
+line, drift and TC-pick benches and the model bench are the longest runs. CI has not been run
+on a 2-core machine.

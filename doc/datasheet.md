@@ -9,51 +9,53 @@ OTA's input pair carries an offset that rises with temperature and cancels the s
 temperature coefficient in the full scale, and obs mode switches it out, so the tester still
 reads Vref itself.
 
-The reference core (vref_core) is drawn, and every bench that includes it simulates its Magic
-extraction. The other blocks are simulated from their schematics with junction areas and
-estimated wire loads. In the tables, "extracted core" means the extracted vref_core with every
-other block on the schematic, "model" means the real-number model (model/niatrim_model.sv),
-and "RTL" and "routed" mean the trim logic in simulation and after the stock flow. signoff
-labels the extracted-core rows "on the schematic", because it names the least-extracted
-netlist of a run, while its netlist folder shows vref_core as "extracted by Magic".
+Four blocks are drawn (vref_core, dac, pmirror and vtoi), and every bench that includes them
+simulates their Magic extractions, capacitance only. The other blocks are simulated from their
+schematics with junction areas and estimated wire loads. "model" means the real-number model
+(model/niatrim_model.sv), and "RTL" and "routed" mean the trim logic in simulation and after
+the stock flow. signoff labels the whole-circuit rows "on the schematic", because it names the
+least-extracted netlist of a run, while its netlist folder shows the four drawn blocks as
+"extracted by Magic".
 
 ## Electrical characteristics
 
 Figures are the worst over the corners tt_1v80_27C, ss_1v62_0C and ff_1v98_70C. "CI" is the
-last CI run of `signoff run signoff/niatrim.toml` and `signoff run signoff/vref_core.toml`
-(README, section CI), and every other run is named.
+last CI run of `signoff run` on every configuration in signoff/ (README, section CI), and
+every other run is named. "extracted" means that the four drawn blocks (vref_core, dac,
+pmirror and vtoi) are simulated from their extractions and the other blocks from their
+schematics, and "extracted core" that the bench holds vref_core as the only drawn block.
 
 | Parameter | Conditions | Limit | Value | Source, run |
 |---|---|---|---|---|
-| Full scale after trim | 27 C, each corner | 96 to 104 uA | 99.85 to 100.62 uA | extracted core, CI |
-| Full scale after trim, mismatch | tt, 5 samples | 96 to 104 uA | 99.72 to 100.53 uA | extracted core, CI |
-| Full scale, trimmed at 1.80 V | 1.62 V and 1.98 V, 27 C | 96 to 104 uA | 100.45 to 101.02 uA | extracted core, CI |
-| Full-scale line sensitivity | 1.62 to 1.98 V, 27 C | at most 1 %/V | 0.38 to 0.44 %/V | extracted core, CI |
-| Full-scale line sensitivity, mismatch | tt, 5 samples | at most 1 %/V | 0.39 to 0.42 %/V | extracted core, CI |
-| Full-scale drift after trim | 0 to 70 C | at most 1.5% (stretch) | 0.93 to 1.03% | extracted core, CI |
-| Reference voltage | 27 C, chosen TC code | 0.12 to 0.20 V | 0.141 to 0.148 V | extracted core, CI |
-| Reference TC, box method | whole top, code picked from rep | at most 200 ppm/C | 18.4 to 21.4 ppm/C | extracted core, CI |
-| Reference TC, box method | core alone, code picked from vref | at most 200 ppm/C | 18.3 to 21.2 ppm/C | extracted core, CI |
-| Reference supply rejection | 1 kHz | at least 20 dB | 58.2 dB | extracted core, CI |
-| V-to-I loop phase margin | with mirror and DAC load | at least 55 deg | 71.2 deg | extracted core, CI |
-| V-to-I loop phase margin, obs mode | obs high, rep_en low, 10 MOhm and 20 pF meter on rep | at least 55 deg | 75.1 deg | extracted core, CI |
-| Start-up time to 1% | 10 us ramp, 0 and 70 C | at most 100 us | 20.8 to 33.8 us | extracted core, CI |
-| Reference restart to 1% | 1 us dip to 0 V, 100 ns edges, from the supply's return, 0 and 70 C | at most 10 us | 1.80 to 6.96 us | extracted core, CI |
-| Trim string steps | tt, 20 samples, in each sample's mean step | 0.7 to 1.3 | 0.908 to 1.138 | schematic, CI |
-| DAC INL | 10 samples a corner | at most 0.7 LSB | 0.054 LSB | schematic, CI |
-| Supply current | tt, code 63, replica off | at most 300 uA | 18.7 uA | extracted core, CI |
-| Supply current | tt, code 0, replica off | at most 300 uA | 117.7 uA | extracted core, CI |
-| Replica against DAC | tt, 10 samples, sigma | at most 1% | 0.32% | schematic, CI |
+| Full scale after trim | 27 C, each corner | 96 to 104 uA | 99.86 to 100.64 uA | extracted, CI |
+| Full scale after trim, mismatch | tt, 5 samples | 96 to 104 uA | 99.97 to 100.61 uA | extracted, CI |
+| Full scale, trimmed at 1.80 V | 1.62 V and 1.98 V, 27 C | 96 to 104 uA | 100.47 to 101.03 uA | extracted, CI |
+| Full-scale line sensitivity | 1.62 to 1.98 V, 27 C | at most 1 %/V | 0.38 to 0.44 %/V | extracted, CI |
+| Full-scale line sensitivity, mismatch | tt, 5 samples | at most 1 %/V | 0.39 to 0.42 %/V | extracted, CI |
+| Full-scale drift after trim | 0 to 70 C | at most 1.5% (stretch) | 0.93 to 1.03% | extracted, CI |
+| Reference voltage | 27 C, chosen TC code | 0.12 to 0.20 V | 0.141 to 0.148 V | extracted, CI |
+| Reference TC, box method | whole top, code picked from rep | at most 200 ppm/C | 18.4 to 21.4 ppm/C | extracted, CI |
+| Reference TC, box method | core alone, code picked from vref | at most 200 ppm/C | 18.4 to 21.3 ppm/C | extracted core, CI |
+| Reference supply rejection | 1 kHz | at least 20 dB | 58.2 dB | extracted, CI |
+| V-to-I loop phase margin | with mirror and DAC load | at least 55 deg | 71.1 deg | extracted, CI |
+| V-to-I loop phase margin, obs mode | obs high, rep_en low, 10 MOhm and 20 pF meter on rep | at least 55 deg | 75.1 deg | extracted, CI |
+| Start-up time to 1% | 10 us ramp, 0 and 70 C | at most 100 us | 20.7 to 33.3 us | extracted, CI |
+| Reference restart to 1% | 1 us dip to 0 V, 100 ns edges, from the supply's return, 0 and 70 C | at most 10 us | 1.81 to 6.96 us | extracted, CI |
+| Trim string steps | tt, 20 samples, in each sample's mean step | 0.7 to 1.3 | 0.935 to 1.144 | extracted, CI |
+| DAC INL | 10 samples a corner | at most 0.7 LSB | 0.057 LSB | extracted, CI |
+| Supply current | tt, code 63, replica off | at most 300 uA | 18.75 uA | extracted, CI |
+| Supply current | tt, code 0, replica off | at most 300 uA | 117.7 uA | extracted, CI |
+| Replica against DAC | tt, 10 samples, sigma | at most 1% | 0.42% | extracted, CI |
 | Comparator offset | tt, 10 samples, mean and 3 sigma | at most 6 mV | -3.19 to 3.39 mV | schematic, CI |
 | Comparator kickback on rep | on-chip hold alone (49 pF at the low capacitor corner), no probe | at most 1 mV | 0.49 to 0.75 mV | schematic, CI |
-| Mirror input during a search | ss, 1.62 V, 0 C | at least 0.35 V | 0.478 V | extracted core, CI |
-| Core area | vref_core | | 2138 um2 | layout, `make layout` |
-| DRC (KLayout and Magic), LVS | vref_core | 0 errors, match | 0 errors, match | layout, CI |
-| Model against transistors | full scale at the model's codes, 27 C | at most 2% | 0.0099 to 0.0103% | model and extracted core, CI |
+| Mirror input during a search | ss, 1.62 V, 0 C | at least 0.35 V | 0.479 V | extracted, CI |
+| Areas | vref_core, dac, pmirror, vtoi | | 2138, 18666, 14358 and 17899 um2 | layout, CI |
+| DRC (KLayout and Magic), LVS | vref_core, dac, pmirror, vtoi | 0 errors, match | 0 errors, match | layout, CI |
+| Model against transistors | full scale at the model's codes, 27 C | at most 2% | 0.0090 to 0.0104% | model and extracted, CI |
 | Logic bench failures | 63 cases around the model | 0 | 0 | RTL and model, CI |
-| Power-up with rst_n tied high, logic started at ones | t against trim_in | equal | equal (21) | extracted core and RTL, CI |
-| Power-on reset release | 10 us ramp, 0 and 70 C | at most 100 us | 3.57 to 15.07 us | schematic, CI |
-| Power-on reset hold after a dip | 0 V for 1 us, and 0.7 V for 20 us, 0 and 70 C | at least 1 release time | 1.07 to 1.50 release times | schematic, CI |
+| Power-up with rst_n tied high, logic started at ones | t against trim_in | equal | equal (21) | extracted and RTL, CI |
+| Power-on reset release | 10 us ramp, 0 and 70 C | at most 100 us | 3.57 to 15.07 us | extracted core, CI |
+| Power-on reset hold after a dip | 0 V for 1 us, and 0.7 V for 20 us, 0 and 70 C | at least 1 release time | 1.07 to 1.50 release times | extracted core, CI |
 | Unknown outputs after reset | RTL and gate netlist, 23 check points | 0 | 0 | RTL and gates, CI |
 | Routing violations | sky130hd, stock flow | 0 | 0 | routed, CI |
 | Worst setup slack | slow and fast, 5% derate | at least 0 | 4.28 ns | routed, CI |
@@ -94,9 +96,9 @@ The start-up's MIM capacitor, from vdd to the injector's gate, lifts that gate w
 of the supply. On a first ramp the dead-state detector starts the core about as fast, but
 after a short dip to 0 V the core comes back on the charge that its nodes still hold, below
 its operating point, and its nanoamp branch creeps back over tens of microseconds. The
-capacitor fires the injector on the supply's return, and vref is back within 1% in 1.80 to
-6.96 us at the three corners and both temperature ends, against 10.49 to 22.95 us without it
-(startup_dip, `signoff sim` of the design and of a copy without the capacitor).
+capacitor fires the injector on the supply's return, and vref is back within 1% in 1.81 to
+6.96 us at the three corners and both temperature ends, against 10.50 to 22.95 us without it
+(startup_dip in CI, and the planted fault no_startup_cap in the same run).
 
 ### Sizing
 
@@ -391,9 +393,85 @@ error from 100 uA of 1.02% at ss, 1.98 V.
 
 The DAC has 63 identical cascoded NMOS units (6.5/10 um) and a 9-unit bias diode, with
 differential switches that steer each unit to iout or to vdd. INL is the endpoint INL of the
-64 codes with iout held at 0.6 V, each code solved at its operating point.
+64 codes with iout held at 0.6 V, each code solved at its operating point in one DC sweep.
 
 ![DAC transfer and INL at tt_1v80_27C](img/dac_transfer.png)
+
+## Drawn blocks
+
+Four of the seven leaf cells are drawn, each by its own klayout.db script on the shared
+primitives of layout/draw.py, and `make layout` writes build/gds/CELL.gds for each. Every
+bench of the whole circuit, the model bench and the crossings simulate the Magic extractions
+of all four, and vref_startup, por, ota, strongarm and rep_hold stay on the schematic with
+junction areas and estimated wire loads. The extraction is capacitance only, so no figure in
+this datasheet carries wiring resistance. The wiring that carries matched currents is sized
+from the kit's sheet and contact resistances instead, with its figures beside the drawing
+code and in the table below.
+
+| Block | Script | Area | Devices, extracted (schematic) | Arrangement |
+|---|---|---|---|---|
+| vref_core | layout/vref_core.py | 2138 um2 | 77 (49) | M1, M3 and the TC fingers in a common-centroid array inside a dummy ring (section Reference core) |
+| dac | layout/dac.py | 18666 um2 | 340 (304) | 72 unit-and-cascode cells in a 12 by 6 array inside a ring of 36 one-device dummies, switches in two rows under it, drivers at its lower right, bias resistor on its left |
+| pmirror | layout/pmirror.py | 14358 um2 | 118 (77) | 70 half units of one 20/4 finger in five rows of 14 between two dummy rows and two end dummies, and the 34 cascode units interdigitated in one row above |
+| vtoi | layout/vtoi.py | 17899 um2 | 190 (170) | the 149 string units in one row between two dummy units, the six switches and their inverters under their segments, the follower, obs switch and isolation resistor under the fixed part |
+
+In the DAC array every bit from 1 to 5 is point-symmetric about the array centre, and the
+9-unit bias diode sits around it. The single bit-0 unit and the ninth bias unit take the pair
+of places next to the centre, because neither group has an even count. Rows are listed from
+the top, and b marks the bias diode.
+
+| Row | Columns 1 to 12 |
+|---|---|
+| 1 | 5 5 5 4 4 4 5 5 5 4 2 4 |
+| 2 | 5 5 5 5 5 b b 4 2 1 4 3 |
+| 3 | 5 5 5 5 5 b b b 3 3 3 4 |
+| 4 | 4 3 3 3 b 0 b 5 5 5 5 5 |
+| 5 | 3 4 1 2 4 b b 5 5 5 5 5 |
+| 6 | 4 2 4 5 5 5 4 4 4 5 5 5 |
+
+Each dummy of the DAC's ring is the one device that faces an active unit (the cascode on the
+left, the unit elsewhere), and the ring's corners are empty. The mirror splits each 40/4
+unit into two half units, so the input (2), the bias unit (2), odac (24) and orep (42) are all
+point-symmetric in their five rows, with the input and bias halves at the centre. Its cascode
+row mirrors about the input's cascode, with one replica unit beside it, because 21 replica
+units cannot split evenly. The string's units alternate direction, so every segment node
+lands on a strap on the lower side, and every unit has the same heads, contacts and strap.
+
+| Path | Wiring | Effect | Bound |
+|---|---|---|---|
+| DAC, each unit source to the met3 vss plane | 13 Ohm, alike in every unit | none between units | |
+| DAC, vss plane (47 mOhm/sq, 114 uA) | 5.2 uV between any two units | 0.007% of a unit | 0.1% of a unit (73 uV at gm/Id of 13.7 /V) |
+| DAC, iout track | 65 Ohm, 3.3 mV at full scale | about 2 ppm of full scale | |
+| Mirror, vdd rails and straps to every source | 6 uV between the worst pair | 0.011% of a unit | 0.1% of a unit (55 uV at gm/Id of 18.2 /V) |
+| Mirror, drain tracks and spines | 0.5 mV between unit drains | 0.003% of a unit | |
+| String, junction between two units | 0.95 Ohm | 30 Ohm in segment 5 (0.025 of a unit) | a twentieth of a step, 61 Ohm |
+| String, wiring of the fixed part | 82 Ohm | 0.06% of the untrimmed full scale, which the search takes out | |
+| String, bypass of a closed switch | 17 Ohm at bit 5, 1 Ohm at bit 0 | 1.4% of a unit beside the switch's own 15 Ohm | a twentieth of a step, 61 Ohm |
+
+signoff/dac.toml, signoff/pmirror.toml and signoff/vtoi.toml judge each block alone, like
+signoff/vref_core.toml: DRC in KLayout's deck and Magic's full rules, LVS, extraction, and
+rows on the extracted block at the three corners. The DAC's row takes its mirror from the
+schematic, so it weighs the drawn DAC alone.
+
+| Row | Configuration | Conditions | Limit | Value | Run |
+|---|---|---|---|---|---|
+| dac_inl | signoff/dac.toml | 10 samples a corner, mirror on the schematic | at most 0.7 LSB | 0.073 LSB | CI |
+| mirror_dac_ratio | signoff/pmirror.toml | odac at 0.95 V, against 12 input units | -0.25 to 0.25% | -0.015 to 0.001% | CI |
+| mirror_rep_ratio | signoff/pmirror.toml | orep at 0.8 V, rep_en high, against 21 input units | -0.25 to 0.25% | -0.009 to 0.004% | CI |
+| mirror_rep_dac_mismatch | signoff/pmirror.toml | tt, 10 samples, sigma of replica against DAC copy | at most 0.4% | 0.31% | CI |
+| trim_step_max | signoff/vtoi.toml | each corner, in the mean step | at most 1.3 | 1.041 to 1.051 | CI |
+| trim_step_max_mismatch | signoff/vtoi.toml | tt, 20 samples | at most 1.3 | 1.018 to 1.144 | CI |
+
+The ratio limits give each copy a quarter of the full-scale budget's 1% for replica against
+DAC, so the two copies differ by 0.5% at most. The mismatch row holds the replica copy against
+the DAC copy to 0.4%, which with the DAC's own 0.24% for 9 against 63 units stays inside the
+other 0.5%.
+
+![The drawn DAC](img/dac_layout.png)
+
+![The drawn mirror](img/pmirror_layout.png)
+
+![The drawn V-to-I converter](img/vtoi_layout.png)
 
 ## Power-on reset
 
@@ -521,17 +599,19 @@ each must fail its row. The faults run in CI after every row.
 
 | Fault | Slip | Row | Result in CI |
 |---|---|---|---|
-| ota_miller_to_vss | the OTA's Miller capacitor returned to vss | loop_pm | caught, -84.7 to -81.2 deg |
-| no_startup_cap | the start-up's hold capacitor left out | startup_dip | caught, 10.49 to 22.95 us |
-| dac_bit5_half | DAC bit 5 typed out with 16 units instead of 32 | fs_trimmed_typ | caught, 75.07 uA |
+| ota_miller_to_vss | the OTA's Miller capacitor returned to vss | loop_pm | caught, -81.4 to -78.2 deg |
+| no_startup_cap | the start-up's hold capacitor left out | startup_dip | caught, 10.50 to 22.95 us |
+| dac_bit5_half | the on switches of 16 of bit 5's 32 units land on the vdd track in the DAC's layout | fs_trimmed_typ | caught, 75.08 uA |
+| dac_bit4_switch_on_bit5 | one bit-4 unit's on switch driven from bit 5's line in the DAC's layout | LVS of dac | caught, LVS fails |
 | vref_core_fg0_no_lvtn | the lvtn implant left off TC finger fg0 | LVS of vref_core | caught, LVS fails |
 | sar_start_keeps_code | the search register not cleared at start | logic_bench | caught, 656 failures |
 | por_stuck_released | the reset cell's output inverter driven from vss, so por_n never asserts | por_dip_zero | caught, hold ratio 0.008 to 0.010 |
 
 The DAC fault also moves the model. With it, the model bench fits a DAC bias diode of 12.06
-units against 9.00, and the model's trimmed full scale falls from 100.61 to 75.06 uA at tt
-while it still agrees with the transistors within 0.0096% (`signoff sim ... model` on a
-patched copy, after the string and drift changes). no_startup_cap leaves the first start to the dead-state detector, which is
-about as fast, but after a short dip to 0 V vref then needs 10.49 to 22.95 us instead of
-1.80 to 6.96 us, so startup_dip fails at every corner and temperature end.
+units against 9.00, and the model's trimmed full scale falls from 100.63 to 75.08 uA at tt
+while it still agrees with the transistors within 0.0094% (`signoff sim signoff/niatrim.toml
+model --corner tt_1v80_27C` on a patched copy of e435af8 with its layout redrawn, against CI
+for the figures without the fault). no_startup_cap leaves the first start to the dead-state detector, which is
+about as fast, but after a short dip to 0 V vref then needs 10.50 to 22.95 us instead of
+1.81 to 6.96 us, so startup_dip fails at every corner and temperature end.
 

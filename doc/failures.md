@@ -202,11 +202,15 @@ PMOS row.
 
 **Latch-up spacing in the wide arrays.** The first DRC runs of the mirror and the DAC failed
 Magic's LU.2 and LU.3 at 125 and 253 places, because the 134 and 180 um wide arrays left
-diffusion more than 15 um from a tap when only their rings carried taps. Both arrays have a
-tap strip in every row gap now, stopped short of the ring's side taps and joined to them on
-li1, after a first try that overlapped the ring failed licon.1 to licon.3 and one that left
-0.08 um between the two li1 shapes failed li.3 (`signoff run signoff/pmirror.toml --only
-drawn` and `signoff run signoff/dac.toml --only drawn`).
+diffusion more than 15 um from a tap when only their rings carried taps. Both arrays have a tap
+strip in every row gap now, stopped short of the ring's side taps and joined to them on li1,
+after a first try that overlapped the ring failed licon.1 to licon.3 and one that left 0.08 um
+between the two li1 shapes failed li.3 (`signoff run signoff/pmirror.toml --only drawn` and
+`signoff run signoff/dac.toml --only drawn`). When the V-to-I's switches were redrawn as four
+fingers of 15 um, the upper halves of the fingers, the follower and the obs switch lay over 15
+um from a tap (LU.2 at 34 places), and the bit-5 tap tie came 0.025 um from the vdd pad
+(met1.2). p-tap strips beside each switch and the follower, and an n-well started 3 um left of
+switch 5, cleared both (`signoff run signoff/vtoi.toml --only drawn`).
 
 **Minimum shapes in the V-to-I.** The first DRC run of vtoi failed rpm.1a on the isolation
 resistor (1.09 um of implant against 1.27 um), li.5 on the switches' gate bars (li1 short of
@@ -225,6 +229,31 @@ longer reached any simulation, and dac_inl went from pass to pass on a scratch c
 The fault is planted in the layout now (16 of bit 5's on switches land on the vdd track),
 redrawn by `make layout` in the fault's copy, and `signoff extract` on the patched layout
 reports exactly those 16 switches moved from iout to vdd.
+
+**Extracted devices tripled the CI time.** With the mirror, the V-to-I and the DAC drawn
+and simulated from their extractions, `signoff run signoff/niatrim.toml` took 115 CPU-minutes
+against about 45 before (17.9 minutes of wall time on 8 cores), over the 100 CPU-minutes that
+CI is held to. The supply bench at tt took 31 s with vref_core alone extracted and 87 s with
+all four (`signoff sim ... supply`). Coupling capacitors were a small part: dropping those
+under 0.1 fF, or moving all of them to ground, saved about 10 s of the 87. The rest was
+devices, because every shorted dummy and every parallel finger of an extraction is evaluated
+at every time step. The mirror's half units went from two 10/4 fingers to one 20/4 finger,
+its cascode units from two 5/0.5 islands to one 10/0.5 device and its dummy rows from 28
+devices to two long fingers, which took its extraction from 290 to 118 devices. The V-to-I's
+switches went from 12 fingers of 5 um to 4 of 15 um (238 to 190 devices), and the DAC's ring
+dummies from a unit and a cascode a cell to one device, with the corners left empty (384 to
+340 devices). The supply bench then took 58 s, with idd and iout unchanged within 0.004%.
+CI on 2bcfff5 still took 102 CPU-minutes. Operating points now go straight to gmin stepping
+(noopiter), because the direct Newton pass failed at every point and spent 100 iterations
+first, which cut the fs_line deck from 29.4 to 24.9 s and the supply deck from 43.0 to 39.6 s
+with every printed figure equal. The comparator bench steps up to 20 ns between strobes (18.6
+against 28.6 s, the same offset), and the main job searches at 27 C alone. CI on e435af8 took
+89 CPU-minutes.
+
+**A merged corner dummy had no model.** Drawing each DAC ring corner as one long dummy with
+its row neighbour needed L of about 23.45 um, for which the kit has no nfet_01v8 bin ("could
+not find a valid modelname"). The corners are left empty, because a corner touches an active
+unit only diagonally, 3.1 um away and behind the edge dummies.
 
 ## V-to-I converter
 
@@ -466,6 +495,18 @@ vector gathered into a variable first, and a copy with cmp_clk left out of the r
 unknown outputs in logic_reset on the RTL and on the gate netlist.
 
 ## Benches
+
+**64 operating points from nothing.** dac_inl solved each code with its own `op` after
+`alter`, and each went through gmin stepping, so a run on the extracted DAC took 25 s of
+ngspice time. The bits now follow one swept code source through B-sources and 500 Ohm, and a
+single DC sweep solves each code from its neighbour's point in 6.3 s, with every current
+equal to ten digits at tt and the same INL at three mismatch samples at ss
+(`signoff sim signoff/niatrim.toml dac_inl --samples 3` before and after).
+
+**A swept TC code gained nothing.** The same change in the TC pick of the command benches
+(eight codes a temperature in one DC sweep) gave equal readings but no time, because every
+point of that sweep still fell back to gmin stepping from its neighbour. Raising itl2 to 300
+took the pick from 50 to 123 s. The pick keeps one operating point a code.
 
 **Operating point at zero supply.** The startup deck's `.op` took the supply ramp's value at
 t = 0 and solved a dead circuit. The supply source has a DC value of vdd beside its ramp.

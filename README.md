@@ -104,6 +104,11 @@ corners (signoff/dac.toml, signoff/pmirror.toml and signoff/vtoi.toml).
 | trim_step_max_mismatch, 20 samples | at most 1.3 steps | 1.144 steps | tt_1v80_27C, sample 17 | extracted V-to-I |
 | DRC (KLayout and Magic), LVS of dac, pmirror and vtoi | 0 errors, match | 0, match | | layout |
 
+The drawn blocks cover 2138 um2 (vref_core), 18666 um2 (dac), 14358 um2 (pmirror) and
+17899 um2 (vtoi) in CI's run, and their pictures are in doc/img/. The datasheet's section
+Drawn blocks gives their arrangement and the wiring resistance of the paths that carry matched
+currents, figured from the kit's sheet and contact resistances because no simulation holds it.
+
 The trim steps are the string's own, solved on the V-to-I converter alone, and each is given
 as a multiple of the sample's mean step (R(63) - R(0))/63. startup_dip shows the start-up
 capacitor's job: without it vref needs 10.5 to 22.9 us after the same dip.

@@ -162,7 +162,7 @@ Other targets serve the parts one at a time.
 
 `make crossings` runs the shortest bench of each block, the trim range, the loop margins, the
 start-up's restart after a dip and the reset dips at the corners and at the crossings of process, supply and passives
-(runs/crossings.toml). It takes about 30 minutes and is not part of CI. Its last results are in
+(runs/crossings.toml). It takes about 20 minutes and is not part of CI. Its last results are in
 the datasheet. `make layout` runs the four drawing scripts in layout/ and writes
 build/gds/CELL.gds for vref_core, dac, pmirror and vtoi, `make layout-image` redraws
 doc/img/CELL_layout.png from them, and `make netlists` types out the DAC and V-to-I netlists

@@ -184,7 +184,7 @@ The trim range comes from `make crossings` (trim_range, operating points at each
 temperature with its chosen TC code), and the trimmed codes from the CI run at 27 C. The
 smallest margins are 13.0 uA at t = 0 (ss_1v62_0C) and 5.3 uA at t = 63 (ff_1v98_70C). The
 same run gives a loop phase margin of 69.9 to 73.7 deg over all seven cases at trim code 31,
-and 69.4 to 74.3 deg at codes 0 and 63 (loop_pm_t0 and loop_pm_t63).
+and 69.3 to 74.4 deg at codes 0 and 63 (loop_pm_t0 and loop_pm_t63).
 
 ### Temperature term
 
@@ -352,21 +352,22 @@ run gave the figures below, and every one is inside its limit.
 
 | Case | ref_tc (ppm/C) | ref_psrr (dB) | startup (us) | startup_dip (us) | loop_pm (deg) | loop_pm_obs (deg) | dac_inl (LSB) | kickback (mV) | por_dip_zero | por_dip_low |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt, 1.80 V, 27 C | 19.1 | 64.1 | 25.1 | 3.6 | 72.0 | 76.9 | 0.000 | 0.60 | 1.21 | 1.18 |
-| ss, 1.62 V, 0 C | 18.4 | 58.2 | 27.3 | 2.0 | 72.7 | 78.0 | 0.000 | 0.49 | 1.08 | 1.07 |
-| ff, 1.98 V, 70 C | 21.4 | 61.3 | 25.2 | 7.0 | 71.2 | 75.1 | 0.000 | 0.75 | 1.50 | 1.42 |
-| ss, 1.98 V, 0 C | 17.8 | 64.8 | 24.5 | 2.1 | 72.6 | 77.9 | 0.000 | 0.50 | 1.27 | 1.23 |
-| ff, 1.62 V, 70 C | 20.4 | 62.9 | 28.3 | 5.9 | 71.2 | 75.2 | 0.000 | 0.75 | 1.18 | 1.15 |
-| ss, 1.62 V, 0 C, resistors low | 18.4 | 58.2 | 28.7 | 2.4 | 69.9 | 75.4 | 0.000 | 0.61 | 1.09 | 1.07 |
-| ff, 1.98 V, 70 C, resistors high | 21.4 | 61.3 | 24.2 | 7.2 | 73.7 | 77.6 | 0.000 | 0.61 | 1.36 | 1.31 |
+| tt, 1.80 V, 27 C | 19.1 | 64.1 | 25.3 | 3.5 | 72.0 | 76.9 | 0.000 | 0.60 | 1.21 | 1.18 |
+| ss, 1.62 V, 0 C | 18.4 | 58.2 | 27.3 | 2.0 | 72.7 | 77.9 | 0.000 | 0.49 | 1.08 | 1.07 |
+| ff, 1.98 V, 70 C | 21.4 | 61.3 | 24.9 | 7.0 | 71.1 | 75.1 | 0.000 | 0.75 | 1.50 | 1.42 |
+| ss, 1.98 V, 0 C | 17.8 | 64.8 | 24.7 | 2.1 | 72.6 | 77.9 | 0.000 | 0.50 | 1.27 | 1.23 |
+| ff, 1.62 V, 70 C | 20.4 | 62.9 | 28.0 | 5.9 | 71.2 | 75.2 | 0.000 | 0.75 | 1.18 | 1.15 |
+| ss, 1.62 V, 0 C, resistors low | 18.4 | 58.2 | 28.6 | 2.4 | 69.9 | 75.4 | 0.000 | 0.61 | 1.09 | 1.07 |
+| ff, 1.98 V, 70 C, resistors high | 21.4 | 61.3 | 24.4 | 7.2 | 73.7 | 77.6 | 0.000 | 0.61 | 1.36 | 1.31 |
 
-The TC code picked at every case is 3. The reference, start-up and loop figures come from the
-extracted vref_core with the other blocks on the schematic, and the DAC, comparator and reset
-figures from the schematic alone. The two reset columns are the hold after a dip as a multiple
+The TC code picked at every case is 3. The reference, start-up, loop and DAC figures come from
+the four drawn blocks' extractions with the other blocks on the schematic, the reset figures
+from the extracted vref_core with the reset cell on the schematic, and the kickback from the
+schematic alone. The two reset columns are the hold after a dip as a multiple
 of the release time, each at the case's own temperature. The startup_dip column is the time
 for vref to come back within 1% after a 1 us dip to 0 V, from the supply's return. The run
-(`make crossings`, two simulations at a time) followed the string and drift changes, and
-nominal INL with no mismatch is below 0.0001 LSB at every case.
+(`make crossings`, two simulations at a time, about 20 minutes) was made on e435af8, after the
+blocks were drawn, and nominal INL with no mismatch is below 0.0001 LSB at every case.
 
 ## Full-scale error budget
 

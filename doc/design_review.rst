@@ -440,3 +440,49 @@ about 190 and 35 uA for about 1 us when the search starts, and dips to about 70 
 microseconds when rep_en falls at its end. Both are at test, before the code is read, and
 were not traced or changed. The model bench's drift sweep repeats three operating points of
 its TC sweep, and the like pairs are parallel code for parallel quantities, so they were left.
+
+Drawn DAC, mirror and V-to-I
+----------------------------
+
+Drawing the three blocks whose matching carries the full scale raised three cases. Each was
+worked through on the extracted blocks, and every row under "Covered by" is judged in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Once the whole circuit simulated the DAC's extraction, the planted fault that typed
+       bit 5 out with 16 units in netlist/dac.spice reached no simulation, and a scratch run
+       of it against dac_inl went from pass to pass.
+     - serious
+     - The fault is planted in the layout (16 of bit 5's on switches land on the vdd track)
+       and redrawn by ``make layout`` in the fault's copy. It takes fs_trimmed_typ to
+       75.08 uA and the model's full scale to 75.08 uA with it.
+     - the fault dac_bit5_half on fs_trimmed_typ, and dac_bit4_switch_on_bit5 on LVS of dac
+   * - L2
+     - With the three blocks extracted as first drawn (290, 238 and 384 devices against 73,
+       170 and 304 in their schematics), `signoff run signoff/niatrim.toml` took 115
+       CPU-minutes, over the 100 that CI is held to for the whole run.
+     - serious
+     - One finger a half unit and one device a cascode unit in the mirror, four fingers a
+       switch in the V-to-I, one device a dummy in the DAC's ring, the DAC's 64 codes in one
+       DC sweep, operating points started at gmin stepping, a 20 ns step limit between the
+       comparator's strobes and the main job's search at 27 C alone. CI took 89 CPU-minutes
+       and 16.0 minutes (e435af8).
+     - the CI run's times in the README
+   * - L3
+     - Extraction is capacitance only, so no simulation sees the resistance of the rails and
+       straps that carry matched currents, and a thin rail could unbalance the DAC's units or
+       the string's steps unseen.
+     - moderate
+     - Each rail and strap is sized from the kit's sheet and contact resistances, with the
+       figures beside the drawing code: at most 0.011% of a unit between mirror sources,
+       0.007% between DAC sources, and 30 Ohm (0.025 of a unit) in the string's largest
+       segment.
+     - the datasheet's section Drawn blocks; no row, because no simulation holds the figure

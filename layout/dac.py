@@ -1,7 +1,7 @@
 # DAC layout
 import sys
 
-from draw import STUB, Drawing
+from draw import HEAD, STUB, Drawing
 
 # Array plan, top row first, for the six active rows and twelve active columns inside the
 # dummy ring. Digits are the bit that a unit serves and b marks the bias diode. Every group is
@@ -41,12 +41,6 @@ DRIVER_X = 171.0
 VDD_STRAP_X, IOUT_PIN_X = 168.0, 168.6
 VBN_STRAP_X, ODAC_STRAP_X = -2.0, -2.6
 RING = (-1.0, -1.0, 182.2, 69.3)
-EXTRA = {"via2": (69, 44), "met3": (70, 20), "poly_res": (66, 13), "rpm": (86, 20)}
-
-
-def add_layers(d):
-    for key, number in EXTRA.items():
-        d.index[key] = d.layout.layer(*number)
 
 
 def cell_origin(column, row):
@@ -95,27 +89,9 @@ def fet(d, x, y, width, gates, implant):
             pad = y - 0.435
             d.box("poly", left, pad, left + length, y)
         if pad is not None:
-            gate_pad(d, centre, pad)
+            d.poly_contact(centre, pad)
         pads.append(pad)
     return {"columns": columns, "gates": centres, "pads": pads, "y": (y, y + width)}
-
-
-def gate_pad(d, x, y):
-    """Poly pad with a licon, li1, mcon and a met1 landing."""
-    d.box("poly", x - 0.2, y - 0.185, x + 0.2, y + 0.185)
-    d.box("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-    d.box("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
-    d.box("li1", x - 0.085, y - 0.17, x + 0.085, y + 0.17)
-    d.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-    d.box("met1", x - STUB / 2, y - 0.2, x + STUB / 2, y + 0.2)
-
-
-def strap(d, device, index):
-    """Strap one column of a short-channel FET up to met1."""
-    x = device["columns"][index]
-    low, high = device["y"]
-    d.mcons(x - 0.085, low + 0.03, x + 0.085, high - 0.03)
-    d.box("met1", x - STUB / 2, low - 0.04, x + STUB / 2, high + 0.04)
 
 
 def draw_dummy(d, x0, y0, part):
@@ -240,8 +216,8 @@ def draw_switches(d, lanes):
         if kind == "b":
             # bias switch, its gate on vdd and its drain on vbn
             device = fet(d, lane_x - 1.2, y, 1.0, [far], "nsdm")
-            strap(d, device, 0)
-            strap(d, device, 1)
+            d.column_met1(device, 0)
+            d.column_met1(device, 1)
             gate_x = device["gates"][0]
             d.vstub(gate_x, device["pads"][0], n_zone["vdd"])
             d.via(gate_x, n_zone["vdd"])
@@ -252,7 +228,7 @@ def draw_switches(d, lanes):
         # iout | p gate | drain | n gate | vdd
         device = fet(d, lane_x - 1.2, y, 1.0, [near, far], "nsdm")
         for index in range(3):
-            strap(d, device, index)
+            d.column_met1(device, index)
         p_track = MIDDLE_ZONE[f"p{kind}"]
         n_track = n_zone[f"n{kind}"]
         ends = [(device["gates"][0], device["pads"][0], p_track),
@@ -281,7 +257,7 @@ def draw_drivers(d):
         for gate_x in nmos["gates"]:
             d.box("poly", gate_x - 0.075, pmos_y + 1.0, gate_x + 0.075, nmos_y)
         input_x, second_x = nmos["gates"]
-        gate_pad(d, input_x, -20.5)
+        d.poly_contact(input_x, -20.5)
         d.box("met1", input_x - STUB / 2, -20.75, input_x + STUB / 2, -20.25)
         d.label(f"c{bit}", input_x, -20.5)
         d.box("poly", second_x - 0.2, -21.385, second_x + 0.2, -21.015)
@@ -298,8 +274,8 @@ def draw_drivers(d):
         d.box("li1", n_x - 0.085, -21.285, second_x + 0.085, -21.115)
         d.box("mcon", n_x - 0.085, -21.285, n_x + 0.085, -21.115)
         for device in (nmos, pmos):
-            strap(d, device, 0)
-            strap(d, device, 2)
+            d.column_met1(device, 0)
+            d.column_met1(device, 2)
         d.vstub(n_x, pmos_y + 0.5, TOP_ZONE[f"n{bit}"])
         d.vstub(p_x, pmos_y + 0.5, MIDDLE_ZONE[f"p{bit}"])
         straps[f"n{bit}"] = n_x
@@ -336,23 +312,11 @@ def draw_tracks(d, straps):
 
 def draw_resistor(d):
     """Draw the res_high_po cascode bias resistor beside the array, odac at the top."""
-    # The poly_res marker is exactly l long, which Magic extracts as l=42. Each head holds one
-    # 0.19 by 2.0 um licon slot, the only contact size the kit allows on this resistor.
-    x, width, length, head = -9.0, 0.69, 42.0, 2.16
-    low, high = 12.0, 12.0 + length
-    d.box("poly_res", x, low, x + width, high)
-    d.box("poly", x, low - head, x + width, high + head)
-    d.box("npc", x - 0.095, low - head - 0.095, x + width + 0.095, high + head + 0.095)
-    d.box("psdm", x - 0.11, low - head - 0.11, x + width + 0.11, high + head + 0.11)
-    d.box("rpm", x - 0.29, low - head - 0.2, x + width + 0.29, high + head + 0.2)
+    x, width, length, low = -9.0, 0.69, 42.0, 12.0
+    heads = d.resistor(x, low, width, length)
+    d.implants(x, low - HEAD, x + width, low + length + HEAD)
     centre = x + width / 2
-    ends = {}
-    for name, y1, y2 in (("vbn", low - head, low), ("odac", high, high + head)):
-        d.box("licon", centre - 0.095, y1 + 0.08, centre + 0.095, y2 - 0.08)
-        d.box("li1", x, y1, x + width, y2)
-        d.mcons(centre - 0.085, y1 + 0.1, centre + 0.085, y2 - 0.1)
-        d.box("met1", x + 0.05, y1 + 0.03, x + width - 0.05, y2 - 0.03)
-        ends[name] = (y1 + y2) / 2
+    ends = {name: (head[1] + head[3]) / 2 for name, head in zip(("vbn", "odac"), heads)}
 
     # vbn on met2 under the odac strap, odac on met1
     d.via(centre, ends["vbn"])
@@ -364,7 +328,6 @@ def draw_resistor(d):
 def main():
     path = sys.argv[1] if len(sys.argv) > 1 else "build/gds/dac.gds"
     d = Drawing("dac")
-    add_layers(d)
     print("dac: drawing the unit array", flush=True)
     lanes = draw_array(d)
     print("dac: drawing the switches, drivers and bias resistor", flush=True)

@@ -7,7 +7,8 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "licon": (66, 44), "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20),
     "met1_label": (68, 5), "via": (68, 44), "met2": (69, 20), "nsdm": (93, 44),
-    "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
+    "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "via2": (69, 44), "met3": (70, 20),
+    "rpm": (86, 20), "polyres": (66, 13),
 }
 
 CUT = 0.17
@@ -16,6 +17,7 @@ PAD_GAP = 0.3
 PAD = 0.33
 TRACK = 0.3
 STUB = 0.26
+HEAD = 2.08
 
 
 def snap(value):
@@ -144,6 +146,60 @@ class Drawing:
         self.box("psdm" if kind == "p" else "nsdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
         self.licons(x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12)
         self.box("li1", x1 + 0.04, y1 + 0.04, x2 - 0.04, y2 - 0.04)
+
+    def poly_contact(self, x, y):
+        """Poly pad with a licon, li1, mcon and a met1 landing, for a 0.15 um gate."""
+        self.box("poly", x - 0.2, y - 0.185, x + 0.2, y + 0.185)
+        self.box("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        self.box("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+        self.box("li1", x - 0.085, y - 0.17, x + 0.085, y + 0.17)
+        self.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        self.box("met1", x - STUB / 2, y - 0.2, x + STUB / 2, y + 0.2)
+
+    # poly resistors
+    def implants(self, x1, y1, x2, y2):
+        """Cover poly resistor poly with its implant, select and nitride cut layers."""
+        grow = max(0.2, (1.27 - min(x2 - x1, y2 - y1)) / 2)
+        self.box("rpm", x1 - grow, y1 - grow, x2 + grow, y2 + grow)
+        self.box("psdm", x1 - 0.11, y1 - 0.11, x2 + 0.11, y2 + 0.11)
+        self.box("npc", x1 - 0.095, y1 - 0.095, x2 + 0.095, y2 + 0.095)
+
+    def resistor(self, x, y, width, length, vertical=True):
+        """Draw a res_high_po as the kit does and return its two head boxes (low end first).
+
+        The body runs from (x, y) for length along the resistor, the heads reach HEAD beyond it
+        and hold 0.19 x 2.0 licon slots on a 0.71 pitch, with an mcon line on each slot. A
+        vertical unit leaves its implants to the caller, so a row of units can share them.
+        """
+        slots = max(1, int((width - 0.18 + 0.52) / 0.71 + 1e-6))
+        offset = (width - slots * 0.19 - (slots - 1) * 0.52) / 2
+        heads = []
+        if vertical:
+            self.box("poly", x, y - HEAD, x + width, y + length + HEAD)
+            self.box("polyres", x, y, x + width, y + length)
+            for low, high in ((y - 2.0, y), (y + length, y + length + 2.0)):
+                for index in range(slots):
+                    left = x + offset + index * 0.71
+                    self.box("licon", left, low, left + 0.19, high)
+                    self.cuts("mcon", left + 0.01, low, left + 0.18, high, CUT, 0.19)
+                head = (x, low - 0.08, x + width, high + 0.08)
+                self.box("li1", *head)
+                self.box("met1", *head)
+                heads.append(head)
+        else:
+            self.box("poly", x - HEAD, y, x + length + HEAD, y + width)
+            self.box("polyres", x, y, x + length, y + width)
+            self.implants(x - HEAD, y, x + length + HEAD, y + width)
+            for low, high in ((x - 2.0, x), (x + length, x + length + 2.0)):
+                for index in range(slots):
+                    bottom = y + offset + index * 0.71
+                    self.box("licon", low, bottom, high, bottom + 0.19)
+                    self.cuts("mcon", low, bottom + 0.01, high, bottom + 0.18, CUT, 0.19)
+                head = (low - 0.08, y, high + 0.08, y + width)
+                self.box("li1", *head)
+                self.box("met1", *head)
+                heads.append(head)
+        return heads
 
     def save(self, path):
         os.makedirs(os.path.dirname(path), exist_ok=True)

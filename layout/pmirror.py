@@ -95,11 +95,6 @@ STRAPS = [(0.0, 8.0), ((ROW_LENGTH - 8.0) / 2, (ROW_LENGTH + 8.0) / 2), (ROW_LEN
 BUS = (BOTTOM_TAP - 3.4, BOTTOM_TAP - 1.4)
 
 
-def add_layers(d):
-    d.index["via2"] = d.layout.layer(69, 44)
-    d.index["met3"] = d.layout.layer(70, 20)
-
-
 def via_column(d, x, y1, y2):
     """Stack of via1 down one met1 column strap."""
     count = int((y2 - y1 - 0.15) // 0.32) + 1
@@ -369,7 +364,6 @@ def main():
     assert [CASCODE_ROW.count(k) for k in "IDR"] == [1, 12, 21]
 
     d = Drawing("pmirror")
-    add_layers(d)
     print("pmirror: drawing the unit array and its vdd rail", flush=True)
     draw_ring(d)
     draw_units(d)

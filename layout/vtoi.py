@@ -1,7 +1,7 @@
 # V-to-I converter layout
 import sys
 
-from draw import CUT, STUB, Drawing
+from draw import CUT, HEAD, STUB, Drawing
 
 # Floor plan, in um from the lower edge of the first unit's body
 #
@@ -21,11 +21,8 @@ FIXED_UNITS = 86
 BITS = 6
 UNITS = FIXED_UNITS + 2 ** BITS - 1
 UNIT_W, UNIT_L = 2.5, 8.13
-HEAD = 2.08
 GAP = 0.5
 PITCH = UNIT_W + GAP
-
-LAYERS = {"rpm": (86, 20), "polyres": (66, 13)}
 
 TRACK_A, TRACK_B = -3.5, -5.3
 TRACK_HALF = 0.75
@@ -40,65 +37,6 @@ INV_N_Y, INV_P_Y = -24.2, -25.86
 WELL = (-27.5, -24.6)
 TAP_N = (-27.2, -26.79)
 RAIL = (-28.3, -27.89)
-
-
-def layer(d, name):
-    if name not in d.index:
-        d.index[name] = d.layout.layer(*LAYERS[name])
-
-
-def slot_mcons(d, x1, y1, x2, y2):
-    """Fill a contact slot with a line of mcons along its long side."""
-    d.cuts("mcon", x1 + 0.01, y1, x2 - 0.01, y2, CUT, 0.19)
-
-
-def implants(d, x1, y1, x2, y2):
-    """Cover poly resistor poly with its implant, select and nitride cut layers."""
-    layer(d, "rpm")
-    grow = max(0.2, (1.27 - min(x2 - x1, y2 - y1)) / 2)
-    d.box("rpm", x1 - grow, y1 - grow, x2 + grow, y2 + grow)
-    d.box("psdm", x1 - 0.11, y1 - 0.11, x2 + 0.11, y2 + 0.11)
-    d.box("npc", x1 - 0.095, y1 - 0.095, x2 + 0.095, y2 + 0.095)
-
-
-def resistor(d, x, y, width, length, vertical=True):
-    """Draw a res_high_po as the kit does and return its two head boxes (low end first).
-
-    The body runs from (x, y) for length along the resistor, the heads reach HEAD beyond it
-    and hold 0.19 x 2.0 licon slots on a 0.71 pitch, with an mcon line on each slot. A
-    vertical unit leaves its implants to the row.
-    """
-    layer(d, "rpm")
-    layer(d, "polyres")
-    slots = max(1, int((width - 0.18 + 0.52) / 0.71 + 1e-6))
-    offset = (width - slots * 0.19 - (slots - 1) * 0.52) / 2
-    heads = []
-    if vertical:
-        d.box("poly", x, y - HEAD, x + width, y + length + HEAD)
-        d.box("polyres", x, y, x + width, y + length)
-        for low, high in ((y - 2.0, y), (y + length, y + length + 2.0)):
-            for index in range(slots):
-                left = x + offset + index * 0.71
-                d.box("licon", left, low, left + 0.19, high)
-                slot_mcons(d, left, low, left + 0.19, high)
-            head = (x, low - 0.08, x + width, high + 0.08)
-            d.box("li1", *head)
-            d.box("met1", *head)
-            heads.append(head)
-    else:
-        d.box("poly", x - HEAD, y, x + length + HEAD, y + width)
-        d.box("polyres", x, y, x + length, y + width)
-        implants(d, x - HEAD, y, x + length + HEAD, y + width)
-        for low, high in ((x - 2.0, x), (x + length, x + length + 2.0)):
-            for index in range(slots):
-                bottom = y + offset + index * 0.71
-                d.box("licon", low, bottom, high, bottom + 0.19)
-                d.cuts("mcon", low, bottom + 0.01, high, bottom + 0.18, CUT, 0.19)
-            head = (low - 0.08, y, high + 0.08, y + width)
-            d.box("li1", *head)
-            d.box("met1", *head)
-            heads.append(head)
-    return heads
 
 
 def via_array(d, x1, y1, x2, y2):
@@ -119,16 +57,6 @@ def column_to(d, x, top, level):
         d.box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
 
 
-def poly_contact(d, x, y):
-    """Poly pad with one licon, li, mcon and met1, centred on (x, y)."""
-    d.box("poly", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
-    d.box("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-    d.box("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
-    d.box("li1", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
-    d.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-    d.box("met1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
-
-
 def draw_string(d):
     """Draw the unit row and its straps, and return the segment nodes' strap centres."""
     # Junction between two units: 24 mcons a head at 9.3 Ohm each is 0.39 Ohm, and the met1
@@ -138,8 +66,8 @@ def draw_string(d):
     # licon slots, so no current runs along it.
     heads = []
     for unit in range(-1, UNITS + 1):
-        heads.append(resistor(d, unit * PITCH, 0.0, UNIT_W, UNIT_L))
-    implants(d, -PITCH, -HEAD, (UNITS + 1) * PITCH + UNIT_W, UNIT_L + HEAD)
+        heads.append(d.resistor(unit * PITCH, 0.0, UNIT_W, UNIT_L))
+    d.implants(-PITCH, -HEAD, (UNITS + 1) * PITCH + UNIT_W, UNIT_L + HEAD)
     lower = {}
     for node in range(1, UNITS):
         side = 0 if node % 2 == 0 else 1
@@ -209,7 +137,7 @@ def draw_inverter(d, bit, x, gate_y):
     pmos = d.mos(x - 0.525, INV_P_Y, 0.84, 0.15, pad=None, implant="psdm")
     left, right = nmos["gates"][0]
     d.box("poly", left, INV_P_Y - 0.64, right, INV_N_Y + 0.42)
-    poly_contact(d, x + 0.15, INV_P_Y - 0.475)
+    d.poly_contact(x + 0.15, INV_P_Y - 0.475)
     d.box("poly", left, INV_P_Y - 0.64, x + 0.315, INV_P_Y - 0.31)
     d.label(f"t{bit}", x + 0.15, INV_P_Y - 0.475)
 
@@ -308,7 +236,7 @@ def draw_follower(d, fb_head):
     track(d, TRACK_A, fb_x - 0.5, obs["columns"][0] + 0.3)
 
     # isolation resistor along the fixed part, rep_iso at its left head
-    iso = resistor(d, 14.5, -14.0, 0.69, 80.0, vertical=False)
+    iso = d.resistor(14.5, -14.0, 0.69, 80.0, vertical=False)
     d.column_met1(obs, 1)
     iso_x = obs["columns"][1]
     head = iso[0]

@@ -101,7 +101,6 @@ corners (signoff/dac.toml, signoff/pmirror.toml and signoff/vtoi.toml).
 | mirror_rep_ratio, orep at 0.8 V against 21 input units | -0.25 to 0.25% | -0.009 to 0.004% | ss_1v62_0C | extracted mirror |
 | mirror_rep_dac_mismatch, sigma of 10 samples | at most 0.4% | 0.31% | tt_1v80_27C | extracted mirror |
 | trim_step_max, largest string step | at most 1.3 steps | 1.051 steps | ff_1v98_70C | extracted V-to-I |
-| trim_step_max_mismatch, 20 samples | at most 1.3 steps | 1.144 steps | tt_1v80_27C, sample 17 | extracted V-to-I |
 | DRC (KLayout and Magic), LVS of dac, pmirror and vtoi | 0 errors, match | 0, match | | layout |
 
 The drawn blocks cover 2138 um2 (vref_core), 18666 um2 (dac), 14358 um2 (pmirror) and

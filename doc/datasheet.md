@@ -461,12 +461,12 @@ schematic, so it weighs the drawn DAC alone.
 | mirror_rep_ratio | signoff/pmirror.toml | orep at 0.8 V, rep_en high, against 21 input units | -0.25 to 0.25% | -0.009 to 0.004% | CI |
 | mirror_rep_dac_mismatch | signoff/pmirror.toml | tt, 10 samples, sigma of replica against DAC copy | at most 0.4% | 0.31% | CI |
 | trim_step_max | signoff/vtoi.toml | each corner, in the mean step | at most 1.3 | 1.041 to 1.051 | CI |
-| trim_step_max_mismatch | signoff/vtoi.toml | tt, 20 samples | at most 1.3 | 1.018 to 1.144 | CI |
 
-The ratio limits give each copy a quarter of the full-scale budget's 1% for replica against
-DAC, so the two copies differ by 0.5% at most. The mismatch row holds the replica copy against
-the DAC copy to 0.4%, which with the DAC's own 0.24% for 9 against 63 units stays inside the
-other 0.5%.
+The string's 20 mismatch samples run once, as trim_step_max and trim_step_min in
+signoff/niatrim.toml, on the same extracted V-to-I. The ratio limits give each copy a quarter
+of the full-scale budget's 1% for replica against DAC, so the two copies differ by 0.5% at
+most. The mismatch row holds the replica copy against the DAC copy to 0.4%, which with the
+DAC's own 0.24% for 9 against 63 units stays inside the other 0.5%.
 
 ![The drawn DAC](img/dac_layout.png)
 

@@ -486,3 +486,33 @@ worked through on the extracted blocks, and every row under "Covered by" is judg
        0.007% between DAC sources, and 30 Ohm (0.025 of a unit) in the string's largest
        segment.
      - the datasheet's section Drawn blocks; no row, because no simulation holds the figure
+
+The change was then read once more. The files read were the placement plans, cell, island and
+string drawing and the rail and strap comments of layout/dac.py, layout/pmirror.py and
+layout/vtoi.py, layout/draw.py, the changed lines of netlist/pmirror.spice, netlist/vtoi.spice
+and netlist/ota.spice, the benches dac_inl.sp, mirror_ratio.sp, cmp_offset.sp and trim_step.sp,
+and signoff/dac.toml, pmirror.toml and vtoi.toml. A short script confirmed the plans: DAC bits 1
+to 5 and the mirror's four groups are point-symmetric about their array centres. The mirror's
+cascode row centres its D and R groups within 0.03 of a place and its single input cascode
+half a place from the centre. One waveform was looked at, the trim search at ss_1v62_0C and 27 C
+with all four blocks extracted (the CI deck of e435af8 with more nodes saved). Three things were
+changed, with behaviour kept:
+
+- The DAC and the V-to-I each drew their own single-licon poly pad, res_high_po and extra
+  layers, and the DAC wrote again the column strap that layout/draw.py already had. All of these
+  now live in layout/draw.py. The DAC's bias resistor and the V-to-I's six inverter gate pads
+  change shape, and DRC and LVS pass on both (`signoff run --only drawn`). The other layouts are
+  unchanged by an XOR of every layer.
+- signoff/vtoi.toml ran the string's 20 mismatch samples a second time. That row repeated
+  trim_step_max of signoff/niatrim.toml, with the same bench, seeds and extraction, so it was
+  dropped. The three-corner row stays.
+- The README's `make` row gives the four drawn blocks and the search's single temperature.
+
+The waveform traces the iout swings left open before. When rep_en rises, the transmission gate
+joins vcr, held at vdd, to vcp, and the charge on the replica's 21 cascode gates lifts vcp from
+0.36 to 1.09 V. The DAC copy's cascodes then pinch, odac swings 0.63 to 1.28 V and iout 28 to
+164 uA for about 2 us. When rep_en falls, xoff pulls vcr back to vdd through the gate's last
+conduction, vcp is kicked to 0.41 V, odac falls to 0.86 V and iout to 68 uA. Both are at test.
+The first strobe comes 16 clocks after rep_en rises, and the full scale is read after done, so
+no figure sees them and they were not changed. A break-before-make on the enable would remove
+them at the cost of a second control phase.

@@ -142,8 +142,8 @@ commands cover normal use:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the trim logic for ngspice, draws vref_core, runs the trim search on the whole circuit at tt_1v80_27C and prints the trimmed full scale (`fs_ua`) and code |
-| `make test` | draws vref_core, runs the measurement tests, the logic bench and reset test, the model's self-test and `signoff run` on every configuration in signoff/ |
+| `make` | builds the trim logic for ngspice, draws the four blocks, runs the trim search on the whole circuit at tt_1v80_27C and 27 C and prints the trimmed full scale (`fs_ua`) and code |
+| `make test` | draws the four blocks, runs the measurement tests, the logic bench and reset test, the model's self-test and `signoff run` on every configuration in signoff/ |
 
 Other targets serve the parts one at a time.
 

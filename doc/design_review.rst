@@ -514,5 +514,4 @@ joins vcr, held at vdd, to vcp, and the charge on the replica's 21 cascode gates
 164 uA for about 2 us. When rep_en falls, xoff pulls vcr back to vdd through the gate's last
 conduction, vcp is kicked to 0.41 V, odac falls to 0.86 V and iout to 68 uA. Both are at test.
 The first strobe comes 16 clocks after rep_en rises, and the full scale is read after done, so
-no figure sees them and they were not changed. A break-before-make on the enable would remove
-them at the cost of a second control phase.
+no figure sees them and they were not changed.

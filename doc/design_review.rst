@@ -511,7 +511,7 @@ changed, with behaviour kept:
 The waveform traces the iout swings left open before. When rep_en rises, the transmission gate
 joins vcr, held at vdd, to vcp, and the charge on the replica's 21 cascode gates lifts vcp from
 0.36 to 1.09 V. The DAC copy's cascodes then pinch, odac swings 0.63 to 1.28 V and iout 28 to
-164 uA for about 2 us. When rep_en falls, xoff pulls vcr back to vdd through the gate's last
-conduction, vcp is kicked to 0.41 V, odac falls to 0.86 V and iout to 68 uA. Both are at test.
+164 uA for about 2 us. When rep_en falls, xoff pulls vcr to vdd while the transmission gate is still
+turning off, so vcp is kicked to 0.41 V, odac falls to 0.86 V and iout to 68 uA. Both are at test.
 The first strobe comes 16 clocks after rep_en rises, and the full scale is read after done, so
 no figure sees them and they were not changed.

@@ -81,7 +81,7 @@ The project adds rows of its own in signoff/niatrim.toml.
 | loop_pm_obs, obs high, 10 MOhm and 20 pF meter on rep | at least 55 deg | 75.1 deg | ff_1v98_70C | extracted |
 | supply_current_code0, code 0, replica off | at most 300 uA | 117.7 uA | tt_1v80_27C | extracted |
 | power_up_trim_in, rst_n tied high, logic started at ones | 1 | 1 | tt_1v80_27C | extracted |
-| startup_dip, vref back within 1% after 1 us at 0 V, 0 and 70 C | at most 10 us | 6.96 us | ff_1v98_70C, 70 C | extracted |
+| startup_dip, vref back within 1% after 1 us at 0 V, 0 and 70 C | at most 10 us | 6.95 us | ff_1v98_70C, 70 C | extracted |
 | por_release, after a 10 us ramp, 0 and 70 C | at most 100 us | 15.07 us | ss_1v62_0C, 70 C | extracted core |
 | por_steady, resets while the supply moves over 1.62 to 1.98 V | 0 | 0 | | extracted core |
 | por_release_level, slow rise | at most 1.5 V | 1.370 V | ss_1v62_0C | extracted core |
@@ -91,8 +91,8 @@ The project adds rows of its own in signoff/niatrim.toml.
 | por_dip_low, hold after 20 us at 0.7 V over the release time, 0 and 70 C | at least 1 | 1.068 | ss_1v62_0C, 0 C | extracted core |
 | search_headroom, lowest mirror input during a search | at least 0.35 V | 0.479 V | ss_1v62_0C, 0 C | extracted |
 
-The drawn blocks add rows of their own, each on its extracted block alone at the three
-corners (signoff/dac.toml, signoff/pmirror.toml and signoff/vtoi.toml).
+The drawn blocks add rows of their own, each on its extracted block alone
+(signoff/dac.toml, signoff/pmirror.toml and signoff/vtoi.toml).
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -116,7 +116,7 @@ All seven planted faults are caught. ota_miller_to_vss (the OTA's Miller capacit
 to vss) takes loop_pm to -81.4 to -78.2 deg, dac_bit5_half (16 of bit 5's on switches landed on
 the vdd track in the DAC's layout) takes fs_trimmed_typ to 75.08 uA and the model's full scale
 with it, no_startup_cap (the start-up's hold capacitor left out) takes startup_dip to 10.50 to
-22.95 us, vref_core_fg0_no_lvtn (the lvtn implant left off one TC finger) fails LVS of
+22.96 us, vref_core_fg0_no_lvtn (the lvtn implant left off one TC finger) fails LVS of
 vref_core, dac_bit4_switch_on_bit5 (one bit-4 unit's on switch driven from bit 5's line) fails
 LVS of dac, sar_start_keeps_code (the search register not cleared at start) gives 656 logic
 bench failures, and por_stuck_released (the reset cell's output inverter driven from vss, so
@@ -226,20 +226,21 @@ power-up. The search ends about 270 us after power-up with done high, and trim[5
 
 `.ci/run` installs the Debian packages that it uses, checks the tools, and runs the README's
 two commands on its fresh clone, `make` and then `make test`. The last CI run, on an 8-core
-machine with a fresh clone of commit e435af8 beside a copy of shared/ and an empty HOME, took
-16.0 minutes of wall time (963 s) and 89 CPU-minutes (5242 s of user and 111 s of system
-time). `make` took 141 s and `make test` 818 s, of which `signoff run` spent 587 s on the rows
-of signoff/niatrim.toml, 125 s on its planted faults, about 80 s on signoff/dac.toml (its 30
-INL runs) and a few seconds on each of the other three drawn blocks. The commits after e435af8
+machine with a fresh clone of commit 59e13b0 beside a copy of shared/ and an empty HOME, took
+15.7 minutes of wall time (941 s) and 85 CPU-minutes (4968 s of user and 110 s of system
+time). `make` took 127 s and `make test` 812 s, of which `signoff run` spent 576 s on the rows
+of signoff/niatrim.toml, 147 s on its planted faults, about 60 s on signoff/dac.toml (its 30
+INL runs) and a few seconds on each of the other three drawn blocks. The commits after 59e13b0
 change only the documents.
 
 Both times are inside what CI is held to, 30 minutes of wall time and 100 CPU-minutes on 8
 cores, but the CPU time has less margin than before. With the DAC, the mirror and the V-to-I
 simulated from their extractions, every whole-circuit transient costs about 1.7 times as much
-as with vref_core alone extracted, because every extracted device, shorted dummies and
-parallel fingers among them, is evaluated at every time step. The run on 2bcfff5, before the
-comparator bench's step limit, the main job's single temperature and the operating points'
-direct start to gmin stepping, took 17.6 minutes and 102 CPU-minutes. The run on 732d45c,
-before the blocks were drawn, took 8.6 minutes and 51 CPU-minutes. The trim searches, the
-line, drift and TC-pick benches and the model bench are the longest runs. CI has not been run
-on a 2-core machine.
+as with vref_core alone extracted, because every extracted device, shorted dummies and parallel
+fingers among them, is evaluated at every time step. The run on e435af8, before the shared
+layout primitives and with the string's mismatch samples run twice, took 16.0 minutes and 89
+CPU-minutes. The run on 2bcfff5, before the comparator bench's step limit, the main job's
+single temperature and the operating points' direct start to gmin stepping, took 17.6 minutes
+and 102 CPU-minutes. The run on 732d45c, before the blocks were drawn, took 8.6 minutes and 51
+CPU-minutes. The trim searches, the line, drift and TC-pick benches and the model bench are the
+longest runs. CI has not been run on a 2-core machine.

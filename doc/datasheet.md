@@ -40,7 +40,7 @@ schematics, and "extracted core" that the bench holds vref_core as the only draw
 | V-to-I loop phase margin | with mirror and DAC load | at least 55 deg | 71.1 deg | extracted, CI |
 | V-to-I loop phase margin, obs mode | obs high, rep_en low, 10 MOhm and 20 pF meter on rep | at least 55 deg | 75.1 deg | extracted, CI |
 | Start-up time to 1% | 10 us ramp, 0 and 70 C | at most 100 us | 20.7 to 33.3 us | extracted, CI |
-| Reference restart to 1% | 1 us dip to 0 V, 100 ns edges, from the supply's return, 0 and 70 C | at most 10 us | 1.81 to 6.96 us | extracted, CI |
+| Reference restart to 1% | 1 us dip to 0 V, 100 ns edges, from the supply's return, 0 and 70 C | at most 10 us | 1.80 to 6.95 us | extracted, CI |
 | Trim string steps | tt, 20 samples, in each sample's mean step | 0.7 to 1.3 | 0.935 to 1.144 | extracted, CI |
 | DAC INL | 10 samples a corner | at most 0.7 LSB | 0.057 LSB | extracted, CI |
 | Supply current | tt, code 63, replica off | at most 300 uA | 18.75 uA | extracted, CI |
@@ -96,8 +96,8 @@ The start-up's MIM capacitor, from vdd to the injector's gate, lifts that gate w
 of the supply. On a first ramp the dead-state detector starts the core about as fast, but
 after a short dip to 0 V the core comes back on the charge that its nodes still hold, below
 its operating point, and its nanoamp branch creeps back over tens of microseconds. The
-capacitor fires the injector on the supply's return, and vref is back within 1% in 1.81 to
-6.96 us at the three corners and both temperature ends, against 10.50 to 22.95 us without it
+capacitor fires the injector on the supply's return, and vref is back within 1% in 1.80 to
+6.95 us at the three corners and both temperature ends, against 10.50 to 22.96 us without it
 (startup_dip in CI, and the planted fault no_startup_cap in the same run).
 
 ### Sizing
@@ -601,7 +601,7 @@ each must fail its row. The faults run in CI after every row.
 | Fault | Slip | Row | Result in CI |
 |---|---|---|---|
 | ota_miller_to_vss | the OTA's Miller capacitor returned to vss | loop_pm | caught, -81.4 to -78.2 deg |
-| no_startup_cap | the start-up's hold capacitor left out | startup_dip | caught, 10.50 to 22.95 us |
+| no_startup_cap | the start-up's hold capacitor left out | startup_dip | caught, 10.50 to 22.96 us |
 | dac_bit5_half | the on switches of 16 of bit 5's 32 units land on the vdd track in the DAC's layout | fs_trimmed_typ | caught, 75.08 uA |
 | dac_bit4_switch_on_bit5 | one bit-4 unit's on switch driven from bit 5's line in the DAC's layout | LVS of dac | caught, LVS fails |
 | vref_core_fg0_no_lvtn | the lvtn implant left off TC finger fg0 | LVS of vref_core | caught, LVS fails |
@@ -613,6 +613,6 @@ units against 9.00, and the model's trimmed full scale falls from 100.63 to 75.0
 while it still agrees with the transistors within 0.0094% (`signoff sim signoff/niatrim.toml
 model --corner tt_1v80_27C` on a patched copy of e435af8 with its layout redrawn, against CI
 for the figures without the fault). no_startup_cap leaves the first start to the dead-state detector, which is
-about as fast, but after a short dip to 0 V vref then needs 10.50 to 22.95 us instead of
-1.81 to 6.96 us, so startup_dip fails at every corner and temperature end.
+about as fast, but after a short dip to 0 V vref then needs 10.50 to 22.96 us instead of
+1.80 to 6.95 us, so startup_dip fails at every corner and temperature end.
 

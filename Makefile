@@ -23,6 +23,7 @@ include $(sort $(wildcard mk/*.mk))
 netlists:
 	$(PYTHON) tools/gen_vtoi.py netlist/vtoi.spice
 	$(PYTHON) tools/gen_dac.py netlist/dac.spice
+	$(PYTHON) tools/gen_pmirror8.py netlist/pmirror8.spice
 
 # draw every drawn block
 layout: $(GDS)

@@ -500,6 +500,14 @@ from its own charge whenever the supply drops well below it.
 | Hold after a dip to 0.7 V, 20 us, 1 us edges | as a multiple of the release time | 1.07 to 1.42 | por_dip_low, `signoff sim` at 0 and 70 C |
 | Idle current | released, 0 and 70 C | 89 to 178 nA | por_ramp, `signoff sim` |
 
+The reset releases anywhere in a window of 1.26 to 1.41 V of a slowly rising supply, the
+lowest and highest levels of por_steady above at the three corners and 0 and 70 C. A supply that
+stalls inside the window can release the reset during the stall, and a supply that stalls
+below 1.26 V keeps it asserted. In both cases t follows trim_in, because no search runs
+without a start, so the DAC carries the fused code. If the stalled supply then falls, the
+reset asserts again at the falling trip. Start a search only once the supply is inside 1.62
+to 1.98 V.
+
 The reset cell's idle current is part of the supply current rows. rst_n still serves the
 tester (section Pins of the README), and the logic takes reset from either input.
 

@@ -45,17 +45,21 @@ def main():
     parser = argparse.ArgumentParser(description="Start-up settling against the DC solution.")
     parser.add_argument("--start", metavar="NAME",
                         help="count from the time in us that the deck printed as NAME")
+    parser.add_argument("--vref", metavar="NAME", default="vref_dc_v",
+                        help="expected vref, as the deck printed it")
+    parser.add_argument("--iout", metavar="NAME", default="iout_dc_ua",
+                        help="expected iout in uA, as the deck printed it")
     arguments = parser.parse_args()
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     log = (folder / "run.log").read_text()
-    vref_dc = expectation(log, "vref_dc_v")
-    iout_dc = expectation(log, "iout_dc_ua")
+    vref_dc = expectation(log, arguments.vref)
+    iout_dc = expectation(log, arguments.iout)
     start = expectation(log, arguments.start) * 1e-6 if arguments.start else 0.0
 
     # Untrimmed, the full scale lies within 0.7 to 1.4 of 100 uA, so that is the live window.
-    print("checking the DC solution is live", flush=True)
+    print("checking the expected values are live", flush=True)
     if not (0.05 < vref_dc < 0.35 and 70 < iout_dc < 140):
-        sys.exit(f"startup: dead DC solution, vref {vref_dc} V, iout {iout_dc} uA")
+        sys.exit(f"startup: dead expectation, vref {vref_dc} V, iout {iout_dc} uA")
 
     print("measuring settling to 1 %", flush=True)
     times, vrefs, currents = waveform(folder / "startup_wave.txt")

@@ -13,10 +13,10 @@ TAU = 2e-6
 
 
 def write_run(folder, vref_final=0.145, iout_final=100.0, scale=1.0, delay=0.0, start=None,
-              garble=False):
+              garble=False, names=("vref_dc_v", "iout_dc_ua")):
     """A run folder whose outputs rise with one time constant from delay towards scale times
-    the DC values."""
-    log = f"vref_dc_v = {vref_final}\niout_dc_ua = {iout_final}\n"
+    the expected values, printed under names."""
+    log = f"{names[0]} = {vref_final}\n{names[1]} = {iout_final}\n"
     if start is not None:
         log += f"supply_back_us = {start}\n"
     with open(os.path.join(folder, "run.log"), "w") as handle:
@@ -63,6 +63,16 @@ class StartupPost(unittest.TestCase):
             counted_from_zero = figures(run_post(folder))["vref_settle_us"]
             self.assertAlmostEqual(counted_from_zero - figures(result)["vref_settle_us"], 30.0,
                                    places=2)
+
+    def test_named_expectations_are_read(self):
+        # expectations printed from a record's tail, and the DC names absent
+        names = ("vref_final_v", "iout_final_ua")
+        with tempfile.TemporaryDirectory() as folder:
+            write_run(folder, names=names)
+            result = run_post(folder, "--vref", names[0], "--iout", names[1])
+            self.assertEqual(result.returncode, 0, result.stderr)
+            self.assertAlmostEqual(figures(result)["settle_us"], TAU * math.log(100) * 1e6, places=2)
+            self.assertNotEqual(run_post(folder).returncode, 0)
 
     def test_unsettled_record_gives_no_figure(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -1,7 +1,6 @@
 # Synthesis onto sky130_fd_sc_hd cells
-#
-# yosys -p "tcl tools/gates.tcl TOP OUT.v [OUTPUT_BUFFER] -- RTL..."
 
+# Read the arguments
 if {[llength $argv] < 4 || [lsearch -exact $argv --] < 2} {
     error "usage: tcl tools/gates.tcl TOP OUT.v \[OUTPUT_BUFFER\] -- RTL..."
 }

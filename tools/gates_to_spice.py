@@ -64,7 +64,6 @@ class Module:
         self.name = None
         self.ports = []
         self.ranges = {}
-        self.directions = {}
         self.assigns = []
         self.cells = []
         for statement in statements(text):
@@ -88,8 +87,6 @@ class Module:
             for name in names:
                 if name != ",":
                     self.ranges[name] = span
-                    if keyword != "wire":
-                        self.directions[name] = keyword
         elif keyword == "assign":
             split = words.index("=")
             self.assigns.append((self.bits(words[1:split]), self.bits(words[split + 1:])))

@@ -572,3 +572,35 @@ figures, but the model bench's loop deck read a string current of -0.03 to 2.27 
 over the TC codes, where the default solver reads 1.12 to 1.24 uA (`signoff sim
 signoff/niatrim.toml model` and a rerun of the same deck without `klu`). The configurations
 keep the default solver.
+
+## Logic on kit gates
+
+**Output ports not renamed in the synthesis script.** The first tools/gates.tcl called
+`renames`, which exists only after `yosys -import`, and then `rename t t_unbuffered` stopped
+with "Object `t' not found" because no module was selected. The script now enters the module
+with `cd` before it renames each output, strips its port flag and lets `insbuf` place the buf_2
+on the new port.
+
+**Ports out of order.** Yosys wrote dac8_decoder's ports as b, load, por_n, rst_n, code, u, so
+the subcircuit's pins followed neither the RTL nor the DAC's drivers. tools/gates_to_spice.py
+takes the order from `--ports` and refuses a list that does not hold every port of the module
+exactly once.
+
+**Decoder check without the clear.** With the por_n pulse taken out of a copy of
+benches/dac8_decoder_check.sp, the check read 38 errors (19 outputs at the two checks in and
+after the pulse) where the bench reads 0, so the count sees a clear that does not happen. The
+check runs with a 2 ns step limit, 45 s at tt_1v80_27C (`signoff sim signoff/niatrim8.toml
+dac8_decoder_check`), where 1 ns took 68 s with the same count.
+
+**Idle power-up cleared during the stall.** In power_up_idle the flops are cleared while the
+supply stands at 0.2 V, not on the final ramp: searched read -0.035 V at the end of the stall at
+tt_1v80_27C, because por_n is low there and the kit flops clear by level. With the logic's
+por_n pin tied to vdd in a copy of the bench, searched read 0.32 V at the end of the stall,
+slightly above the 0.2 V supply and falling slowly, rose with the supply on the ramp (0.84 V at
+70 us with the supply at 0.84 V), and t read 0 after the ramp (trim_in_match = 0, `signoff sim`
+at tt_1v80_27C, and a rerun of its deck for the stall levels). The kit flops therefore keep
+their state at 0.2 V, and the row fails when the reset does not reach them.
+
+**Idle power-up step limit.** The first power_up_idle runs used a 20 ns step limit and took
+300 to 330 CPU seconds a corner. At 50 ns, as in power_up, a run takes 200 to 206 s at the
+three corners with the same codes and release times within 2 ns (`signoff sim` of both).

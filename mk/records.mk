@@ -29,7 +29,7 @@ model-corners: layout
 	done
 
 # Fit the mismatch spreads from fixed-seed samples at the typical corner
-model-spread: layout
+model-spread: layout cosim
 	@mkdir -p $(RECORDS_DIR)/spread model/params
 	@for bench in $(RECORDS_SAMPLED); do \
 		echo "model-spread: $$bench, $(RECORDS_SAMPLES) samples at tt_1v80_27C"; \

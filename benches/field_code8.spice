@@ -18,9 +18,10 @@ rcode2 code2_level code2 1k
 rcode1 code1_level code1 1k
 rcode0 code0_level code0 1k
 
-* code load clock through 50 Ohm with 2 ns edges, from the end of the supply ramp
-* The host loads the code on every edge, so the first edge after the reset releases sets it.
-vload_clk load_src 0 pulse(0 {vdd} 10u 2n 2n 498n 1u)
+* one code load through 50 Ohm with 2 ns edges, 30 us after the supply ramp
+* The register is cleared until the reset releases, at most 15.1 us after the ramp's end
+* (por_release), so the host loads the code once after that.
+vload_clk load_src 0 pwl(0 0 40u 0 40.002u {vdd} 40.5u {vdd} 40.502u 0)
 rload_clk load_src code_load 50
 
 * rst_n at rst_level through 1 kOhm

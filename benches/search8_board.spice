@@ -15,8 +15,8 @@ rcode2 vdd code2 1k
 rcode1 vdd code1 1k
 rcode0 vdd code0 1k
 
-* code load clock through 50 ohm with 2 ns edges, half a period after the tester clock
-vload_clk load_src 0 pulse(0 {vdd} 10.5u 2n 2n 498n 1u)
+* one code load through 50 ohm with 2 ns edges, 10 us after rst_n releases the register
+vload_clk load_src 0 pwl(0 0 40.25u 0 40.252u {vdd} 40.75u {vdd} 40.752u 0)
 rload_clk load_src code_load 50
 
 * fuse pins, tester clock and trim logic

@@ -16,7 +16,12 @@ rstart start_src start 50
 save v(vdd) v(xtop.xcore.vref) v(xtop.xcore.drain) i(vload) v(rep) v(done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 
 * run to the end of the search and past the replica's release
-tran 50n 300u
+* A deck may cap the time step with search_max_step, set in a control block of its own.
+if $?search_max_step
+  tran 50n 300u 0 $search_max_step
+else
+  tran 50n 300u
+end
 
 * trim pins before the search
 meas tran pre5 find v(t5) at=140u

@@ -19,7 +19,13 @@ rcode0 vdd code0 1k
 vload_clk load_src 0 pwl(0 0 40.25u 0 40.252u {vdd} 40.75u {vdd} 40.752u 0)
 rload_clk load_src code_load 50
 
-* fuse pins, tester clock and trim logic
+* tester clock through 50 ohm, 1 MHz from the end of the supply ramp
+* The edges are tanh-shaped, about 8 ns, so the source sets no breakpoints. That saves a
+* third of the 8-bit search's time points, which cost about ten times the 6-bit ones.
+bclk clk_src 0 v = time < 10u ? 0 : {vdd}/2*(1 + tanh(40*sin(2*pi*1e6*(time - 10u))))
+rclk clk_src clk 50
+
+* fuse pins and trim logic
 .include benches/search_pins.spice
 
 * analog top, its register cleared by rst_n with the logic

@@ -13,7 +13,11 @@ rc2 vdd c2 1k
 rc1 vdd c1 1k
 rc0 vdd c0 1k
 
-* fuse pins, tester clock and trim logic
+* tester clock through 50 ohm with 2 ns edges, from the end of the supply ramp
+vclk clk_src 0 pulse(0 {vdd} 10u 2n 2n 498n 1u)
+rclk clk_src clk 50
+
+* fuse pins and trim logic
 .include benches/search_pins.spice
 
 * analog top

@@ -11,10 +11,6 @@ rtrim_in2 vdd trim_in2 1k
 rtrim_in1 0 trim_in1 1k
 rtrim_in0 vdd trim_in0 1k
 
-* tester clock through 50 ohm with 2 ns edges, from the end of the supply ramp
-vclk clk_src 0 pulse(0 {vdd} 10u 2n 2n 498n 1u)
-rclk clk_src clk 50
-
 * trim logic
 xlogic vdd 0 clk rst_n por_n start cmp trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim_in0
 + t5 t4 t3 t2 t1 t0 rep_en cmp_clk done trim5 trim4 trim3 trim2 trim1 trim0 sar_io

@@ -14,8 +14,9 @@ save v(xtop.xcore.vref) i(vload) v(vdd)
 
 * ramp from zero and write the waveforms for the post script
 * The code register holds no state in a DC solution, so the expectation is the record's
-* last 20 us, 200 us after the limit.
-tran 20n 320u 0 200n
+* last 20 us, 200 us after the limit, and the post script's live window rejects a dead
+* reference. The 500 ns step limit is a hundredth of the settling that the row allows.
+tran 20n 320u 0 500n
 let iout_ua = -i(vload)*1e6
 meas tran vref_tail avg v(xtop.xcore.vref) from=300u to=320u
 meas tran iout_tail avg iout_ua from=300u to=320u

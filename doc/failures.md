@@ -604,3 +604,28 @@ their state at 0.2 V, and the row fails when the reset does not reach them.
 **Idle power-up step limit.** The first power_up_idle runs used a 20 ns step limit and took
 300 to 330 CPU seconds a corner. At 50 ns, as in power_up, a run takes 200 to 206 s at the
 three corners with the same codes and release times within 2 ns (`signoff sim` of both).
+
+## 8-bit whole circuit
+
+**Code load clock at 1 MHz.** The first startup8 deck clocked load at 1 MHz from 10 us, as the
+tester clocks clk. Every edge reaches the 19 kit flops at transistor level, and one edge cost
+about 4 CPU seconds, so the 320 us start-up ran for over 21 minutes at tt_1v80_27C and was
+stopped. At 100 kHz it took 235 s with iout settled in 25.1 us. The benches now load the code
+once, 30 us after the supply ramp, past the reset's release, and startup8 took 140 s with
+40.0 us, set by the load (`signoff sim signoff/niatrim8.toml startup8` at tt_1v80_27C).
+
+**Start-up against a DC solution.** startup8 was to take its expectation from an operating
+point, as startup does, with `.nodeset` on the 19 register outputs at vdd. The operating point
+took 3.4 minutes, its gmin stepping failed into source stepping, and it came out at code 0
+(0.0005 uA on iout) with the nodesets ignored. The expectation is now the record's last 20 us,
+and the post script's live window (vref 0.05 to 0.35 V, iout 70 to 140 uA) rejects a dead
+reference.
+
+**Search time.** The first 8-bit search took 632 CPU seconds at tt_1v80_27C with a 200 ns
+step limit, against about 120 s for the 6-bit search. A time point costs about 56 ms against
+8 ms, because the circuit holds about three times the devices, and the tester clock's 2 ns
+edges set 1 200 breakpoints that make most of the 11 281 points. A copy with reltol=1e-3 had
+not finished after 7 minutes and was stopped. A tanh-shaped clock of about 8 ns edges, with
+the same edge times, took 397 s with 4 042 points and gave the same code (31) and full scale
+(100.11 uA) (`signoff sim` of both at tt_1v80_27C on the schematic of dac8 at that time). The
+8-bit search board uses it.

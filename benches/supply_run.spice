@@ -4,7 +4,12 @@
 save v(xtop.xcore.vref) v(code_share) i(vload) i(vsupply)
 
 * settle from the ramp, then average the last 10 us
-tran 20n 200u
+* A deck may cap the time step with supply_max_step, set in a control block of its own.
+if $?supply_max_step
+  tran 20n 200u 0 $supply_max_step
+else
+  tran 20n 200u
+end
 meas tran idd avg i(vsupply) from=190u to=200u
 meas tran vref_v find v(xtop.xcore.vref) at=200u
 meas tran iout avg i(vload) from=190u to=200u

@@ -10,15 +10,15 @@ GATES_KIT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 gates:
 	@command -v yosys > /dev/null || { echo "gates: yosys not found"; exit 1; }
 	@mkdir -p $(GATES_DIR)
-	@echo "gates: synthesising dac8_decoder"
+	@echo "gates: synthesising dac8_decoder on dfrtp_4 flops"
 	@PDK_ROOT=$(PDK_ROOT) yosys -q -l $(GATES_DIR)/dac8_decoder.log \
-		-p "tcl tools/gates.tcl dac8_decoder $(GATES_DIR)/dac8_decoder.v -- rtl/dac8_decoder.sv" \
+		-p "tcl tools/gates.tcl dac8_decoder $(GATES_DIR)/dac8_decoder.v flop=dfrtp_4 -- rtl/dac8_decoder.sv" \
 		> /dev/null 2>&1 || { tail -n 30 $(GATES_DIR)/dac8_decoder.log; echo "gates: synthesis failed"; exit 1; }
 	$(PYTHON) tools/gates_to_spice.py $(GATES_DIR)/dac8_decoder.v netlist/dac8_decoder.spice \
 		--kit $(GATES_KIT) --ports "load por_n rst_n code u b"
 	@echo "gates: synthesising sar_trim with buf_2 on every output"
 	@PDK_ROOT=$(PDK_ROOT) yosys -q -l $(GATES_DIR)/sar_trim.log \
-		-p "tcl tools/gates.tcl sar_trim $(GATES_DIR)/sar_trim.v buf_2 -- rtl/sar_trim.sv" \
+		-p "tcl tools/gates.tcl sar_trim $(GATES_DIR)/sar_trim.v buffer=buf_2 -- rtl/sar_trim.sv" \
 		> /dev/null 2>&1 || { tail -n 30 $(GATES_DIR)/sar_trim.log; echo "gates: synthesis failed"; exit 1; }
 	$(PYTHON) tools/gates_to_spice.py $(GATES_DIR)/sar_trim.v netlist/sar_trim_gates.spice \
 		--kit $(GATES_KIT) --name sar_trim_gates

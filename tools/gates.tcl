@@ -2,12 +2,22 @@
 
 # Read the arguments
 if {[llength $argv] < 4 || [lsearch -exact $argv --] < 2} {
-    error "usage: tcl tools/gates.tcl TOP OUT.v \[OUTPUT_BUFFER\] -- RTL..."
+    error "usage: tcl tools/gates.tcl TOP OUT.v \[buffer=CELL\] \[flop=CELL\] -- RTL..."
 }
 set split [lsearch -exact $argv --]
 set top [lindex $argv 0]
 set out [lindex $argv 1]
-set buffer [lrange $argv 2 [expr {$split - 1}]]
+set buffer {}
+set flop {}
+foreach option [lrange $argv 2 [expr {$split - 1}]] {
+    if {[regexp {^buffer=(\S+)$} $option - cell]} {
+        set buffer $cell
+    } elseif {[regexp {^flop=(\S+)$} $option - cell]} {
+        set flop $cell
+    } else {
+        error "gates: unknown option $option"
+    }
+}
 set sources [lrange $argv [expr {$split + 1}] end]
 
 set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
@@ -28,6 +38,18 @@ foreach pattern {
     lappend dont_use -dont_use $pattern
 }
 
+# Keep every other drive of the chosen flop out, so all flops come out as that cell
+if {$flop ne ""} {
+    if {![regexp {^(dfrtp)_(\d+)$} $flop - kind drive]} {
+        error "gates: flop=$flop is not a dfrtp drive"
+    }
+    foreach other {1 2 4} {
+        if {$other != $drive} {
+            lappend dont_use -dont_use *__${kind}_$other
+        }
+    }
+}
+
 # Read and flatten the design
 yosys read_liberty -lib $liberty
 yosys read_slang {*}$sources
@@ -41,7 +63,7 @@ yosys opt_clean -purge
 # Buffer every output port
 # Each port is renamed, stripped of its port flag and aliased by a new port of its old name, so
 # insbuf places one buffer cell on each alias.
-if {[llength $buffer] == 1} {
+if {$buffer ne ""} {
     set dump [yosys tee -q -s result.string dump $top/w:*]
     set ports {}
     foreach {- width index name} [regexp -all -inline -line \
@@ -62,8 +84,6 @@ if {[llength $buffer] == 1} {
     yosys insbuf -buf sky130_fd_sc_hd__$buffer A X
     yosys cd ..
     yosys opt_clean -purge
-} elseif {[llength $buffer] > 1} {
-    error "gates: one output buffer cell at most"
 }
 
 # Check and write the netlist

@@ -66,3 +66,54 @@ def read_currents(path, bits=6):
                 raise ValueError(f"{path}:{number}: code {fields[0]} out of order")
             currents.append(current)
     return check_currents(currents, bits)
+
+
+def carry_codes(bits=8, segment_bits=4):
+    step = 2 ** segment_bits
+    codes = [0]
+    for carry in range(step, 2 ** bits, step):
+        codes += [carry - 1, carry]
+    return codes + [2 ** bits - 1]
+
+
+def read_code_table(path, codes):
+    found = []
+    currents = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            if not fields:
+                continue
+
+            # parse index, code, index and current as wrdata writes two vectors
+            if len(fields) != 4:
+                raise ValueError(f"{path}:{number}: expected index, code, index and current, "
+                                 f"got {line.strip()!r}")
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise ValueError(f"{path}:{number}: unparsed line {line.strip()!r}") from None
+            if not all(math.isfinite(value) for value in values):
+                raise ValueError(f"{path}:{number}: value is not finite: {line.strip()!r}")
+            found.append(round(values[1]))
+            currents.append(values[3])
+
+    # the codes must be exactly the ones asked for, in order
+    if found != list(codes):
+        raise ValueError(f"{path}: codes {found} differ from the expected {list(codes)}")
+    return dict(zip(found, currents))
+
+
+def carry_dnl(table, bits=8, segment_bits=4):
+    top = 2 ** bits - 1
+    for code in carry_codes(bits, segment_bits):
+        if code not in table:
+            raise ValueError(f"no current for code {code}")
+    lsb = (table[top] - table[0]) / top
+    if not lsb > 0:
+        raise ValueError(f"full scale is not above code 0 (LSB {lsb:.3e})")
+
+    # step across each major carry, in endpoint LSB
+    step = 2 ** segment_bits
+    return {carry: (table[carry] - table[carry - 1]) / lsb - 1
+            for carry in range(step, top + 1, step)}

@@ -572,3 +572,60 @@ figures, but the model bench's loop deck read a string current of -0.03 to 2.27 
 over the TC codes, where the default solver reads 1.12 to 1.24 uA (`signoff sim
 signoff/niatrim.toml model` and a rerun of the same deck without `klu`). The configurations
 keep the default solver.
+
+## Logic on kit gates
+
+**Output ports not renamed in the synthesis script.** The first tools/gates.tcl called
+`renames`, which exists only after `yosys -import`, and then `rename t t_unbuffered` stopped
+with "Object `t' not found" because no module was selected. The script now enters the module
+with `cd` before it renames each output, strips its port flag and lets `insbuf` place the buf_2
+on the new port.
+
+**Ports out of order.** Yosys wrote dac8_decoder's ports as b, load, por_n, rst_n, code, u, so
+the subcircuit's pins followed neither the RTL nor the DAC's drivers. tools/gates_to_spice.py
+takes the order from `--ports` and refuses a list that does not hold every port of the module
+exactly once.
+
+**Decoder check without the clear.** With the por_n pulse taken out of a copy of
+benches/dac8_decoder_check.sp, the check read 38 errors (19 outputs at the two checks in and
+after the pulse) where the bench reads 0, so the count sees a clear that does not happen. The
+check runs with a 2 ns step limit, 45 s at tt_1v80_27C (`signoff sim signoff/niatrim8.toml
+dac8_decoder_check`), where 1 ns took 68 s with the same count.
+
+**Idle power-up cleared during the stall.** In power_up_idle the flops are cleared while the
+supply stands at 0.2 V, not on the final ramp: searched read -0.035 V at the end of the stall at
+tt_1v80_27C, because por_n is low there and the kit flops clear by level. With the logic's
+por_n pin tied to vdd in a copy of the bench, searched read 0.32 V at the end of the stall,
+slightly above the 0.2 V supply and falling slowly, rose with the supply on the ramp (0.84 V at
+70 us with the supply at 0.84 V), and t read 0 after the ramp (trim_in_match = 0, `signoff sim`
+at tt_1v80_27C, and a rerun of its deck for the stall levels). The kit flops therefore keep
+their state at 0.2 V, and the row fails when the reset does not reach them.
+
+**Idle power-up step limit.** The first power_up_idle runs used a 20 ns step limit and took
+300 to 330 CPU seconds a corner. At 50 ns, as in power_up, a run takes 200 to 206 s at the
+three corners with the same codes and release times within 2 ns (`signoff sim` of both).
+
+## 8-bit whole circuit
+
+**Code load clock at 1 MHz.** The first startup8 deck clocked load at 1 MHz from 10 us, as the
+tester clocks clk. Every edge reaches the 19 kit flops at transistor level, and one edge cost
+about 4 CPU seconds, so the 320 us start-up ran for over 21 minutes at tt_1v80_27C and was
+stopped. At 100 kHz it took 235 s with iout settled in 25.1 us. The benches now load the code
+once, 30 us after the supply ramp, past the reset's release, and startup8 took 140 s with
+40.0 us, set by the load (`signoff sim signoff/niatrim8.toml startup8` at tt_1v80_27C).
+
+**Start-up against a DC solution.** startup8 was to take its expectation from an operating
+point, as startup does, with `.nodeset` on the 19 register outputs at vdd. The operating point
+took 3.4 minutes, its gmin stepping failed into source stepping, and it came out at code 0
+(0.0005 uA on iout) with the nodesets ignored. The expectation is now the record's last 20 us,
+and the post script's live window (vref 0.05 to 0.35 V, iout 70 to 140 uA) rejects a dead
+reference.
+
+**Search time.** The first 8-bit search took 632 CPU seconds at tt_1v80_27C with a 200 ns
+step limit, against about 120 s for the 6-bit search. A time point costs about 56 ms against
+8 ms, because the circuit holds about three times the devices, and the tester clock's 2 ns
+edges set 1 200 breakpoints that make most of the 11 281 points. A copy with reltol=1e-3 had
+not finished after 7 minutes and was stopped. A tanh-shaped clock of about 8 ns edges, with
+the same edge times, took 397 s with 4 042 points and gave the same code (31) and full scale
+(100.11 uA) (`signoff sim` of both at tt_1v80_27C on the schematic of dac8 at that time). The
+8-bit search board uses it.

@@ -35,7 +35,8 @@ save v(load_pin) v(code0) i(vload)
 
 * five steps, each held 2 us
 * The step limit only bounds the quiet slots, because the truncation error control takes
-* steps of tens of picoseconds at the edges. The last slot ends ahead of a sixth load edge.
+* steps of a few picoseconds while the switches turn. Halving the step moves the impulse by
+* under 1%. The last slot ends ahead of a sixth load edge.
 tran 0.1n 10.95u 0 10n
 
 * write the record for the post script

@@ -604,3 +604,55 @@ their state at 0.2 V, and the row fails when the reset does not reach them.
 **Idle power-up step limit.** The first power_up_idle runs used a 20 ns step limit and took
 300 to 330 CPU seconds a corner. At 50 ns, as in power_up, a run takes 200 to 206 s at the
 three corners with the same codes and release times within 2 ns (`signoff sim` of both).
+
+## 8-bit code steps
+
+**Glitch over the budget at the major carry.** `signoff sim signoff/niatrim8.toml dac8_glitch`
+gives 14.5, 13.2 and 16.9 fC from 127 to 128 at tt_1v80_27C, ss_1v62_0C and ff_1v98_70C, and
+10.5, 6.5 and 13.5 fC back, against 5 fC. Settling is met, with 34 to 39 ns from 0 to 255 and
+12 to 16 ns from 127 to 128. Scratch copies of the deck, of dac8 and of the decoder at
+tt_1v80_27C split the impulse into the terms below.
+
+| Scratch trial at tt_1v80_27C | 127 to 128 (fC) | 128 to 127 (fC) |
+|---|---|---|
+| dac8 and the decoder as built | 14.54 | 10.46 |
+| decoder replaced by sources that switch all 19 outputs at one instant | 10.80 | 10.76 |
+| shared output and dump cascodes, one-instant sources | 1.78 | 1.18 |
+| shared cascodes, decoder as built | 8.93 | 1.54 |
+| shared cascodes, dummy driver inputs on b3 to b0 | 6.87 | 7.27 |
+| shared cascodes, decoder flops on dfrtp_4 | 3.92 | 2.13 |
+| shared cascodes, dummy driver inputs, flops on dfrtp_4 | 1.94 | 1.38 |
+
+The last trial gives 0.80 and 0.33 fC at ss_1v62_0C and 3.80 fC both ways at ff_1v98_70C.
+
+**Top-cascode sources swing with the side.** The matched cascodes above the pair hold the pair
+node within 10 mV between sides, but their own sources move instead. The iout side of a
+segment unit sits at 0.37 V while it conducts and at 0.60 to 0.70 V while it does not. A unit
+that turns on first discharges that node with its own 0.39 uA, so iout runs short for several
+nanoseconds, and a unit that turns off recharges it from iout. With one-instant edges this is
+about 9 of the 10.8 fC, a dip of 7.4 to 8.0 fC below the band that lasts to about 14 ns after
+the edge, and 2.7 to 3.4 fC above it in the first nanosecond. In the trial every switch drain goes to one of two
+shared nets, under one output and one dump cascode (16 nfet_01v8 of 16/0.5 each on odac),
+with the bias diode's units left as they are. The shared nets move under 15 mV, and the carry
+settles in 2 to 4 ns at tt_1v80_27C. A real change also has to give the bias diode the same stack and check
+dac8_inl.
+
+**Flop skew from unequal driver loads.** The 16-unit driver's input inverter and pass gate
+(6.72/13.44 each) load their dfrtp_1 sixteen times more than the one-unit driver loads b0's.
+From 127 to 128 at tt_1v80_27C, u7 rises 871 ps after the load edge, while b3 and b0 fall after
+418 and 300 ps, and the switch gates follow at 959, 527 and 366 ps. The binary units are off
+for 0.43 to 0.59 ns before the segment is on, about 3.7 fC. Dummy driver inputs on b3 to b0
+equalise the loads, but under that load dfrtp_1's output rises 0.32 ns later than it falls, so
+the skew then appears in both directions. With dfrtp_4 flops as well, every switch gate turns
+within 35 ps of the others.
+
+**Bench time step.** dac8_glitch limits the step to 10 ns, and the truncation error control
+takes steps of 2 to 40 ps while the switches turn. At tt_1v80_27C a 5 ns limit moves the two impulses by
+0.03% and 0.3% and settle_us by 5%, and trtol=1 in place of 7, about half the step at the
+edges, moves them by 0.5%, 0.2% and 4% (scratch copies of the deck). One run takes about
+125 CPU seconds at tt_1v80_27C (`signoff sim`).
+
+**A drifting step passed the settle check.** The first measurement held each code's last
+0.5 us within 0.5 LSB of its own mean, so a step still drifting 0.7 LSB over that hold gave a
+settling time. The span of the hold is now held to 0.5 LSB, and tests/test_glitch.py keeps the
+drifting case.

@@ -9,7 +9,6 @@
 vindex index 0 0
 bcode code 0 v = 16*floor((v(index) + 1.5)/2) - (floor(v(index) + 0.5) - 2*floor((v(index) + 0.5)/2))
 
-
 .control
 save i(vhold) v(code)
 

@@ -5,10 +5,8 @@
 .include benches/mirror8_code.spice
 
 * swept code
-* Every pin follows the code, so one DC sweep solves each code from its neighbour's
-* operating point.
+* Every pin follows the code, so one DC sweep solves the 256 codes.
 vcode code 0 0
-
 
 .control
 save i(vhold) i(vsupply) v(in) v(odac)

@@ -572,3 +572,24 @@ figures, but the model bench's loop deck read a string current of -0.03 to 2.27 
 over the TC codes, where the default solver reads 1.12 to 1.24 uA (`signoff sim
 signoff/niatrim.toml model` and a rerun of the same deck without `klu`). The configurations
 keep the default solver.
+
+## 8-bit DAC
+
+**Unit source below Vdsat at ff.** With 0.69/16 for the lower bias resistor, the unit source
+of dac8 sat 16 mV below its Vdsat at ff_1v98_70C with iout at 0.6 V, because a 2/12.5 unit at
+0.39 uA runs a Vdsat of 0.155 to 0.16 V and the corner's low resistors shrink the drop. The
+resistors are now 0.69/32 below vcas and 0.69/24 above it, found on a scratch stack of one
+output unit and the 36-unit diode at the three corners.
+
+**Every point of the 8-bit INL sweep falls back to gmin stepping.** dac8_inl solves its 256
+codes in one DC sweep, as dac_inl does, but each code fails plain Newton iteration and is
+solved by dynamic gmin stepping, so one run takes about 9 minutes at tt_1v80_27C. Scratch
+decks at that corner showed that the same sweep converges by Newton at every code with an
+ideal current into odac, or without the simulator's HSPICE compatibility mode. With
+pmirror8, pmirror or any resistor from odac to a rail (1 GOhm tried) it does not, with or
+without the upper cascodes. A larger itl2, rshunt, abstol, vntol, pivrel, bypass or
+gminfactor did not help, and itl2=5 made dac8_carry ten times slower, because gmin stepping
+then takes smaller steps. Source stepping alone moved the current at code 1 by 0.15%, so
+the bench keeps gmin stepping, whose currents repeat to 1e-9. KLU solved the same points
+27% faster with equal currents and is not used, as in the other configurations. The cause is
+open.

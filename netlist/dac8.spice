@@ -118,8 +118,8 @@ xbp selb inp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 .subckt dac8 vdd vss odac iout u14 u13 u12 u11 u10 u9 u8 u7 u6 u5 u4 u3 u2 u1 u0 b3 b2 b1 b0
 
 * cascode bias
-* The diode current runs down odac, vcas and vbn, as in dac. The lower drop holds the
-* source 60 mV above Vdsat at ff_1v98_70C, the upper one the lower cascode.
+* The diode current runs down odac, vcas and vbn, as in dac. At ff_1v98_70C the lower drop
+* holds the source 66 mV above Vdsat and the upper one the lower cascode 59 mV above.
 xrtop odac vcas vss sky130_fd_pr__res_high_po w=0.69 l=24
 xrbias vcas vbn vss sky130_fd_pr__res_high_po w=0.69 l=32
 

@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := $(sort $(basename $(notdir $(filter-out layout/draw.py layout/plot_layout.py,$(wildcard layout/*.py)))))
 GDS := $(DRAWN:%=$(BUILD)/gds/%.gds)
 
-.PHONY: all netlists test unit layout layout-image signoff-run crossings size-ref clean
+.PHONY: all netlists test unit layout layout-image signoff-run crossings dac8-corners size-ref clean
 
 all: cosim $(GDS)
 	@echo "make: trim search at tt_1v80_27C"
@@ -58,6 +58,14 @@ crossings: layout
 			> $(BUILD)/crossings_$$bench.log || exit 1; \
 		grep -E "^row" $(BUILD)/crossings_$$bench.log; \
 	done
+
+# 8-bit DAC INL and DNL, five samples at the slow and fast corners, outside CI
+dac8-corners:
+	@mkdir -p $(BUILD)
+	@echo "make: dac8_inl at the slow and fast corners"
+	signoff run runs/dac8_corners.toml -j 4 --out $(BUILD)/dac8_corners > $(BUILD)/dac8_corners.log 2>&1 \
+		|| { tail -n 30 $(BUILD)/dac8_corners.log; exit 1; }
+	@tail -n 4 $(BUILD)/dac8_corners.log
 
 # zero-TC ratio from the sizing script at the three process corners, outside CI
 size-ref:

@@ -41,11 +41,25 @@ unit:
 	@echo "make: measurement tests"
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
+# Run every configuration at once and print each log in turn
+# The configurations share the cores, so the short block runs and the 8-bit runs fill the gaps
+# that the longest 6-bit runs leave at the end.
 signoff-run: cosim layout
+	@mkdir -p $(BUILD)/signoff-logs
+	@rm -f $(BUILD)/signoff-logs/*.status
 	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "make: signoff run $$config, logged to $(BUILD)/signoff-logs/$$name.log"; \
+		{ signoff run $$config > $(BUILD)/signoff-logs/$$name.log 2>&1; \
+		  echo $$? > $(BUILD)/signoff-logs/$$name.status; } & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "make: signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		cat $(BUILD)/signoff-logs/$$name.log; \
+		code=$$(cat $(BUILD)/signoff-logs/$$name.status 2>/dev/null || echo missing); \
+		test "$$code" = 0 || { echo "make: signoff run $$config ended with $$code"; status=1; }; \
+	done; exit $$status
 
 test: unit logic-check model-check signoff-run
 

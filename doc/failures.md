@@ -702,3 +702,24 @@ then takes smaller steps. Source stepping alone moved the current at code 1 by 0
 the bench keeps gmin stepping, whose currents repeat to 1e-9. KLU solved the same points
 27% faster with equal currents and is not used, as in the other configurations. The cause is
 open.
+
+**Shared cascodes and equal flop loads, as built.** dac8 now shares one output line and one
+dump line between its 255 units, each under 16 cascodes of 16/0.5 on odac, and the diode's 36
+units sit under two of 18/0.5, the same current density. Each binary bit carries a load dummy
+(a driver of 8, 12, 14 or 15 units whose outputs drive nothing), so all 19 register outputs
+see a 16-unit driver's input, and the decoder's flops are dfrtp_4. dac8_glitch then reads 1.86,
+0.58 and 3.58 fC at tt_1v80_27C, ss_1v62_0C and ff_1v98_70C, and dac8_settle 36.5, 34.4 and
+40.9 ns (`signoff sim` at each corner). The unit loses its two upper devices, so the 8-bit
+circuit holds about 550 fewer devices.
+
+**A DC sweep solves each code from nothing.** The sign-off runs ngspice in its HSPICE
+compatibility mode. There, in a copy of the dac8_inl deck with 16 codes, every point went to
+gmin stepping even when the swept source drove nothing but a 1 kOhm resistor, and with the two
+bias resistors replaced by plain resistors. The same deck without the compatibility mode solved
+256 codes in 48 s with one gmin stepping and equal currents, against 7.3 minutes with it. The
+dynamic gmin factor, source stepping and KLU did not shorten the sweep (KLU ran past 14
+minutes and was stopped). A transient that stepped the code every 200 ns through tanh-edged pins
+took 5.7 minutes (9 828 points), and one at 150 ns with KLU 3.8 minutes, but its last codes
+still drifted by 0.32 uA within a slot and its full scale read 0.18% above the DC sweep, so it
+was dropped. dac8_inl keeps the DC sweep at about 7 CPU-minutes a run. Its typical corner runs
+in CI, and the slow and fast corners in runs/dac8_corners.toml (`make dac8-corners`).

@@ -719,7 +719,7 @@ bias resistors replaced by plain resistors. The same deck without the compatibil
 256 codes in 48 s with one gmin stepping and equal currents, against 7.3 minutes with it. The
 dynamic gmin factor, source stepping and KLU did not shorten the sweep (KLU ran past 14
 minutes and was stopped). A transient that stepped the code every 200 ns through tanh-edged pins
-took 5.7 minutes (9 828 points), and one at 150 ns with KLU 3.8 minutes, but its last codes
-still drifted by 0.32 uA within a slot and its full scale read 0.18% above the DC sweep, so it
-was dropped. dac8_inl keeps the DC sweep at about 7 CPU-minutes a run. Its typical corner runs
+took 5.7 minutes (9 828 points). With KLU and a 40 ns step limit it took 3.8 minutes (7 494
+points), but a code still drifted by up to 0.32 uA within its slot and the full scale read
+0.18% above the DC sweep, so it was dropped. dac8_inl keeps the DC sweep at about 7 CPU-minutes a run. Its typical corner runs
 in CI, and the slow and fast corners in runs/dac8_corners.toml (`make dac8-corners`).

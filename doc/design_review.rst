@@ -515,3 +515,86 @@ joins vcr, held at vdd, to vcp, and the charge on the replica's 21 cascode gates
 turning off, so vcp is kicked to 0.41 V, odac falls to 0.86 V and iout to 68 uA. Both are at test.
 The first strobe comes 16 clocks after rep_en rises, and the full scale is read after done, so
 no figure sees them and they were not changed.
+
+The 8-bit mode and the power-on reset
+-------------------------------------
+
+The plan of the 8-bit mode was reviewed before it was built (E1 to E5), and the landed reset
+cell after it was built (S1 to S4). Each case below names the run that covers it. Rows in
+signoff/niatrim8.toml and signoff/niatrim.toml run in CI, except where another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - A combinational thermometer decoder glitches at the major carry. From 128 to 127,
+       code[7:4] passes from 1000 to 0111, and u0 to u6 fall for a gate delay or for the code
+       pins' own skew.
+     - serious
+     - u[14:0] and code[3:0] enter 19 kit flops (dfrtp_4) clocked by the new pin load and
+       cleared by por_n or rst_n (rtl/dac8_decoder.sv, typed onto kit gates as
+       netlist/dac8_decoder.spice). The glitch bench drives code7 0.5 ns late.
+     - dac8_glitch at every corner, dac8_decoder_check
+   * - E2
+     - The switch pair's common node swings with the side, about 8 to 13 fC at every carry.
+     - serious
+     - Matched cascodes above both sides of the pair. Cascodes in each unit left the idle
+       side's node floating, 13.2 to 16.9 fC over the corners, so the sides share one output
+       and one dump line under 16 cascodes each. Each binary bit carries a load dummy, so
+       every register output drives a 16-unit driver's input.
+     - dac8_glitch at every corner (1.86, 0.58 and 3.58 fC by `signoff sim` at tt_1v80_27C,
+       ss_1v62_0C and ff_1v98_70C)
+   * - E3
+     - A combinational decoder has no timed path for the flow's slack row.
+     - minor
+     - The register on load gives the flow paths from code to load.
+     - not yet run: the decoder has no flow run (signoff/pending, dac8_decoder_flow)
+   * - E4
+     - The CI budget counted runs, not work. One dac8_inl run solves 256 operating points on
+       about four times dac's devices.
+     - minor
+     - Each bench of the mode was run once at tt_1v80_27C and its CPU time added up
+       (README, section CI). A dac8_inl run takes about 7 CPU-minutes, because every point of
+       a DC sweep is solved by gmin stepping in the simulator's HSPICE compatibility mode, so
+       its slow and fast corners run outside CI. The search board's clock has tanh edges, and
+       the search is solved with KLU. CI runs the configurations side by side.
+     - the CI run's times in the README; ``make dac8-corners`` (runs/dac8_corners.toml)
+   * - E5
+     - With pmirror's own 12:21 no integer diode puts the full scale at four times I(rep).
+     - minor
+     - pmirror8 has quarter units, 4 for the input, 48 for odac and 85 for orep, against
+       dac8's 36-unit diode.
+     - fs8_trimmed at every corner and fs8_trimmed_mismatch
+   * - S1
+     - The power-up bench shows the reset only where the tester's clock runs. In the field
+       clk is idle, and an RTL simulator's flops clear only at an edge.
+     - serious
+     - power_up_idle runs the trim logic as kit gates at transistor level
+       (netlist/sar_trim_gates.spice, typed by the decoder's script). A preamble sets
+       searched, the clock stops low, and the supply falls to 0.2 V, where the kit latches
+       keep their state, and ramps back in 10 us. With the logic's por_n tied high in a copy,
+       the row read 0.
+     - power_up_idle at tt_1v80_27C; 1 at all three corners by `signoff sim`
+   * - S2
+     - benches/por_ramp.sp measures the reset held through the ramp, and no row judges it.
+     - minor
+     - A row on ramp_por_n_max_v, at most 0.2 V, under the kit NMOS threshold.
+     - por_ramp_hold at every corner, 0 and 70 C
+   * - S3
+     - The lower end of the release level is stated nowhere, and a supply that stalls inside
+       the window can release the reset during the stall.
+     - minor
+     - The datasheet gives the window, 1.26 to 1.41 V, and what the part does inside it.
+     - por_steady at every corner
+   * - S4
+     - The model's records predate the comparator and obs changes.
+     - minor
+     - The corner fits, spreads and the INL and yield records were rerun and committed
+       (``make model-corners model-spread model-inl model-yield``).
+     - doc/records/model_inl.txt and model_yield.txt

@@ -72,6 +72,12 @@ crossings: layout
 			> $(BUILD)/crossings_$$bench.log || exit 1; \
 		grep -E "^row" $(BUILD)/crossings_$$bench.log; \
 	done
+	@for bench in loop_pm8 startup8 dac8_glitch; do \
+		echo "make: $$bench at the corners and crossings"; \
+		signoff sim runs/crossings8.toml $$bench -j 2 --samples 0 --out $(BUILD)/crossings/$$bench \
+			> $(BUILD)/crossings_$$bench.log || exit 1; \
+		grep -E "^row" $(BUILD)/crossings_$$bench.log; \
+	done
 
 # 8-bit DAC INL and DNL, five samples at the slow and fast corners, outside CI
 dac8-corners:

@@ -124,11 +124,13 @@ por_n never asserts) takes por_dip_zero to a hold ratio of 0.008 to 0.010. The v
 that run are SIGNOFF PASS for all five configurations, and the pending list (signoff/pending)
 is empty.
 
-Two records too long for CI run on the model and are committed with their run. Over 1000 DAC
-mismatch draws the worst INL is 0.080 LSB (doc/records/model_inl.txt). Over 10,000 parts drawn
-across process, supply, temperature and mismatch, the trim string's segments among them, every
-part trims to 96 to 104 uA, with 98.72 to 101.85 uA at 27 C and 1.80 V and 97.98 to 101.85 uA
-over 0 to 70 C and 1.62 to 1.98 V (doc/records/model_yield.txt).
+Two records too long for CI run on the model and are committed with their run. They were
+last rerun after the comparator and obs changes, with the corner fits and spreads taken again
+from the extracted blocks (`make model-corners model-spread model-inl model-yield`). Over 1000
+DAC mismatch draws the worst INL is 0.081 LSB (doc/records/model_inl.txt). Over 10,000 parts
+drawn across process, supply, temperature and mismatch, the trim string's segments among them,
+every part trims to 96 to 104 uA, with 98.49 to 102.25 uA at 27 C and 1.80 V and 98.00 to
+101.98 uA over 0 to 70 C and 1.62 to 1.98 V (doc/records/model_yield.txt).
 
 ## Getting started
 

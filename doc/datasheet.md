@@ -60,9 +60,9 @@ schematics, and "extracted core" that the bench holds vref_core as the only draw
 | Routing violations | sky130hd, stock flow | 0 | 0 | routed, CI |
 | Worst setup slack | slow and fast, 5% derate | at least 0 | 4.28 ns | routed, CI |
 | Worst hold slack | slow and fast, 5% derate | at least 0 | 0.112 ns | routed, CI |
-| DAC INL, 1000 mismatch draws | tt, unit sigma 0.559% from 10 samples | at most 0.7 LSB | 0.080 LSB worst, 100% within | model, `make model-inl` |
-| Full scale after trim, 10,000 parts | 27 C, 1.80 V | 96 to 104 uA | 98.72 to 101.85 uA, yield 100% | model, `make model-yield` |
-| Full scale after trim, 10,000 parts | 0 to 70 C, 1.62 to 1.98 V | 96 to 104 uA | 97.98 to 101.85 uA, yield 100% | model, `make model-yield` |
+| DAC INL, 1000 mismatch draws | tt, unit sigma 0.565% from 10 samples | at most 0.7 LSB | 0.081 LSB worst, 100% within | model, `make model-inl` |
+| Full scale after trim, 10,000 parts | 27 C, 1.80 V | 96 to 104 uA | 98.49 to 102.25 uA, yield 100% | model, `make model-yield` |
+| Full scale after trim, 10,000 parts | 0 to 70 C, 1.62 to 1.98 V | 96 to 104 uA | 98.00 to 101.98 uA, yield 100% | model, `make model-yield` |
 
 ## Reference core
 
@@ -311,36 +311,36 @@ about 23 mV adds to it on purpose (section Magnitude trim).
 model/params/spread.txt (about 20 minutes together). From those files `make model-inl` and
 `make model-yield` write doc/records/model_inl.txt and doc/records/model_yield.txt, which give
 every setting, seed and figure of their last run. None of these is part of CI. The records
-below were made after the string, drift term and start-up changes, with the present
-comparator and obs resistor.
+below were rerun after the comparator and obs changes, with the corner fits and spreads taken
+again from the extracted blocks.
 
-The DAC unit sigma, 0.559% (95% interval 0.463 to 0.704%), is fitted to the bit weights of
+The DAC unit sigma, 0.565% (95% interval 0.468 to 0.711%), is fitted to the bit weights of
 10 dac_inl mismatch samples at tt. Over 1000 draws of the 63 units the worst endpoint INL of a
-draw has a mean of 0.032 LSB and a largest value of 0.080 LSB, and the worst DNL reaches
-0.135 LSB. At the upper end of the sigma interval the largest INL is 0.101 LSB. Every draw is
+draw has a mean of 0.032 LSB and a largest value of 0.081 LSB, and the worst DNL reaches
+0.136 LSB. At the upper end of the sigma interval the largest INL is 0.102 LSB. Every draw is
 within 0.7 LSB.
 
 ![Worst INL and DNL of 1000 DAC draws on the model](img/model_inl.png)
 
 The yield run draws 10,000 parts. Process moves each parameter linearly from tt towards the
 ss or ff set, with a corner taken as 3 sigma and the resistor string drawn apart from the
-MOS terms. Mismatch adds the DAC units, the replica ratio (0.308%, 10 samples), the comparator
+MOS terms. Mismatch adds the DAC units, the replica ratio (0.415%, 10 samples), the comparator
 offset (1.10 mV sigma, 10 samples), Vref (2.39 mV sigma, 5 samples) and the trim string
-(0.608% a unit, 95% interval 0.533 to 0.709%, pooled from the segments of 20 trim_step
-samples), each from fixed-seed transistor samples at tt. The OTA's input offset mismatch, the
+(0.574% a unit, pooled from the segments of 20 trim_step samples), each from fixed-seed transistor samples at tt. The OTA's input offset mismatch, the
 trim switches' mismatch, mismatch in K and the tester's tolerances are not drawn. Each part
 picks its TC code from V(rep) in obs mode and runs the search with rtl/sar_trim.sv at 27 C
 and 1.80 V.
 
 | Full scale at code 63 | Yield, 96 to 104 uA | Mean | Sigma | Least | Greatest |
 |---|---|---|---|---|---|
-| Before trim, t = 31 | 57.6% | 99.23 uA | 4.85 uA | 84.70 uA | 120.39 uA |
-| After trim, 27 C, 1.80 V | 100% | 100.31 uA | 0.43 uA | 98.72 uA | 101.85 uA |
-| After trim, 0 to 70 C and 1.62 to 1.98 V, uniform | 100% | 100.09 uA | 0.52 uA | 97.98 uA | 101.85 uA |
+| Before trim, t = 31 | 57.7% | 99.25 uA | 4.86 uA | 84.71 uA | 120.42 uA |
+| After trim, 27 C, 1.80 V | 100% | 100.31 uA | 0.51 uA | 98.49 uA | 102.25 uA |
+| After trim, 0 to 70 C and 1.62 to 1.98 V, uniform | 100% | 100.09 uA | 0.59 uA | 98.00 uA | 101.98 uA |
 
 No part fails, so the failing fraction is below 0.03% at 95% confidence. The trim codes run
-from 12 to 55 and every part picks TC code 3. With the drift term the field spread fell from
-0.77 to 0.52 uA sigma against the record made before it.
+from 12 to 55 and every part picks TC code 3. The rerun took the replica ratio's spread from
+0.31% to 0.42%, after rep_match's own sigma on the drawn mirror, and the field sigma from 0.52
+to 0.59 uA.
 
 ![Full scale after trim of 10,000 parts on the model](img/model_yield.png)
 

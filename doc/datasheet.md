@@ -338,9 +338,9 @@ and 1.80 V.
 | After trim, 0 to 70 C and 1.62 to 1.98 V, uniform | 100% | 100.09 uA | 0.59 uA | 98.00 uA | 101.98 uA |
 
 No part fails, so the failing fraction is below 0.03% at 95% confidence. The trim codes run
-from 12 to 55 and every part picks TC code 3. The rerun took the replica ratio's spread from
-0.31% to 0.42%, after rep_match's own sigma on the drawn mirror, and the field sigma from 0.52
-to 0.59 uA.
+from 12 to 55 and every part picks TC code 3. In the rerun the replica ratio's spread rose
+from 0.31% to 0.42% with rep_match's own sigma of 10 samples, and the field sigma from 0.52 to
+0.59 uA.
 
 ![Full scale after trim of 10,000 parts on the model](img/model_yield.png)
 

@@ -28,6 +28,37 @@ comparator. In the field the trim codes come from static pins (fuses).
  sar_trim: clk, rst_n, por_n, start, cmp, trim_in -> t[5:0], rep_en, cmp_clk, done, trim[5:0]
 ```
 
+## 8-bit mode
+
+niatrim8 is a second analog top for hosts that need steps finer than 1.6 uA. It sinks 100 uA
+at code 255 (0.392 uA a step) into the same 0.6 V tail and shares the reference, the V-to-I
+converter, the comparator, the reset cell and the trim logic with niatrim, which is unchanged.
+Its DAC, dac8, has 15 thermometer segments of 16 units and binary groups of 8, 4, 2 and 1
+units. Each unit steers its current to a shared output line or a shared dump line, and both
+lines sit under matched cascodes, so a unit's pair node stays put whichever side conducts.
+The decoder (rtl/dac8_decoder.sv) registers the thermometer lines and the four binary bits in
+19 kit flops on the pin load, so every switch changes on one edge. The flops are cleared by
+por_n or rst_n, so every unit is off from power-up until the first load. pmirror8 splits
+pmirror's units into quarter units, 4 for the input, 48 for odac and 85 for orep, so that with
+dac8's 36-unit diode the full scale is exactly four times the replica, and the search, its
+0.8 V reference and the 32 kOhm resistor are those of niatrim.
+
+```
+ code[7:0], load, rst_n
+      |
+ +----v-----------------+ u[14:0], b[3:0] +----------------------------------+
+ | dac8_decoder         |---------------->| dac8: 15 segments of 16 units,   |--> iout (0.6 V)
+ | 19 flops on load,    |                 | 8, 4, 2 and 1 units, shared      |
+ | cleared by por_n and |                 | output and dump cascodes         |
+ | rst_n (kit gates)    |                 +--------------^-------------------+
+ +----------------------+                           odac | (48 quarter units, 36-unit diode)
+ vref ... ota ... vtoi --drain--> pmirror8 --------------+
+                                           --orep (85 quarter units)--> rep pad, strongarm, sar_trim
+```
+
+The host loads a code by setting code[7:0] and raising load. After power-up it must load the
+code once the reset has released, at most 15.1 us after a 10 us supply ramp (por_release).
+
 ## Results
 
 Every figure below comes from CI (`.ci/run` on a fresh clone), which runs `signoff run` on

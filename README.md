@@ -220,13 +220,15 @@ row stands there.
 | vdd, vss | supply | 1.62 to 1.98 V |
 | iout | analog sink | 0 to 100 uA, held near 0.6 V by the load |
 | c5..c0 | digital in | DAC code, static |
+| code7..code0 | digital in | niatrim8 only: DAC code, taken on load |
+| load | digital in | niatrim8 only: a rising edge takes code7..code0 into the code register |
 | tc2..tc0 | digital in | reference TC code (fuses) |
 | trim_in[5:0] | digital in | magnitude code (fuses), used until a search has started since reset |
 | obs | digital in | test mode, joins fb to rep and takes the OTA's drift offset out while rep_en is low |
 | rep | analog out | replica current, a quarter of full scale, into 32 kOhm while rep_en is high |
 | vtrimref | analog in | 0.8 V tester reference during the search |
 | clk, start | digital in | 1 MHz trim clock, search request |
-| rst_n | digital in | tester reset, tied high in the field |
+| rst_n | digital in | tester reset, tied high in the field; in niatrim8 it also clears the code register |
 | done, trim[5:0] | digital out | search finished and its code, for the fuses |
 
 The power-on reset cell (por) holds the trim logic in reset from the first millivolts of a
@@ -244,14 +246,14 @@ power-up. The search ends about 270 us after power-up with done high, and trim[5
 
 | Folder | Contents |
 |---|---|
-| netlist/ | one SPICE subcircuit a block, and the parents vref and niatrim |
+| netlist/ | one SPICE subcircuit a block, the parents vref, niatrim and niatrim8, and the decoder and trim logic typed out on kit gates |
 | layout/ | klayout.db scripts of vref_core, dac, pmirror and vtoi, their shared drawing primitives (draw.py) and the picture script |
-| rtl/ | sar_trim.sv and its d_cosim wrapper |
+| rtl/ | sar_trim.sv and its d_cosim wrapper, and the 8-bit decoder dac8_decoder.sv |
 | model/ | the real-number model, its reader, search and record testbenches, and fitted parameters |
 | flow/ | the stock-flow script, its config and SDC, and the final timing |
 | benches/ | ngspice decks and command benches of every row |
 | meas/, tests/ | measurement code and its tests, the logic bench and reset test, their cases (tests/cases/), planted faults |
-| tools/ | sizing script, netlist generators, plots and the model records |
+| tools/ | sizing script, netlist generators, the synthesis and gate-typing scripts, plots and the model records |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | datasheet, design review, design failures, model records |
 

@@ -191,13 +191,16 @@ Other targets serve the parts one at a time.
 | `make model-corners`, `make model-spread` | refit the model at the three corners and the mismatch spreads into model/params/ (about 16 minutes) |
 | `make model-inl`, `make model-yield` | the 1000-draw INL and 10,000-part yield records on the model, into doc/records/ and doc/img/ |
 | `make datasheet-plots` | simulates the datasheet's curves and redraws them into doc/img/ (about 10 minutes) |
+| `make dac8-corners` | dac8_inl and dac8_dnl, five samples each at ss_1v62_0C and ff_1v98_70C (runs/dac8_corners.toml, about 10 minutes on 4 cores) |
+| `make gates` | synthesises the 8-bit decoder and the trim logic with Yosys onto sky130_fd_sc_hd and types them out as netlist/dac8_decoder.spice and netlist/sar_trim_gates.spice |
 
 `make crossings` runs the shortest bench of each block, the trim range, the loop margins, the
 start-up's restart after a dip and the reset dips at the corners and at the crossings of process, supply and passives
-(runs/crossings.toml). It takes about 20 minutes and is not part of CI. Its last results are in
+(runs/crossings.toml), and the 8-bit loop margin, start-up and code steps (runs/crossings8.toml).
+Its 6-bit part takes about 20 minutes and is not part of CI. Its last results are in
 the datasheet. `make layout` runs the four drawing scripts in layout/ and writes
 build/gds/CELL.gds for vref_core, dac, pmirror and vtoi, `make layout-image` redraws
-doc/img/CELL_layout.png from them, and `make netlists` types out the DAC and V-to-I netlists
+doc/img/CELL_layout.png from them, and `make netlists` types out the DAC, V-to-I and pmirror8 netlists
 again from their scripts.
 
 ## Sign-off

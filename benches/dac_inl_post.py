@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""DAC INL and DNL from the dac_inl currents"""
+"""DAC INL and DNL from the dac_inl or dac8_inl currents"""
 
+import argparse
 import os
 import sys
 
@@ -13,15 +14,19 @@ LIVE_WINDOW = 0.10
 
 
 def main():
+    parser = argparse.ArgumentParser(description="DAC INL and DNL from a code sweep's currents.")
+    parser.add_argument("--bits", type=int, choices=(6, 8), default=6,
+                        help="6 reads dac_currents.txt, 8 reads dac8_currents.txt")
+    bits = parser.parse_args().bits
     run_dir = os.environ.get("SIGNOFF_DIR")
     if not run_dir:
         print("dac_inl_post: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
-    path = os.path.join(run_dir, "dac_currents.txt")
+    path = os.path.join(run_dir, "dac_currents.txt" if bits == 6 else "dac8_currents.txt")
 
-    # read the 64 currents
+    # read the 2**bits currents
     try:
-        currents = read_currents(path)
+        currents = read_currents(path, bits)
     except (OSError, ValueError) as error:
         print(f"dac_inl_post: {error}", file=sys.stderr)
         return 1
@@ -36,8 +41,8 @@ def main():
 
     # report the worst errors
     try:
-        inl = endpoint_inl(currents)
-        steps = dnl(currents)
+        inl = endpoint_inl(currents, bits)
+        steps = dnl(currents, bits)
     except ValueError as error:
         print(f"dac_inl_post: {error}", file=sys.stderr)
         return 1

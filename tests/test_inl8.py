@@ -31,13 +31,13 @@ def carry_table(shifts):
     return table
 
 
-def run_post(script, case_name, target):
+def run_post(script, case_name, target, *options):
     folder = tempfile.mkdtemp()
     try:
         if case_name is not None:
             shutil.copy(case(case_name), os.path.join(folder, target))
         environment = dict(os.environ, SIGNOFF_DIR=folder)
-        result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", script)],
+        result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", script), *options],
                                 env=environment, capture_output=True, text=True)
     finally:
         shutil.rmtree(folder)
@@ -117,8 +117,8 @@ class CarryDnl(unittest.TestCase):
 class Posts(unittest.TestCase):
 
     def test_inl_post_known_answer(self):
-        print("dac8_inl_post on the bowed transfer")
-        result, values = run_post("dac8_inl_post.py", "dac8_currents_bow.txt", "dac8_currents.txt")
+        print("dac_inl_post --bits 8 on the bowed transfer")
+        result, values = run_post("dac_inl_post.py", "dac8_currents_bow.txt", "dac8_currents.txt", "--bits", "8")
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertAlmostEqual(values["inl_lsb"], 0.4, delta=0.002)
         self.assertAlmostEqual(values["dnl_lsb"], 0.2543, delta=0.0005)
@@ -126,9 +126,9 @@ class Posts(unittest.TestCase):
     def test_inl_post_refuses_bad_files(self):
         for name in (None, "dac8_currents_short.txt", "dac8_currents_garbled.txt",
                      "dac8_currents_order.txt"):
-            print(f"dac8_inl_post on {name}")
+            print(f"dac_inl_post --bits 8 on {name}")
             with self.subTest(name=name):
-                result, values = run_post("dac8_inl_post.py", name, "dac8_currents.txt")
+                result, values = run_post("dac_inl_post.py", name, "dac8_currents.txt", "--bits", "8")
                 self.assertNotEqual(result.returncode, 0)
                 self.assertEqual(values, {})
 

@@ -211,7 +211,10 @@ logic bench, the reset test and the flow among them, and then plants each fault 
 signoff/vref_core.toml, signoff/dac.toml, signoff/pmirror.toml and signoff/vtoi.toml judge the
 four drawn blocks one at a time: DRC in KLayout's deck and Magic's full rules, LVS, extraction
 and rows on the extracted block alone (the reference TC, the DAC's INL, the mirror's ratios and
-the string's largest trim step). `make test` runs every configuration in signoff/. Each run's last line is the
+the string's largest trim step). signoff/niatrim8.toml judges the 8-bit mode on the whole
+niatrim8 with the trim logic (the search, loop margin, start-up and supply current), on dac8
+fed by pmirror8 (INL, DNL, the carries' DNL, the glitch impulse and settling) and on the
+decoder's kit gates. `make test` runs every configuration in signoff/, side by side. Each run's last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is
 on the pending list, signoff/pending, which CI prints. The design is not signed off while a
 row stands there.

@@ -490,7 +490,7 @@ from its own charge whenever the supply drops well below it.
 | Release after the ramp's end | 10 us ramp, 0 and 70 C | 3.57 to 15.07 us | por_ramp, `signoff sim` at the three corners |
 | Release after the ramp's end | 100 ns ramp, 0 and 70 C | 5.29 to 16.61 us | por_ramp with ramp_us=0.1, `signoff sim` |
 | Supply at release | 1 ms ramp, 0 and 70 C | 1.29 to 1.43 V | por_ramp with ramp_us=1000, `signoff sim` |
-| por_n during the ramp | 100 ns and 10 us ramps | at most 0.075 V | por_ramp, `signoff sim` |
+| por_n during the ramp | 100 ns and 10 us ramps | at most 0.075 V | por_ramp, `signoff sim`; row por_ramp_hold (at most 0.2 V) at the three corners, 0 and 70 C, in CI |
 | Rising release level | slow rise | 1.26 to 1.41 V | por_steady, `signoff sim` at 0 and 70 C |
 | Falling trip | slow fall | 1.14 to 1.29 V | por_steady, `signoff sim` at 0 and 70 C |
 | Supply where the reference stops | slow fall | 1.00 to 1.16 V | por_steady, `signoff sim` at 0 and 70 C |

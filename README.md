@@ -62,7 +62,7 @@ code once the reset has released, at most 15.1 us after a 10 us supply ramp (por
 ## Results
 
 Every figure below comes from CI (`.ci/run` on a fresh clone), which runs `signoff run` on
-signoff/niatrim.toml and on the four drawn blocks' configurations. The reference core, the
+signoff/niatrim.toml, on signoff/niatrim8.toml and on the four drawn blocks' configurations. The reference core, the
 DAC, the mirror and the V-to-I converter are drawn (layout/), and every bench that includes
 them simulates their Magic extractions, capacitance only, with the other five blocks on the
 schematic with junction areas and estimated wire loads ("extracted" below). No figure
@@ -112,8 +112,10 @@ The project adds rows of its own in signoff/niatrim.toml.
 | loop_pm_obs, obs high, 10 MOhm and 20 pF meter on rep | at least 55 deg | 75.1 deg | ff_1v98_70C | extracted |
 | supply_current_code0, code 0, replica off | at most 300 uA | 117.7 uA | tt_1v80_27C | extracted |
 | power_up_trim_in, rst_n tied high, logic started at ones | 1 | 1 | tt_1v80_27C | extracted |
+| power_up_idle, clk held low, logic on kit gates left searched, supply down to 0.2 V and back | 1 | 1 | tt_1v80_27C | extracted, logic as kit gates |
 | startup_dip, vref back within 1% after 1 us at 0 V, 0 and 70 C | at most 10 us | 6.95 us | ff_1v98_70C, 70 C | extracted |
 | por_release, after a 10 us ramp, 0 and 70 C | at most 100 us | 15.07 us | ss_1v62_0C, 70 C | extracted core |
+| por_ramp_hold, highest por_n during a 10 us ramp, 0 and 70 C | at most 0.2 V | 0.068 V | ss_1v62_0C, 0 C | extracted core |
 | por_steady, resets while the supply moves over 1.62 to 1.98 V | 0 | 0 | | extracted core |
 | por_release_level, slow rise | at most 1.5 V | 1.370 V | ss_1v62_0C | extracted core |
 | por_trip_margin, falling trip above the reference's stop | at least 50 mV | 88.8 mV | ss_1v62_0C | extracted core |
@@ -143,7 +145,34 @@ The trim steps are the string's own, solved on the V-to-I converter alone, and e
 as a multiple of the sample's mean step (R(63) - R(0))/63. startup_dip shows the start-up
 capacitor's job: without it vref needs 10.5 to 22.9 us after the same dip.
 
-All seven planted faults are caught. ota_miller_to_vss (the OTA's Miller capacitor returned
+signoff/niatrim8.toml holds the 8-bit mode's rows, which the project sets itself. vref_core and
+vtoi are extracted, as in niatrim, and the other blocks, dac8, pmirror8 and the decoder's kit
+gates among them, are on the schematic with estimated wire loads ("schematic" below).
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| fs8_trimmed, code 255 after the search at 27 C | 96 to 104 uA | 100.06 to 100.35 uA | ff_1v98_70C (code 53) | schematic, logic |
+| fs8_trimmed_mismatch, 3 samples | 96 to 104 uA | 99.65 to 99.86 uA | tt_1v80_27C, sample 2 | schematic, logic |
+| dac8_inl, endpoint, 5 samples | at most 0.5 LSB | 0.142 LSB | tt_1v80_27C, sample 5 | schematic |
+| dac8_dnl, endpoint, 5 samples | at most 0.5 LSB | 0.098 LSB | tt_1v80_27C, sample 3 | schematic |
+| dac8_dnl_carry, the 15 major carries, 2 samples | -0.5 to 0.5 LSB | 0.089 LSB | tt_1v80_27C, sample 1 | schematic |
+| dac8_glitch, 127 to 128 and back from the load edge | at most 5 fC | 3.58 fC | ff_1v98_70C | schematic, decoder as kit gates |
+| dac8_settle, 0 to 255 and 127 to 128, to 0.5 LSB | at most 1 us | 0.041 us | ff_1v98_70C | schematic, decoder as kit gates |
+| loop_pm8, V-to-I loop with pmirror8 | at least 55 deg | 71.1 deg | ff_1v98_70C | schematic |
+| startup8, 10 us ramp, code loaded at 40 us, to within 1%, 0 and 70 C | at most 100 us | 40.03 us | ss_1v62_0C, 70 C | schematic |
+| supply_current8, code 255, replica off | at most 300 uA | 18.8 uA | tt_1v80_27C | schematic |
+| supply_current8_code0, code 0, replica off | at most 300 uA | 118.9 uA | tt_1v80_27C | schematic |
+| dac8_decoder_check, eight codes on load and two clears | 0 errors | 0 | tt_1v80_27C | decoder as kit gates |
+
+dac8_inl and dac8_dnl run at ss_1v62_0C and ff_1v98_70C outside CI (`make dac8-corners`,
+runs/dac8_corners.toml), because a run of 256 operating points costs about 2 to 7 CPU-minutes
+(doc/failures.md, section 8-bit DAC). Their last run, on 5002236, with the netlists and
+decks of CI's run and the INL post script before it served both DACs, gave at most 0.153 LSB of INL and 0.100 LSB of DNL over the five samples
+at each corner, SIGNOFF PASS. startup8's figure is the time of the code load at 40 us plus
+the DAC's own settling. The 8-bit loop margin, start-up and code steps at the crossings are in
+the datasheet.
+
+All eight planted faults are caught. ota_miller_to_vss (the OTA's Miller capacitor returned
 to vss) takes loop_pm to -81.4 to -78.2 deg, dac_bit5_half (16 of bit 5's on switches landed on
 the vdd track in the DAC's layout) takes fs_trimmed_typ to 75.08 uA and the model's full scale
 with it, no_startup_cap (the start-up's hold capacitor left out) takes startup_dip to 10.50 to
@@ -151,9 +180,13 @@ with it, no_startup_cap (the start-up's hold capacitor left out) takes startup_d
 vref_core, dac_bit4_switch_on_bit5 (one bit-4 unit's on switch driven from bit 5's line) fails
 LVS of dac, sar_start_keeps_code (the search register not cleared at start) gives 656 logic
 bench failures, and por_stuck_released (the reset cell's output inverter driven from vss, so
-por_n never asserts) takes por_dip_zero to a hold ratio of 0.008 to 0.010. The verdicts of
-that run are SIGNOFF PASS for all five configurations, and the pending list (signoff/pending)
-is empty.
+por_n never asserts) takes por_dip_zero to a hold ratio of 0.008 to 0.010, and
+dac8_segment_15 (the 8-bit segment of the 127 to 128 carry wired with 15 units) takes
+dac8_dnl_carry to -0.987 to -0.940 LSB. The verdicts of that run are SIGNOFF PASS for all six
+configurations. The pending list (signoff/pending) holds no row of the specification. It lists
+the parts of the 8-bit mode that are not built yet: the model's 8-bit weights and records, the
+decoder's own bench, reset test, flow and stuck-output fault, and the drawing of dac8 and
+pmirror8.
 
 Two records too long for CI run on the model and are committed with their run. They were
 last rerun after the comparator and obs changes, with the corner fits and spreads taken again
@@ -266,22 +299,36 @@ power-up. The search ends about 270 us after power-up with done high, and trim[5
 ## CI
 
 `.ci/run` installs the Debian packages that it uses, checks the tools, and runs the README's
-two commands on its fresh clone, `make` and then `make test`. The last CI run, on an 8-core
-machine with a fresh clone of commit 59e13b0 beside a copy of shared/ and an empty HOME, took
-15.7 minutes of wall time (941 s) and 85 CPU-minutes (4968 s of user and 110 s of system
-time). `make` took 127 s and `make test` 812 s, of which `signoff run` spent 576 s on the rows
-of signoff/niatrim.toml, 147 s on its planted faults, about 60 s on signoff/dac.toml (its 30
-INL runs) and a few seconds on each of the other three drawn blocks. The commits after 59e13b0
-change only the documents.
+two commands on its fresh clone, `make` and then `make test`. `make test` runs the six
+configurations side by side, each with its own log under build/signoff-logs/, and prints the
+logs in turn. The last CI run, on an 8-core machine with a fresh clone of commit 807588c
+beside a copy of shared/ and an empty HOME, took 29.4 minutes of wall time (1761 s) and 196
+CPU-minutes (11597 s of user and 174 s of system time). `make` took 136 s and `make test`
+1623 s. In that time `signoff run` spent 1493 s on the rows of signoff/niatrim.toml and 116 s
+on its faults, and 1453 s on the rows of signoff/niatrim8.toml and 46 s on its fault, the two
+sharing the cores. The commits after 807588c change only the documents.
 
-Both times are inside what CI is held to, 30 minutes of wall time and 100 CPU-minutes on 8
-cores, but the CPU time has less margin than before. With the DAC, the mirror and the V-to-I
-simulated from their extractions, every whole-circuit transient costs about 1.7 times as much
-as with vref_core alone extracted, because every extracted device, shorted dummies and parallel
-fingers among them, is evaluated at every time step. The run on e435af8, before the shared
-layout primitives and with the string's mismatch samples run twice, took 16.0 minutes and 89
-CPU-minutes. The run on 2bcfff5, before the comparator bench's step limit, the main job's
-single temperature and the operating points' direct start to gmin stepping, took 17.6 minutes
-and 102 CPU-minutes. The run on 732d45c, before the blocks were drawn, took 8.6 minutes and 51
-CPU-minutes. The trim searches, the line, drift and TC-pick benches and the model bench are the
-longest runs. CI has not been run on a 2-core machine.
+The wall time is just inside the 30 minutes that CI is held to on 8 cores, and the CPU time
+is about twice the 100 CPU-minutes that held before the 8-bit mode. Before the mode's benches
+entered CI, each was run once at tt_1v80_27C in a full run of signoff/niatrim8.toml on 4
+cores, with dac8_corners on the other 4 (seconds of one run, about its CPU time on that
+loaded machine):
+
+| Bench | Seconds |
+|---|---|
+| dac8_inl, 256 operating points | 360 |
+| trim_search8, with KLU | about 220 |
+| dac8_glitch | 99 |
+| loop_pm8 | 71 |
+| startup8 | 68 |
+| supply8, supply8_code0 | 60, 55 |
+| dac8_carry, dac8_decoder_check | 56, 56 |
+
+That run took 73 CPU-minutes for the whole configuration, 30 of them for dac8_inl's five
+samples at tt. dac8_inl's slow and fast corners would add about 31 CPU-minutes more, so they
+run outside CI. The 8-bit circuit holds about three times the devices of the 6-bit one, and
+every point of a DC sweep is solved by gmin stepping in the simulator's HSPICE compatibility
+mode, which the sign-off uses. The run on
+59e13b0, before the mode, took 15.7 minutes and 85 CPU-minutes, and the run on 732d45c,
+before the blocks were drawn, 8.6 minutes and 51 CPU-minutes. CI has not been run on a 2-core
+machine.

@@ -369,6 +369,27 @@ for vref to come back within 1% after a 1 us dip to 0 V, from the supply's retur
 (`make crossings`, two simulations at a time, about 20 minutes) was made on e435af8, after the
 blocks were drawn, and nominal INL with no mismatch is below 0.0001 LSB at every case.
 
+The 8-bit benches of runs/crossings8.toml ran at the same seven cases on fa28ee4, whose
+netlists and 8-bit benches are those of the CI run (`make crossings`'s 8-bit part, two
+simulations at a time, about 18 minutes), nominal with no
+mismatch, with vref_core and vtoi extracted and the other blocks on the schematic.
+
+| Case | loop_pm8 (deg) | startup8 (us) | dac8_glitch (fC) | dac8_settle (us) |
+|---|---|---|---|---|
+| tt, 1.80 V, 27 C | 72.0 | 40.02 | 1.86 | 0.037 |
+| ss, 1.62 V, 0 C | 72.7 | 40.03 | 0.58 | 0.034 |
+| ff, 1.98 V, 70 C | 71.1 | 40.02 | 3.58 | 0.041 |
+| ss, 1.98 V, 0 C | 72.6 | 40.03 | 2.36 | 0.035 |
+| ff, 1.62 V, 70 C | 71.2 | 40.02 | 1.70 | 0.040 |
+| ss, 1.62 V, 0 C, resistors low | 69.9 | 40.02 | 0.70 | 0.040 |
+| ff, 1.98 V, 70 C, resistors high | 73.7 | 40.03 | 3.12 | 0.490 |
+
+startup8 loads the code once at 40 us, 30 us after the ramp, so its figure is that load time
+plus the DAC's own settling. vref is within 1% by 26 to 28 us at the slow cases, and the load
+itself moves it by more than 1% for about 2 ns at the others. The 0.49 us settling at ff with
+high resistors is the step from 0 to 255, against 34 to 41 ns at the other cases. Its cause
+was not traced, and it is inside the 1 us limit.
+
 ## Full-scale error budget
 
 The terms below are measured where a run gives them. Line sensitivity is a term of its own,

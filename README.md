@@ -9,7 +9,9 @@ temperature as the string does, so the trimmed full scale stays within about 1% 
 70 C, and obs mode switches it out. At test, a successive-approximation search in
 SystemVerilog sets the resistor trim by weighing a quarter-scale replica of the full scale,
 dropped across an off-chip 32 kOhm resistor, against a 0.8 V tester reference in a StrongARM
-comparator. In the field the trim codes come from static pins (fuses).
+comparator. In the field the trim codes come from static pins (fuses). A second top, niatrim8,
+shares all of this and sinks 100 uA at code 255 from an 8-bit segmented DAC (section 8-bit
+mode).
 
 ```
  tc[2:0]                      t[5:0]                          code[5:0]

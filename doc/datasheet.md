@@ -520,6 +520,7 @@ from its own charge whenever the supply drops well below it.
 | Hold after a dip to 0 V, 1 us, 100 ns edges | as a multiple of the release time | 1.08 to 1.50 | por_dip_zero, `signoff sim` at 0 and 70 C |
 | Hold after a dip to 0.7 V, 20 us, 1 us edges | as a multiple of the release time | 1.07 to 1.42 | por_dip_low, `signoff sim` at 0 and 70 C |
 | Idle current | released, 0 and 70 C | 89 to 178 nA | por_ramp, `signoff sim` |
+| t = trim_in after an idle power-up | clk low, rst_n high, trim logic on kit gates left searched, supply down to 0.2 V and back in 10 us | 1 (every bit matches) | power_up_idle, row in CI at tt_1v80_27C; 1 at ss_1v62_0C and ff_1v98_70C by `signoff sim` |
 
 The reset releases anywhere in a window of 1.26 to 1.41 V of a slowly rising supply, the
 lowest and highest levels of por_steady above at the three corners and 0 and 70 C. A supply that

@@ -59,7 +59,8 @@ dac8's 36-unit diode the full scale is exactly four times the replica, and the s
 ```
 
 The host loads a code by setting code[7:0] and raising load. After power-up it must load the
-code once the reset has released, at most 15.1 us after a 10 us supply ramp (por_release).
+code once the reset has released, which por_release puts 3.6 to 15.1 us after the end of a
+10 us supply ramp in CI's run.
 
 ## Results
 

@@ -1,37 +1,21 @@
 """Glitch impulse and settling at DAC code steps"""
 
 import bisect
-import math
+
+from meas.table import read_columns
 
 COLUMNS = ["time", "load", "code0", "iout"]
 
 
 def read_wave(path):
     """Columns of a transient record, one sample a line under a header of names."""
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if not lines:
-        raise ValueError(f"{path}: empty record")
+    wave = read_columns(path, COLUMNS)
 
-    # check the header
-    if lines[0] != COLUMNS:
-        raise ValueError(f"{path}: expected columns {' '.join(COLUMNS)}, got {' '.join(lines[0])}")
-
-    # parse the samples
-    wave = {name: [] for name in COLUMNS}
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(COLUMNS):
-            raise ValueError(f"{path}:{number}: expected {len(COLUMNS)} fields, got {len(fields)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise ValueError(f"{path}:{number}: unparsed line {' '.join(fields)!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise ValueError(f"{path}:{number}: value not finite")
-        if wave["time"] and values[0] < wave["time"][-1]:
-            raise ValueError(f"{path}:{number}: time goes backwards")
-        for name, value in zip(COLUMNS, values):
-            wave[name].append(value)
+    # keep time in order
+    times = wave["time"]
+    for row in range(1, len(times)):
+        if times[row] < times[row - 1]:
+            raise ValueError(f"{path}:{row + 2}: time goes backwards")
     if len(wave["time"]) < 2 or wave["time"][-1] <= wave["time"][0]:
         raise ValueError(f"{path}: record spans no time")
     return wave

@@ -1,8 +1,7 @@
 """Trim string steps and segments"""
 
-import math
-
 from meas.inl import dnl
+from meas.table import read_columns
 
 CODES = 64
 BITS = 6
@@ -12,31 +11,12 @@ COLUMNS = ["code", "resistance", "fb", "seg5", "seg4", "seg3", "seg2", "seg1", "
 
 def read_table(path):
     """Columns of the trim_step table, one code a line under a header of names."""
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if not lines:
-        raise ValueError(f"{path}: empty table")
+    table = read_columns(path, COLUMNS)
 
-    # check the header
-    header = lines[0]
-    if header != COLUMNS:
-        raise ValueError(f"{path}: expected columns {' '.join(COLUMNS)}, got {' '.join(header)}")
-
-    # parse the rows, codes in order
-    table = {name: [] for name in COLUMNS}
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(COLUMNS):
-            raise ValueError(f"{path}:{number}: expected {len(COLUMNS)} fields, got {len(fields)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise ValueError(f"{path}:{number}: unparsed line {' '.join(fields)!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise ValueError(f"{path}:{number}: value not finite")
-        if values[0] != len(table["code"]):
-            raise ValueError(f"{path}:{number}: code {fields[0]} out of order")
-        for name, value in zip(COLUMNS, values):
-            table[name].append(value)
+    # keep codes in order
+    for row, code in enumerate(table["code"]):
+        if code != row:
+            raise ValueError(f"{path}:{row + 2}: code {code:g} out of order")
     if len(table["code"]) != CODES:
         raise ValueError(f"{path}: expected {CODES} codes, got {len(table['code'])}")
     return table

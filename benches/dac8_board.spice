@@ -1,23 +1,7 @@
 * 8-bit DAC board
+.include benches/mirror8_dac8.spice
 
-* supply
-vsupply vdd 0 {vdd}
-
-* reference current
-* The bench source stands in for the V-to-I follower, with a 200 MOhm output resistance.
-iref in 0 1.19u
-rref in 0 200meg
-
-* replica pad, disabled
-* rep_en is held low through 1 kOhm, as in the field after the trim search.
-venable enable_drive 0 0
-renable enable_drive rep_en 1k
-rpad orep 0 {rext}
-cpad orep 0 10p
-
-* blocks
+* decoder on kit gates
 * The load pin's net is load_pin, because the tester board names the tail's node load.
-xmirror vdd 0 in odac orep rep_en pmirror8
-xdac vdd 0 odac iout u14 u13 u12 u11 u10 u9 u8 u7 u6 u5 u4 u3 u2 u1 u0 b3 b2 b1 b0 dac8
 xdecoder vdd 0 load_pin por_n rst_n code7 code6 code5 code4 code3 code2 code1 code0
 + u14 u13 u12 u11 u10 u9 u8 u7 u6 u5 u4 u3 u2 u1 u0 b3 b2 b1 b0 dac8_decoder

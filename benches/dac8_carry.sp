@@ -1,6 +1,4 @@
 * Niatrim 8-bit DAC DNL at the major carries
-.include netlist/pmirror8.spice
-.include netlist/dac8.spice
 .include benches/mirror8_board.spice
 .include benches/mirror8_code.spice
 

@@ -1,7 +1,4 @@
 * Niatrim8 code steps, glitch impulse and settling
-.include netlist/pmirror8.spice
-.include netlist/dac8.spice
-.include netlist/dac8_decoder.spice
 .include benches/dac8_board.spice
 .include benches/board_loads.spice
 

@@ -1,6 +1,4 @@
 * Niatrim 8-bit DAC INL over 256 codes
-.include netlist/pmirror8.spice
-.include netlist/dac8.spice
 .include benches/mirror8_board.spice
 .include benches/mirror8_code.spice
 

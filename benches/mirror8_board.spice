@@ -1,24 +1,10 @@
 * Mirror and 8-bit DAC board
-
-* supply
-vsupply vdd 0 {vdd}
-
-* reference current
-* The bench source stands in for the V-to-I follower, with a 200 MOhm output resistance.
-iref in 0 1.19u
-rref in 0 200meg
+.include benches/mirror8_dac8.spice
 
 * output held at vout
 * A 10 Ohm source resistance stands for the CML tail that holds iout.
 vhold hold 0 {vout}
 rhold hold iout 10
-
-* replica pad, disabled
-* rep_en is held low through 1 kOhm, as in the field after the trim search.
-venable enable_drive 0 0
-renable enable_drive rep_en 1k
-rpad orep 0 {rext}
-cpad orep 0 10p
 
 * code pins, each behind 500 Ohm, about a kit buffer's drive
 ru14 drive_u14 u14 500
@@ -40,7 +26,3 @@ rb3 drive_b3 b3 500
 rb2 drive_b2 b2 500
 rb1 drive_b1 b1 500
 rb0 drive_b0 b0 500
-
-* blocks
-xmirror vdd 0 in odac orep rep_en pmirror8
-xdac vdd 0 odac iout u14 u13 u12 u11 u10 u9 u8 u7 u6 u5 u4 u3 u2 u1 u0 b3 b2 b1 b0 dac8

@@ -13,22 +13,9 @@
 vsupply supply 0 pwl(0 0 10u {vdd} 46u {vdd} 56u 0.2 66u 0.2 76u {vdd})
 rsupply supply vdd 1
 
-* fuse pins: code 63, TC code 3, trim_in 21
-rc5 vdd c5 1k
-rc4 vdd c4 1k
-rc3 vdd c3 1k
-rc2 vdd c2 1k
-rc1 vdd c1 1k
-rc0 vdd c0 1k
-rtc2 0 tc2 1k
-rtc1 vdd tc1 1k
-rtc0 vdd tc0 1k
-rtrim_in5 0 trim_in5 1k
-rtrim_in4 vdd trim_in4 1k
-rtrim_in3 0 trim_in3 1k
-rtrim_in2 vdd trim_in2 1k
-rtrim_in1 0 trim_in1 1k
-rtrim_in0 vdd trim_in0 1k
+* code 63, TC code 3 and trim_in 21, as in the search board
+.include benches/code63_pins.spice
+.include benches/search_fuses.spice
 
 * rst_n tied to vdd, obs tied low
 rrst vdd rst_n 1k

@@ -6,12 +6,7 @@
 .include benches/rep_pad.spice
 
 * DAC code pins at code 63
-rc5 vdd c5 1k
-rc4 vdd c4 1k
-rc3 vdd c3 1k
-rc2 vdd c2 1k
-rc1 vdd c1 1k
-rc0 vdd c0 1k
+.include benches/code63_pins.spice
 
 * tester clock through 50 ohm with 2 ns edges, from the end of the supply ramp
 vclk clk_src 0 pulse(0 {vdd} 10u 2n 2n 498n 1u)

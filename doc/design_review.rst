@@ -598,3 +598,29 @@ signoff/niatrim8.toml and signoff/niatrim.toml run in CI, except where another r
      - The corner fits, spreads and the INL and yield records were rerun and committed
        (``make model-corners model-spread model-inl model-yield``).
      - doc/records/model_inl.txt and model_yield.txt
+
+The change was then read once more. The files read were netlist/dac8.spice, pmirror8.spice,
+niatrim8.spice and dac8_decoder.spice against their size comments, rtl/dac8_decoder.sv, the
+8-bit benches and boards (dac8_inl.sp, dac8_carry.sp, dac8_glitch.sp, trim_search8.sp,
+startup8.sp, loop_pm8.sp, supply8.sp and their includes), benches/power_up_idle.sp,
+meas/glitch.py, meas/inl.py and meas/trimstep.py, and signoff/niatrim8.toml. No layout
+changed. One waveform was looked at, the 8-bit trim search at tt_1v80_27C and 27 C with the
+DAC's lines, odac, vcp, the register output u7 and rep saved. Three things were changed, with
+behaviour kept:
+
+- meas/glitch.py and meas/trimstep.py each read a whitespace table under a header of names.
+  Both now read it through meas/table.py and keep only their own ordering checks.
+- The INL and code-step benches each typed out the same supply, reference current, disabled
+  replica pad, pmirror8 and dac8. They now share benches/mirror8_dac8.spice, and their decks no
+  longer include the cells' netlists, which the sign-off supplies (its copies were ignored as
+  redefinitions). dac8_glitch reads the same 1.86 fC and 36.5 ns at tt_1v80_27C.
+- power_up_idle typed out the search board's code and fuse pins again. Both now include
+  benches/code63_pins.spice and benches/search_fuses.spice, and the row still reads 1 at
+  tt_1v80_27C.
+
+In the waveform the load edge at 40.25 us takes iout from 0 to 109.4 uA at trim code 21. At
+code 255 the dump line carries no current and drifts up from 0.71 to 0.83 V over 110 us on
+leakage. When rep_en rises at 153 us, odac lifts from 1.11 to 1.27 V and iout swings between
+34.9 and 181.6 uA during the search, with the output line down to 0.09 V at its lowest, as
+the 6-bit search does (section Drawn DAC, mirror and V-to-I). All of this is at test, before
+the code is read, and the search ends at code 31 with 100.11 uA. Nothing was changed for it.

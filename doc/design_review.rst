@@ -605,7 +605,7 @@ niatrim8.spice and dac8_decoder.spice against their size comments, rtl/dac8_deco
 startup8.sp, loop_pm8.sp, supply8.sp and their includes), benches/power_up_idle.sp,
 meas/glitch.py, meas/inl.py and meas/trimstep.py, and signoff/niatrim8.toml. No layout
 changed. One waveform was looked at, the 8-bit trim search at tt_1v80_27C and 27 C with the
-DAC's lines, odac, vcp, the register output u7 and rep saved. Three things were changed, with
+DAC's lines, odac, vcp, the register output u7 and rep saved. Four things were changed, with
 behaviour kept:
 
 - meas/glitch.py and meas/trimstep.py each read a whitespace table under a header of names.
@@ -617,6 +617,10 @@ behaviour kept:
 - power_up_idle typed out the search board's code and fuse pins again. Both now include
   benches/code63_pins.spice and benches/search_fuses.spice, and the row still reads 1 at
   tt_1v80_27C.
+- CI on 1915f4a took 30.0 minutes, 3 s over its limit, because dac8_inl's five runs of about
+  6 minutes started last. signoff started the benches in the order of the rows that read
+  them, so the INL and DNL rows now come first in signoff/niatrim8.toml, and CI on f7b9727
+  took 28.5 minutes with the same figures.
 
 In the waveform the load edge at 40.25 us takes iout from 0 to 109.4 uA at trim code 21. At
 code 255 the dump line carries no current and drifts up from 0.71 to 0.83 V over 110 us on

@@ -304,14 +304,16 @@ power-up. The search ends about 270 us after power-up with done high, and trim[5
 `.ci/run` installs the Debian packages that it uses, checks the tools, and runs the README's
 two commands on its fresh clone, `make` and then `make test`. `make test` runs the six
 configurations side by side, each with its own log under build/signoff-logs/, and prints the
-logs in turn. The last CI run, on an 8-core machine with a fresh clone of commit 807588c
-beside a copy of shared/ and an empty HOME, took 29.4 minutes of wall time (1761 s) and 196
-CPU-minutes (11597 s of user and 174 s of system time). `make` took 136 s and `make test`
-1623 s. In that time `signoff run` spent 1493 s on the rows of signoff/niatrim.toml and 116 s
-on its faults, and 1453 s on the rows of signoff/niatrim8.toml and 46 s on its fault, the two
-sharing the cores. The commits after 807588c change only the documents.
+logs in turn. The last CI run, on an 8-core machine with a fresh clone of commit f7b9727
+beside a copy of shared/ and an empty HOME, took 28.5 minutes of wall time (1713 s) and 186
+CPU-minutes (11011 s of user and 166 s of system time). `make` took 128 s and `make test`
+1583 s. In that time `signoff run` spent 1454 s on the rows of signoff/niatrim.toml and 116 s
+on its faults, and 1334 s on the rows of signoff/niatrim8.toml and 48 s on its fault, the two
+sharing the cores. The commit after f7b9727 changes only the documents. The run on 1915f4a,
+with the 8-bit INL rows listed after the whole-circuit rows, so that their five runs started
+last, took 30.0 minutes (1803 s), and the run on 807588c 29.4 minutes.
 
-The wall time is just inside the 30 minutes that CI is held to on 8 cores, and the CPU time
+The wall time is inside the 30 minutes that CI is held to on 8 cores, with little margin, and the CPU time
 is about twice the 100 CPU-minutes that held before the 8-bit mode. Before the mode's benches
 entered CI, each was run once at tt_1v80_27C in a full run of signoff/niatrim8.toml on 4
 cores, with dac8_corners on the other 4 (seconds of one run, about its CPU time on that

@@ -148,19 +148,24 @@ The trim steps are the string's own, solved on the V-to-I converter alone, and e
 as a multiple of the sample's mean step (R(63) - R(0))/63. startup_dip shows the start-up
 capacitor's job: without it vref needs 10.5 to 22.9 us after the same dip.
 
-signoff/niatrim8.toml holds the 8-bit mode's rows, which the project sets itself. vref_core and
-vtoi are extracted, as in niatrim, and the other blocks, dac8, pmirror8 and the decoder's kit
-gates among them, are on the schematic with estimated wire loads ("schematic" below).
+signoff/niatrim8.toml holds the 8-bit mode's rows, which the project sets itself. The benches
+of loop_pm8, startup8, the trim search and the supply-current rows hold the whole niatrim8,
+with vref_core and vtoi extracted, as in niatrim, and the other blocks, dac8, pmirror8 and the
+decoder's kit gates among them, on the schematic with estimated wire loads ("schematic"
+below). The DAC and code-step benches hold only pmirror8 and dac8 (with the decoder for the
+code steps), fed by a bench current source in place of the V-to-I converter. The code-step
+figures leave out the response of the V-to-I loop, so the settling of the whole
+niatrim8 after a code step is not given.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | fs8_trimmed, code 255 after the search at 27 C | 96 to 104 uA | 100.06 to 100.35 uA | ff_1v98_70C (code 53) | schematic, logic |
 | fs8_trimmed_mismatch, 3 samples | 96 to 104 uA | 99.65 to 99.86 uA | tt_1v80_27C, sample 2 | schematic, logic |
-| dac8_inl, endpoint, 5 samples | at most 0.5 LSB | 0.142 LSB | tt_1v80_27C, sample 5 | schematic |
-| dac8_dnl, endpoint, 5 samples | at most 0.5 LSB | 0.098 LSB | tt_1v80_27C, sample 3 | schematic |
-| dac8_dnl_carry, the 15 major carries, 2 samples | -0.5 to 0.5 LSB | 0.089 LSB | tt_1v80_27C, sample 1 | schematic |
-| dac8_glitch, 127 to 128 and back from the load edge | at most 5 fC | 3.58 fC | ff_1v98_70C | schematic, decoder as kit gates |
-| dac8_settle, 0 to 255 and 127 to 128, to 0.5 LSB | at most 1 us | 0.041 us | ff_1v98_70C | schematic, decoder as kit gates |
+| dac8_inl, endpoint, 5 samples | at most 0.5 LSB | 0.142 LSB | tt_1v80_27C, sample 5 | schematic, pmirror8 and dac8 fed by a bench current source in place of the V-to-I converter |
+| dac8_dnl, endpoint, 5 samples | at most 0.5 LSB | 0.098 LSB | tt_1v80_27C, sample 3 | schematic, pmirror8 and dac8 fed by a bench current source in place of the V-to-I converter |
+| dac8_dnl_carry, the 15 major carries, 2 samples | -0.5 to 0.5 LSB | 0.089 LSB | tt_1v80_27C, sample 1 | schematic, pmirror8 and dac8 fed by a bench current source in place of the V-to-I converter |
+| dac8_glitch, 127 to 128 and back from the load edge | at most 5 fC | 3.58 fC | ff_1v98_70C | schematic, pmirror8, dac8 and decoder fed by a bench current source in place of the V-to-I converter |
+| dac8_settle, 0 to 255 and 127 to 128, to 0.5 LSB | at most 1 us | 0.041 us | ff_1v98_70C | schematic, pmirror8, dac8 and decoder fed by a bench current source in place of the V-to-I converter |
 | loop_pm8, V-to-I loop with pmirror8 | at least 55 deg | 71.1 deg | ff_1v98_70C | schematic |
 | startup8, 10 us ramp, code loaded at 40 us, to within 1%, 0 and 70 C | at most 100 us | 40.03 us | ss_1v62_0C, 70 C | schematic |
 | supply_current8, code 255, replica off | at most 300 uA | 18.8 uA | tt_1v80_27C | schematic |

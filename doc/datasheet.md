@@ -371,8 +371,12 @@ blocks were drawn, and nominal INL with no mismatch is below 0.0001 LSB at every
 
 The 8-bit benches of runs/crossings8.toml ran at the same seven cases on fa28ee4, whose
 netlists and 8-bit benches are those of the CI run (`make crossings`'s 8-bit part, two
-simulations at a time, about 18 minutes), nominal with no
-mismatch, with vref_core and vtoi extracted and the other blocks on the schematic.
+simulations at a time, about 18 minutes), nominal with no mismatch. The loop_pm8 and startup8
+benches hold the whole niatrim8, with vref_core and vtoi extracted and the other blocks on the
+schematic. The code-step bench (dac8_glitch and dac8_settle) holds only pmirror8, dac8 and the
+decoder on the schematic, fed by a bench current source in place of the V-to-I converter. Its
+figures leave out the response of the V-to-I loop, so the settling of the whole
+niatrim8 after a code step is not given.
 
 | Case | loop_pm8 (deg) | startup8 (us) | dac8_glitch (fC) | dac8_settle (us) |
 |---|---|---|---|---|

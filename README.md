@@ -154,8 +154,8 @@ with vref_core and vtoi extracted, as in niatrim, and the other blocks, dac8, pm
 decoder's kit gates among them, on the schematic with estimated wire loads ("schematic"
 below). The DAC and code-step benches hold only pmirror8 and dac8 (with the decoder for the
 code steps), fed by a bench current source in place of the V-to-I converter. The code-step
-figures leave out the response of the V-to-I loop, so the settling of the whole
-niatrim8 after a code step is not given.
+figures leave out the response of the V-to-I loop, so the settling of the whole niatrim8 to
+0.5 LSB after a code step is not given.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -177,8 +177,8 @@ runs/dac8_corners.toml), because a run of 256 operating points costs about 2 to 
 (doc/failures.md, section 8-bit DAC). Their last run, on 5002236, with the netlists and
 decks of CI's run and the INL post script before it served both DACs, gave at most 0.153 LSB of INL and 0.100 LSB of DNL over the five samples
 at each corner, SIGNOFF PASS. startup8's figure is the time of the code load at 40 us plus
-the DAC's own settling. The 8-bit loop margin, start-up and code steps at the crossings are in
-the datasheet.
+the whole circuit's settling to 1%. The 8-bit loop margin, start-up and code steps at the
+crossings are in the datasheet.
 
 All eight planted faults are caught. ota_miller_to_vss (the OTA's Miller capacitor returned
 to vss) takes loop_pm to -81.4 to -78.2 deg, dac_bit5_half (16 of bit 5's on switches landed on

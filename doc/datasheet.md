@@ -375,8 +375,8 @@ simulations at a time, about 18 minutes), nominal with no mismatch. The loop_pm8
 benches hold the whole niatrim8, with vref_core and vtoi extracted and the other blocks on the
 schematic. The code-step bench (dac8_glitch and dac8_settle) holds only pmirror8, dac8 and the
 decoder on the schematic, fed by a bench current source in place of the V-to-I converter. Its
-figures leave out the response of the V-to-I loop, so the settling of the whole
-niatrim8 after a code step is not given.
+figures leave out the response of the V-to-I loop, so the settling of the whole niatrim8 to
+0.5 LSB after a code step is not given.
 
 | Case | loop_pm8 (deg) | startup8 (us) | dac8_glitch (fC) | dac8_settle (us) |
 |---|---|---|---|---|
@@ -389,8 +389,8 @@ niatrim8 after a code step is not given.
 | ff, 1.98 V, 70 C, resistors high | 73.7 | 40.03 | 3.12 | 0.490 |
 
 startup8 loads the code once at 40 us, 30 us after the ramp, so its figure is that load time
-plus the DAC's own settling. vref is within 1% by 26 to 28 us at the slow cases, and the load
-itself moves it by more than 1% for about 2 ns at the others. The 0.49 us settling at ff with
+plus the whole circuit's settling to 1%. vref is within 1% by 26 to 28 us at the slow cases,
+and the load itself moves it by more than 1% for about 2 ns at the others. The 0.49 us settling at ff with
 high resistors is the step from 0 to 255, against 34 to 41 ns at the other cases. Its cause
 was not traced, and it is inside the 1 us limit.
 
